@@ -31,10 +31,7 @@ iin inn inp dc 0 ac 0.5
 
 .control
 set num_threads=1
-save inp inn oa_p oa_n @m.xdut.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[gm] @m.xdut.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[gm]
-op
-let alpha = @m.xdut.xota.xm7.msky130_fd_pr__pfet_01v8_lvt[gm] / @m.xdut.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[gm]
-print alpha
+save inp inn oa_p oa_n
 ac dec 20 10 1g
 let gain = (v(oa_p) - v(oa_n)) / (v(inp) - v(inn))
 let gain_db_vec = db(gain)

@@ -1,32 +1,93 @@
-.subckt ota vdd vss vip vin oa_p oa_n sense_p sense_n vcm vbn
+.subckt ota vdd vss vip vin oa_p oa_n sense_p sense_n vcm vbn vbs
 * INPUT PAIR AND TAIL
-XM1 d1 vip tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm about 340 uS at 31 uA, 32 um2 for flicker
-XM2 d2 vin tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XM1
-XM0 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=36 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 6x the bias unit, 60 uA
+* Every ratioed device in this cell is built from repeated unit instances. The kit shifts the threshold
+* by instance width at the slow and fast corners, so a W=3.2 nf=4 device carries 3.90 to 4.18 times a W=0.8 one.
+XM1_1 d1 vip tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm about 340 uS at 31 uA, 32 um2 for flicker; four units for the common centroid
+XM1_2 d1 vip tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+XM1_3 d1 vip tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+XM1_4 d1 vip tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+XM2_1 d2 vin tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XM1
+XM2_2 d2 vin tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+XM2_3 d2 vin tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+XM2_4 d2 vin tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
+XM0_1 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ six units of the bias mirror, 60 uA
+XM0_2 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XM0_3 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XM0_4 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XM0_5 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XM0_6 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
 
 * PPF LOADS
-XM3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8 $ diode, 19 uA, 1 um fingers like every load
-XM4 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8 $ matched to XM3
-XM7 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ alpha = 0.6 of XM3
-XM8 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=6 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ matched to XM7
+* Units of W=1.6 L=0.8 keep the diode-node capacitance low, which holds the main-loop phase margin
+* above 60 degrees at every corner. Narrower units gain another degree but cost 5 dB of HD3 at ss_hot.
+XM3_1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ diode, five units, 19 uA
+XM3_2 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
+XM3_3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
+XM3_4 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
+XM3_5 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
+XM4_1 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ matched to XM3
+XM4_2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
+XM4_3 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
+XM4_4 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
+XM4_5 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
+XM7_1 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ three units, alpha = 0.6 of XM3
+XM7_2 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
+XM7_3 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
+XM8_1 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ matched to XM7
+XM8_2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
+XM8_3 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
 
 * OUTPUT MIRRORS
-XM5 oa_p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ B = 0.8 of XM3
-XM6 oa_n d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=8 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ matched to XM5, mirrors XM4
+XM5_1 oa_p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ four units, B = 0.8 of XM3
+XM5_2 oa_p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
+XM5_3 oa_p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
+XM5_4 oa_p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
+XM6_1 oa_n d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ matched to XM5, mirrors XM4
+XM6_2 oa_n d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
+XM6_3 oa_n d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
+XM6_4 oa_n d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
 
 * OUTPUT SINKS AND CMFB SENSORS
-XM9 oa_p vbs cs vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ low overdrive, so the sensors steer the sink current
-XM10 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=1 W=8 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ matched to XM9
-XM11 cs sense_p vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32 $ triode near 0.1 V, below the overdrive at the lowest output
-XM12 cs sense_n vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=4 ad=0.58 as=0.58 pd=6.32 ps=6.32 $ matched to XM11
+XM9_1 oa_p vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units at low overdrive, so the sensors steer the sink current
+XM9_2 oa_p vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM9_3 oa_p vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM9_4 oa_p vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM9_5 oa_p vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM9_6 oa_p vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM9_7 oa_p vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM9_8 oa_p vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM10_1 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to XM9
+XM10_2 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM10_3 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM10_4 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM10_5 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM10_6 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM10_7 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM10_8 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM11_1 cs sense_p vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode near 0.1 V, below the overdrive at the lowest output
+XM11_2 cs sense_p vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
+XM11_3 cs sense_p vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
+XM11_4 cs sense_p vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
+XM12_1 cs sense_n vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to XM11
+XM12_2 cs sense_n vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
+XM12_3 cs sense_n vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
+XM12_4 cs sense_n vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 
 * CMFB REPLICA AT VCM
-* The replica current is an eighth of each output mirror, taken from the same diode nodes, so the sinks
-* follow the sources at every corner and the CMFB corrects only mismatch.
-XM15 vbs d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of XM5
-XM16 vbs d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of XM6
-XM9R vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of XM9 and XM10, same finger
-XM13 csr vcm vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ an eighth of XM11 and XM12, same finger
+* One mirror unit from each diode node feeds a quarter-scale copy of the sinks and sensors, so the sinks
+* follow the sources at every corner. XRL raises the replica drain by about 0.14 V, to the output
+* level, because the mirror units lose 1 % of current for each 0.08 V of extra drain voltage. The DAC
+* returns a quarter of its common-mode sink current into vbs, which the outputs must supply
+* through Rf in normal operation.
+XM15_1 rep d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ one unit of XM5
+XM16_1 rep d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ one unit of XM6
+XRL rep vbs vss sky130_fd_pr__res_high_po w=1 l=54 $ 18 kOhm, 0.14 V at 8 uA
+XM9R_1 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of XM9 and XM10
+XM9R_2 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM9R_3 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM9R_4 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM13_1 csr vcm vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a quarter of XM11 and XM12
+XM13_2 csr vcm vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 
 * START-UP GUARD
 * While both outputs sit below about 0.45 V the sense node floats high and pulls the diode nodes down,
