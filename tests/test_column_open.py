@@ -17,7 +17,7 @@ def test_committed_netlist_is_fresh():
 
 def test_opens_the_ota_inputs_and_sense():
     text = column_open.render((ROOT / "cells" / "birch_column.spice").read_text())
-    assert "xota vdd vss gate_p gate_n oa_p oa_n sense_p sense_n vcm vbn ota" in text
+    assert "xota vdd vss gate_p gate_n oa_p oa_n sense_p sense_n vcm vbn cm_return ota" in text
     assert ".subckt column_open " in text and text.split(".subckt column_open ", 1)[1].split("\n", 1)[0].endswith("gate_p gate_n sense_p sense_n oa_p oa_n")
 
 
