@@ -6,6 +6,6 @@ asar [clk_d rst_n_d cal_en_d comp_d]
 adac [cal_d equalize_d strobe_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_done_d]
 + [cal equalize strobe trim5 trim4 trim3 trim2 trim1 trim0 cal_done] to_analog
 
-.model to_digital adc_bridge in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model sar_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar_cal.vvp"] delay=100p
-.model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=1n t_fall=1n
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
