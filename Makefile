@@ -48,7 +48,9 @@ blocks:
 	cd benches/blocks && for deck in comparator dac; do SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit ngspice -b $$deck.sp || exit 1; done | tee $(CURDIR)/build/blocks.txt
 
 power-up-cal-low: all
-	for corner in tt ss_hot ss_cold ff_cold; do $(SIM) power_up --corner $$corner || exit 1; done | tee build/power_up_corners.txt
+	for corner in tt ss_hot ss_cold ff_cold; do \
+		$(SIM) power_up --corner $$corner -j 2 && $(SIM) power_up_late --corner $$corner -j 2 || exit 1; \
+	done | tee build/power_up_corners.txt
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@
 .include benches/logic.spice
 
 * SUPPLY RAMP
-* vdd and vcm rise together over 10 us. rst_n is released 2 us after the ramp.
+* vdd, vcm and the bench bias current rise together over 10 us. rst_n is released 2 us after the ramp.
 vdd vdd 0 pwl(0 0 10u {vdd})
 vcm_src vcm_s 0 pwl(0 0 10u 0.9)
 vbias_sup bias_sup 0 pwl(0 0 10u {vdd})
@@ -21,7 +21,7 @@ xcol inp inn 0 column_load
 cl_p outp 0 1p
 cl_n outn 0 1p
 rvcm vcm_s vcm 100
-ib bias_sup ibias 10u
+ib bias_sup ibias pwl(0 0 10u 10u)
 
 * RUN B, CAL HELD LOW
 * The inputs have no path to vcm but Rf here, so only the start-up guard can leave the all-zero state.
@@ -30,7 +30,7 @@ xcol_b inp_b inn_b 0 column_load
 cl_pb outp_b 0 1p
 cl_nb outn_b 0 1p
 rvcm_b vcm_s vcm_b 100
-ib_b bias_sup ibias_b 10u
+ib_b bias_sup ibias_b pwl(0 0 10u 10u)
 rcal_b cal_b 0 1k
 req_b equalize_b 0 1k
 rst_b strobe_b 0 1k
