@@ -40,7 +40,11 @@ signoff: all
 
 # RUNS OUTSIDE CI
 cal-directed: all
-	$(SIM) calibration --corner tt --samples 0 --at offset_na=$(DIRECTED_OFFSETS_NA) | tee build/cal_directed.txt
+	for corner in tt ss_hot ff_cold; do \
+		$(SIM) calibration --corner $$corner --samples 0 -j 2 --at offset_na=0,$(DIRECTED_OFFSETS_NA) || exit 1; \
+	done > build/cal_directed.txt; status=$$?; cat build/cal_directed.txt; exit $$status
+	$(PYTHON) meas/cal_readback.py build/cal_directed.txt --corners tt,ss_hot,ff_cold --offsets=$(DIRECTED_OFFSETS_NA) \
+		> build/cal_readback.txt; status=$$?; cat build/cal_readback.txt; exit $$status
 
 blocks:
 	mkdir -p build/spiceinit
@@ -50,7 +54,7 @@ blocks:
 power-up-cal-low: all
 	for corner in tt ss_hot ss_cold ff_cold; do \
 		$(SIM) power_up --corner $$corner -j 2 && $(SIM) power_up_late --corner $$corner -j 2 || exit 1; \
-	done | tee build/power_up_corners.txt
+	done > build/power_up_corners.txt; status=$$?; cat build/power_up_corners.txt; exit $$status
 
 clean:
 	rm -rf build
