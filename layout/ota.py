@@ -1,0 +1,476 @@
+import math
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NETLIST = os.path.join(ROOT, "cells", "ota.spice")
+GDS = os.path.join(ROOT, "build", "gds", "ota.gds")
+CELL = "ota"
+
+# LAYERS
+DIFF = (65, 20)
+TAP = (65, 44)
+NWELL = (64, 20)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+VIA = (68, 44)
+MET2 = (69, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
+
+# RULES AND PITCHES (um)
+CONTACT = 0.17
+CONTACT_PITCH = 0.34
+MCON_PITCH = 0.36
+VIA_SIZE = 0.15
+SD_INNER = 0.36          # shared source/drain between two gates
+SD_END = 0.35            # source/drain at the end of an island
+ISLAND_GAP = 0.40
+STUB = 0.26              # metal 1 stubs, wide enough to land a via
+TRACK = 0.30             # metal 2 tracks
+TRACK_PITCH = 0.60
+TRUNK = 0.30             # metal 1 trunks in the side channels
+SUPPLY_TRUNK = 1.0
+TRUNK_PITCH = 0.70
+GATE_CONTACT_Y = -0.50   # centre of the poly contacts below the diffusion
+ROW_GAP = 0.60
+CHANNEL_GAP = 1.0
+
+DEVICE_TYPES = {
+    "sky130_fd_pr__nfet_01v8": ("n", False),
+    "sky130_fd_pr__nfet_01v8_lvt": ("n", True),
+    "sky130_fd_pr__pfet_01v8": ("p", False),
+    "sky130_fd_pr__pfet_01v8_lvt": ("p", True),
+}
+
+# PLACEMENT
+# Rows from the bottom up. Each slot holds fingers that share one source/drain pair of nets, interleaved.
+# A device named in several slots has its fingers shared out among them. DUMMY is one shorted finger.
+# A "mirrored" row pair is drawn as the row given and its mirror image above it, each with half the
+# fingers, so every device of the pair has its centroid on the row pair's centre.
+ROWS = [
+    {"name": "tail", "slots": [["XM0"]], "finger_width": 4.0},
+    {"name": "sensors", "slots": [["XMG3"], ["XM11", "XM12"], ["XM13"], ["XM11", "XM12"], ["XMG4"]],
+     "finger_width": 1.0},
+    {"name": "sinks", "slots": [["XMG1"], ["XM9"], ["XM10"], ["XM9R"], ["XM10"], ["XM9"], ["XMG2"]],
+     "finger_width": 1.0},
+    {"name": "pair", "slots": [["DUMMY"], ["XM1"], ["XM2"], ["XM2"], ["XM1"], ["DUMMY"]],
+     "finger_width": 4.0},
+    {"name": "loads", "mirrored": True,
+     "slots": [["DUMMY"], ["XM5"], ["XM3", "XM7"], ["XM15", "XM16"], ["XM4", "XM8"], ["XM6"], ["DUMMY"]],
+     "mirror_slots": [["DUMMY"], ["XM6"], ["XM4", "XM8"], ["DUMMY", "DUMMY"], ["XM3", "XM7"], ["XM5"],
+                      ["DUMMY"]],
+     "finger_width": 1.0},
+    {"name": "pull_up", "slots": [["XMG5"], ["XMG6"]], "finger_width": 1.0},
+]
+
+# TRUNKS
+# Side channel of every net that leaves its row, innermost first. d1 and d2, and oa_p and oa_n, take
+# the same place on opposite sides.
+LEFT_TRUNKS = ["d1", "oa_p", "tail", "csr", "sg", "vip", "sense_p", "vbn", "vss"]
+RIGHT_TRUNKS = ["d2", "oa_n", "vbs", "cs", "vin", "sense_n", "vcm", "vdd"]
+SUPPLIES = {"vdd", "vss"}
+TRACK_ORDER = ["d1", "d2", "oa_p", "oa_n", "tail", "cs", "csr", "vbs", "sg", "sg_mid", "vip", "vin",
+               "sense_p", "sense_n", "vcm", "vbn", "vdd", "vss"]
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def read_netlist(path):
+    text = open(path).read()
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    ports = None
+    devices = {}
+    inside = False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == CELL:
+            ports = words[2:]
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Xx":
+            name = words[0]
+            nets = words[1:5]
+            model = words[5]
+            if model not in DEVICE_TYPES:
+                sys.exit(f"ota.py: {name} has model {model}, which the script cannot draw")
+            params = {}
+            for word in words[6:]:
+                key, _, value = word.partition("=")
+                params[key.lower()] = float(value)
+            polarity, low_vt = DEVICE_TYPES[model]
+            devices[name] = {
+                "drain": nets[0], "gate": nets[1], "source": nets[2], "bulk": nets[3],
+                "polarity": polarity, "lvt": low_vt,
+                "w": params["w"], "l": params["l"], "nf": int(params.get("nf", 1)),
+            }
+    if ports is None:
+        sys.exit(f"ota.py: no subcircuit {CELL} in {path}")
+    return ports, devices
+
+
+def check_placement(devices):
+    placed = set()
+    for row in ROWS:
+        for slot in row["slots"] + row.get("mirror_slots", []):
+            placed.update(name for name in slot if name != "DUMMY")
+    missing = sorted(set(devices) - placed)
+    unknown = sorted(placed - set(devices))
+    if missing or unknown:
+        sys.exit(f"ota.py: devices without a place: {missing}; placed names not in the netlist: {unknown}")
+
+
+def finger_shares(devices):
+    """Fingers of each device and their width, shared out over the slots that name it."""
+    slots_of = {}
+    for row in ROWS:
+        for slot in row["slots"] + row.get("mirror_slots", []):
+            for name in slot:
+                if name != "DUMMY":
+                    slots_of.setdefault(name, []).append(row)
+    shares = {}
+    for name, rows in slots_of.items():
+        device = devices[name]
+        count = len(rows)
+        if device["nf"] > 1:
+            fingers = device["nf"]
+        else:
+            target = rows[0]["finger_width"]
+            fingers = max(1, math.ceil(device["w"] / target))
+            if count > 1 or fingers > 1:
+                # even fingers in every slot keep the drains inside each slot
+                step = 2 * count
+                fingers = step * math.ceil(fingers / step)
+        width = grid(device["w"] / fingers)
+        if abs(width * fingers - device["w"]) > 0.005 * device["w"]:
+            sys.exit(f"ota.py: {name} W={device['w']} does not split into {fingers} fingers on the 5 nm grid")
+        if width < 0.42:
+            sys.exit(f"ota.py: {name} finger width {width} is below 0.42 um")
+        base, extra = divmod(fingers, count)
+        shares[name] = {"width": width, "counts": [base + (1 if i < extra else 0) for i in range(count)]}
+    return shares
+
+
+def interleave(slot, counts):
+    """Fingers of the devices in one slot, spread evenly by fractional position."""
+    order = []
+    for name in slot:
+        n = counts[name]
+        order += [((i + 0.5) / n, slot.index(name), name) for i in range(n)]
+    return [name for _, _, name in sorted(order)]
+
+
+class Row:
+    def __init__(self, polarity, low_vt, dummy_net):
+        self.polarity = polarity
+        self.low_vt = low_vt
+        self.dummy_net = dummy_net
+        self.islands = []        # (x0, x1, height)
+        self.gates = []          # (x0, x1, net, height)
+        self.contacts = []       # (x, net, height)
+        self.x = 0.0
+        self.node = None
+        self.height = None
+
+    def finger(self, gate, left, right, width, length):
+        if self.node != left or self.height != width:
+            if self.node is not None:
+                self.close()
+                self.x += ISLAND_GAP
+            self.island_start = self.x
+            self.height = width
+            self.contacts.append((self.x + SD_END - 0.095 - CONTACT / 2, left, width))
+            self.x += SD_END
+        else:
+            # back up over the end region and make it a shared one
+            self.x += SD_INNER - SD_END
+            self.contacts[-1] = (self.x - SD_INNER / 2, left, width)
+        self.gates.append((self.x, self.x + length, gate, width))
+        self.x += length
+        self.contacts.append((self.x + 0.095 + CONTACT / 2, right, width))
+        self.x += SD_END
+        self.node = right
+
+    def close(self):
+        self.islands.append((self.island_start, self.x, self.height))
+        self.node = None
+        self.height = None
+
+
+def build_row(spec, slots, devices, shares, use):
+    first = devices[next(n for s in slots for n in s if n != "DUMMY")]
+    polarity, low_vt = first["polarity"], first["lvt"]
+    dummy_net = "vdd" if polarity == "p" else "vss"
+    row = Row(polarity, low_vt, dummy_net)
+    for index, slot in enumerate(slots):
+        names = [n for n in slot if n != "DUMMY"]
+        if not names:
+            template = devices[next(n for s in slots for n in s if n != "DUMMY")]
+            width = shares[next(n for s in slots for n in s if n != "DUMMY")]["width"]
+            for _ in slot:
+                row.finger(dummy_net, dummy_net, dummy_net, width, template["l"])
+            continue
+        counts = {}
+        for name in dict.fromkeys(names):
+            device = devices[name]
+            if (device["polarity"], device["lvt"]) != (polarity, low_vt):
+                sys.exit(f"ota.py: {name} is not of the device type of row {spec['name']}")
+            counts[name] = shares[name]["counts"][use[name]]
+            use[name] += 1
+        nets = {frozenset((devices[n]["source"], devices[n]["drain"])) for n in counts}
+        lengths = {devices[n]["l"] for n in counts}
+        widths = {shares[n]["width"] for n in counts}
+        if len(nets) != 1 or len(lengths) != 1 or len(widths) != 1:
+            sys.exit(f"ota.py: slot {slot} of row {spec['name']} mixes nets or sizes")
+        device = devices[names[0]]
+        source, drain = device["source"], device["drain"]
+        if row.node == drain:
+            source, drain = drain, source
+        node = source
+        order = interleave(list(counts), counts)
+        if index > (len(slots) - 1) / 2:
+            order.reverse()
+        for name in order:
+            other = drain if node == source else source
+            row.finger(devices[name]["gate"], node, other, shares[name]["width"], devices[name]["l"])
+            node = other
+    row.close()
+    return row
+
+
+def rect(x0, y0, x1, y1):
+    return db.DBox(grid(min(x0, x1)), grid(min(y0, y1)), grid(max(x0, x1)), grid(max(y0, y1)))
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(CELL)
+        self.layers = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        if layer not in self.layers:
+            self.layers[layer] = self.layout.layer(*layer)
+        self.top.shapes(self.layers[layer]).insert(rect(x0, y0, x1, y1))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        if layer not in self.layers:
+            self.layers[layer] = self.layout.layer(*layer)
+        self.top.shapes(self.layers[layer]).insert(db.DText(text, db.DTrans(db.DVector(grid(x), grid(y)))))
+
+    def contact_column(self, x, y0, y1):
+        """Licons, li1, mcons and a metal 1 stub over a source/drain or tap column from y0 to y1."""
+        count = int((y1 - y0 - 0.12 - CONTACT) / CONTACT_PITCH + 1e-9) + 1
+        span = CONTACT + (count - 1) * CONTACT_PITCH
+        start = (y0 + y1 - span) / 2
+        for i in range(count):
+            self.square(LICON, x, start + CONTACT / 2 + i * CONTACT_PITCH, CONTACT)
+        li0, li1 = start - 0.08, start + span + 0.08
+        self.box(LI, x - 0.095, li0, x + 0.095, li1)
+        count = int((li1 - li0 - CONTACT) / MCON_PITCH + 1e-9) + 1
+        span = CONTACT + (count - 1) * MCON_PITCH
+        mstart = (li0 + li1 - span) / 2
+        for i in range(count):
+            self.square(MCON, x, mstart + CONTACT / 2 + i * MCON_PITCH, CONTACT)
+        return mstart - 0.06, mstart + span + 0.06
+
+    def via(self, x, y):
+        self.square(VIA, x, y, VIA_SIZE)
+
+
+def net_side(net):
+    if net in LEFT_TRUNKS:
+        return "left"
+    if net in RIGHT_TRUNKS:
+        return "right"
+    return None
+
+
+def track_key(net):
+    return TRACK_ORDER.index(net) if net in TRACK_ORDER else len(TRACK_ORDER)
+
+
+def main():
+    ports, devices = read_netlist(NETLIST)
+    check_placement(devices)
+    shares = finger_shares(devices)
+
+    # ROWS OF FINGERS
+    rows = []
+    use = {name: 0 for name in shares}
+    for spec in ROWS:
+        rows.append((spec["name"], build_row(spec, spec["slots"], devices, shares, use)))
+        if spec.get("mirrored"):
+            rows.append((spec["name"] + "_mirror", build_row(spec, spec["mirror_slots"], devices, shares, use)))
+
+    # Centre every row on x = 0.
+    for _, row in rows:
+        shift = -row.x / 2
+        row.islands = [(x0 + shift, x1 + shift, h) for x0, x1, h in row.islands]
+        row.gates = [(x0 + shift, x1 + shift, net, h) for x0, x1, net, h in row.gates]
+        row.contacts = [(x + shift, net, h) for x, net, h in row.contacts]
+
+    # NETS THAT NEED A TRUNK
+    rows_of = {}
+    for name, row in rows:
+        for _, _, net, _ in row.gates:
+            rows_of.setdefault(net, set()).add((name, "gate"))
+        for _, net, _ in row.contacts:
+            rows_of.setdefault(net, set()).add((name, "sd"))
+    trunk_nets = set(ports) | SUPPLIES
+    for net, places in rows_of.items():
+        if len(places) > 1:
+            trunk_nets.add(net)
+    for net in trunk_nets:
+        if net_side(net) is None:
+            sys.exit(f"ota.py: net {net} needs a trunk but has no side channel")
+
+    half_width = max(row.x for _, row in rows) / 2 + 0.5
+    trunk_x = {}
+    for side, names, sign in (("left", LEFT_TRUNKS, -1), ("right", RIGHT_TRUNKS, 1)):
+        x = half_width + CHANNEL_GAP
+        for net in names:
+            width = SUPPLY_TRUNK if net in SUPPLIES else TRUNK
+            x += width / 2
+            trunk_x[net] = sign * x
+            x += width / 2 + TRUNK_PITCH - TRUNK
+    drawing = Drawing()
+    trunk_span = {}
+
+    def track(net, y, xs):
+        """A metal 2 track at y joining the stubs at xs, and the net's trunk if it has one."""
+        xs = list(xs)
+        if net in trunk_nets:
+            xs.append(trunk_x[net])
+            drawing.via(trunk_x[net], y)
+            low, high = trunk_span.get(net, (y, y))
+            trunk_span[net] = (min(low, y), max(high, y))
+        drawing.box(MET2, min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+
+    # DRAW THE ROWS
+    y_base = 0.0
+    nwell_boxes = []
+    for name, row in rows:
+        gate_nets = sorted({net for _, _, net, _ in row.gates}, key=track_key)
+        sd_nets = sorted({net for _, net, _ in row.contacts}, key=track_key)
+        sd_nets = [net for net in sd_nets
+                   if net in trunk_nets or sum(1 for _, n, _ in row.contacts if n == net) > 1]
+        tap_y = y_base + 0.205
+        lowest_gate_track = tap_y + 0.75
+        diff_y = lowest_gate_track + (len(gate_nets) - 1) * TRACK_PITCH + 0.75 - GATE_CONTACT_Y
+        gate_track_y = {net: diff_y + GATE_CONTACT_Y - 0.75 - i * TRACK_PITCH for i, net in enumerate(gate_nets)}
+        height = max(h for _, _, h in row.islands)
+        sd_track_y = {net: diff_y + height + 0.6 + i * TRACK_PITCH for i, net in enumerate(sd_nets)}
+        x_low = min(x0 for x0, _, _ in row.islands)
+        x_high = max(x1 for _, x1, _ in row.islands)
+
+        # diffusion, implant and threshold layers
+        implant = NSDM if row.polarity == "n" else PSDM
+        for x0, x1, h in row.islands:
+            drawing.box(DIFF, x0, diff_y, x1, diff_y + h)
+        drawing.box(implant, x_low - 0.125, diff_y - 0.125, x_high + 0.125, diff_y + height + 0.125)
+        if row.low_vt:
+            drawing.box(LVTN, x_low - 0.25, diff_y - 0.25, x_high + 0.25, diff_y + height + 0.25)
+
+        # substrate or well tap along the row
+        tap_net = "vss" if row.polarity == "n" else "vdd"
+        tap_implant = PSDM if row.polarity == "n" else NSDM
+        drawing.box(TAP, x_low, tap_y - 0.205, x_high, tap_y + 0.205)
+        drawing.box(tap_implant, x_low - 0.125, tap_y - 0.33, x_high + 0.125, tap_y + 0.33)
+        count = int((x_high - x_low - 0.24 - CONTACT) / CONTACT_PITCH) + 1
+        start = (x_low + x_high - (CONTACT + (count - 1) * CONTACT_PITCH)) / 2 + CONTACT / 2
+        for i in range(count):
+            drawing.square(LICON, start + i * CONTACT_PITCH, tap_y, CONTACT)
+        drawing.box(LI, start - CONTACT / 2 - 0.08, tap_y - 0.125, start + (count - 1) * CONTACT_PITCH + CONTACT / 2 + 0.08,
+                    tap_y + 0.125)
+        count = int((x_high - x_low - 0.4 - CONTACT) / MCON_PITCH) + 1
+        start = (x_low + x_high - (CONTACT + (count - 1) * MCON_PITCH)) / 2 + CONTACT / 2
+        for i in range(count):
+            drawing.square(MCON, start + i * MCON_PITCH, tap_y, CONTACT)
+        drawing.box(MET1, start - CONTACT / 2 - 0.06, tap_y - 0.16, start + (count - 1) * MCON_PITCH + CONTACT / 2 + 0.06,
+                    tap_y + 0.16)
+        vias = [start + i * MCON_PITCH for i in range(0, count, 2)]
+        for x in vias:
+            drawing.via(x, tap_y)
+        track(tap_net, tap_y, vias)
+        if row.polarity == "p":
+            nwell_boxes.append((x_low - 0.3, y_base - 0.3, x_high + 0.3, diff_y + height + 0.3))
+
+        # gates with their contacts below the diffusion
+        for x0, x1, net, h in row.gates:
+            xc = (x0 + x1) / 2
+            yc = diff_y + GATE_CONTACT_Y
+            if x1 - x0 < CONTACT + 0.16:
+                sys.exit(f"ota.py: gates shorter than 0.33 um need a wider contact head than row {name} has")
+            drawing.box(POLY, x0, yc - CONTACT / 2 - 0.08, x1, diff_y + h + 0.13)
+            drawing.square(LICON, xc, yc, CONTACT)
+            drawing.box(LI, xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
+            drawing.square(MCON, xc, yc, CONTACT)
+            ty = gate_track_y[net]
+            drawing.box(MET1, xc - STUB / 2, ty - 0.16, xc + STUB / 2, yc + CONTACT / 2 + 0.06)
+            drawing.via(xc, ty)
+        drawing.box(NPC, x_low, diff_y + GATE_CONTACT_Y - 0.185, x_high, diff_y + GATE_CONTACT_Y + 0.185)
+        for net in gate_nets:
+            track(net, gate_track_y[net], [(x0 + x1) / 2 for x0, x1, n, _ in row.gates if n == net])
+
+        # source and drain contacts with stubs up to their tracks
+        for x, net, h in row.contacts:
+            low, high = drawing.contact_column(x, diff_y, diff_y + h)
+            if net in sd_track_y:
+                ty = sd_track_y[net]
+                drawing.box(MET1, x - STUB / 2, low, x + STUB / 2, ty + 0.16)
+                drawing.via(x, ty)
+            else:
+                drawing.box(MET1, x - STUB / 2, low, x + STUB / 2, max(high, low + 0.35))
+        for net in sd_nets:
+            track(net, sd_track_y[net], [x for x, n, _ in row.contacts if n == net])
+
+        top = max(sd_track_y.values()) + TRACK / 2 if sd_track_y else diff_y + height + 0.4
+        y_base = top + ROW_GAP
+
+    # N-WELL OVER THE PMOS ROWS
+    if nwell_boxes:
+        drawing.box(NWELL, min(b[0] for b in nwell_boxes), min(b[1] for b in nwell_boxes),
+                    max(b[2] for b in nwell_boxes), max(b[3] for b in nwell_boxes))
+
+    # TRUNKS AND PORT LABELS
+    for net, (low, high) in trunk_span.items():
+        width = SUPPLY_TRUNK if net in SUPPLIES else TRUNK
+        x = trunk_x[net]
+        low, high = low - 0.3, high + 0.3
+        drawing.box(MET1, x - width / 2, low, x + width / 2, high)
+        if net in ports:
+            drawing.label(MET1_LABEL, net, x, (low + high) / 2)
+    unlabelled = [port for port in ports if port not in trunk_span]
+    if unlabelled:
+        sys.exit(f"ota.py: ports with no metal: {unlabelled}")
+
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    drawing.layout.write(GDS)
+    print(f"ota.py: {len(devices)} devices, {sum(len(r.gates) for _, r in rows)} fingers, wrote {GDS}")
+
+
+if __name__ == "__main__":
+    main()
