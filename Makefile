@@ -1,12 +1,13 @@
 CONFIG := signoff/birch_column.toml
 PYTHON ?= python3
 IVERILOG ?= iverilog
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 SIM := signoff sim $(CONFIG)
 DIRECTED_OFFSETS_NA := -325,-315,-165,-155,-5,5,155,165,315,325
 
-.PHONY: all rtl netlists main test pytest signoff blocks cal-directed power-up-cal-low clean
+.PHONY: all rtl netlists gds layout-png main test pytest signoff blocks cal-directed power-up-cal-low clean
 
-all: rtl netlists
+all: rtl netlists gds
 
 # LOGIC
 build/sar_cal.vvp: rtl/sar_cal.sv
@@ -18,6 +19,14 @@ build/sar_reset.vvp: benches/sar_reset.sv rtl/sar_cal.sv
 	$(IVERILOG) -g2012 -o $@ $^
 
 rtl: build/sar_cal.vvp build/sar_reset.vvp
+
+# DRAWN OTA CORE
+# The script runs in about a second, so the GDS is always redrawn.
+gds:
+	$(LAYOUT_PYTHON) layout/ota.py
+
+layout-png: gds
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/ota.gds doc/ota_layout.png
 
 # GENERATED BENCH NETLIST
 netlists:

@@ -1,5 +1,8 @@
 * ota_gain: differential DC gain of the OTA and CMFB alone, with the calibration-mode loads
 .include benches/supplies.spice
+.include cells/bias.spice
+.include cells/tgate.spice
+.include cells/comparator.spice
 
 xbias vdd 0 ibias vbn iref_dac bias
 riref iref_dac 0 100k

@@ -469,7 +469,7 @@ def main():
 
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     drawing.layout.write(GDS)
-    print(f"ota.py: {len(devices)} devices, {sum(len(r.gates) for _, r in rows)} fingers, wrote {GDS}")
+    print(f"ota.py: {len(devices)} devices, {sum(len(r.gates) for _, r in rows)} fingers, wrote {os.path.relpath(GDS, ROOT)}")
 
 
 if __name__ == "__main__":
