@@ -38,10 +38,11 @@ ISLAND_GAP = 0.40
 STUB = 0.26              # metal 1 stubs, wide enough to land a via
 TRACK = 0.30             # metal 2 tracks
 TRACK_PITCH = 0.60
+TRACK_CLEARANCE = 0.60   # more space around the tracks of the PPF nodes and the outputs
 TRUNK = 0.30             # metal 1 trunks in the side channels
 SUPPLY_TRUNK = 1.0
 TRUNK_PITCH = 0.70
-GATE_CONTACT_Y = -0.50   # centre of the poly contacts below the diffusion
+GATE_CONTACT_SPACE = 0.40   # from the top of the diffusion to the centre of the poly contacts
 ROW_GAP = 0.60
 CHANNEL_GAP = 1.0
 
@@ -79,8 +80,11 @@ ROWS = [
 LEFT_TRUNKS = ["d1", "oa_p", "tail", "csr", "sg", "vip", "sense_p", "vbn", "vss"]
 RIGHT_TRUNKS = ["d2", "oa_n", "vbs", "cs", "vin", "sense_n", "vcm", "vdd"]
 SUPPLIES = {"vdd", "vss"}
-TRACK_ORDER = ["d1", "d2", "oa_p", "oa_n", "tail", "cs", "csr", "vbs", "sg", "sg_mid", "vip", "vin",
-               "sense_p", "sense_n", "vcm", "vbn", "vdd", "vss"]
+QUIET_NEIGHBOURS = {"d1", "d2", "oa_p", "oa_n"}
+TRACK_ORDER = ["d1", "d2", "vdd", "vss", "vbs", "tail", "oa_p", "oa_n", "cs", "csr", "sg", "sg_mid", "vip",
+               "vin", "sense_p", "sense_n", "vcm", "vbn"]
+MIRROR_SWAP = {"d1": "d2", "d2": "d1", "oa_p": "oa_n", "oa_n": "oa_p", "vip": "vin", "vin": "vip",
+               "sense_p": "sense_n", "sense_n": "sense_p"}
 
 
 def grid(value):
@@ -373,16 +377,27 @@ def main():
     y_base = 0.0
     nwell_boxes = []
     for name, row in rows:
-        gate_nets = sorted({net for _, _, net, _ in row.gates}, key=track_key)
-        sd_nets = sorted({net for _, net, _ in row.contacts}, key=track_key)
-        sd_nets = [net for net in sd_nets
-                   if net in trunk_nets or sum(1 for _, n, _ in row.contacts if n == net) > 1]
-        tap_y = y_base + 0.205
-        lowest_gate_track = tap_y + 0.75
-        diff_y = lowest_gate_track + (len(gate_nets) - 1) * TRACK_PITCH + 0.75 - GATE_CONTACT_Y
-        gate_track_y = {net: diff_y + GATE_CONTACT_Y - 0.75 - i * TRACK_PITCH for i, net in enumerate(gate_nets)}
+        swap = MIRROR_SWAP if name.endswith("_mirror") else {}
+        contact_count = {}
+        for _, net, _ in row.contacts:
+            contact_count[net] = contact_count.get(net, 0) + 1
+        gate_nets = {net for _, _, net, _ in row.gates}
+        tap_net = "vss" if row.polarity == "n" else "vdd"
+        sd_nets = {net for net, count in contact_count.items()
+                   if net != tap_net and (net in trunk_nets or count > 1)}
+        nets = sorted(gate_nets | sd_nets, key=lambda net: track_key(swap.get(net, net)))
         height = max(h for _, _, h in row.islands)
-        sd_track_y = {net: diff_y + height + 0.6 + i * TRACK_PITCH for i, net in enumerate(sd_nets)}
+        tap_y = y_base + 0.205
+        diff_y = tap_y + 0.655
+        gate_y = diff_y + height + GATE_CONTACT_SPACE
+        track_y = {}
+        y = gate_y + 0.75
+        for net in nets:
+            if track_y and (net in QUIET_NEIGHBOURS or previous in QUIET_NEIGHBOURS):
+                y += TRACK_CLEARANCE
+            track_y[net] = y
+            previous = net
+            y += TRACK_PITCH
         x_low = min(x0 for x0, _, _ in row.islands)
         x_high = max(x1 for _, x1, _ in row.islands)
 
@@ -394,8 +409,7 @@ def main():
         if row.low_vt:
             drawing.box(LVTN, x_low - 0.25, diff_y - 0.25, x_high + 0.25, diff_y + height + 0.25)
 
-        # substrate or well tap along the row
-        tap_net = "vss" if row.polarity == "n" else "vdd"
+        # substrate or well tap below the row
         tap_implant = PSDM if row.polarity == "n" else NSDM
         drawing.box(TAP, x_low, tap_y - 0.205, x_high, tap_y + 0.205)
         drawing.box(tap_implant, x_low - 0.125, tap_y - 0.33, x_high + 0.125, tap_y + 0.33)
@@ -403,14 +417,13 @@ def main():
         start = (x_low + x_high - (CONTACT + (count - 1) * CONTACT_PITCH)) / 2 + CONTACT / 2
         for i in range(count):
             drawing.square(LICON, start + i * CONTACT_PITCH, tap_y, CONTACT)
-        drawing.box(LI, start - CONTACT / 2 - 0.08, tap_y - 0.125, start + (count - 1) * CONTACT_PITCH + CONTACT / 2 + 0.08,
-                    tap_y + 0.125)
+        drawing.box(LI, start - CONTACT / 2 - 0.08, tap_y - 0.125,
+                    start + (count - 1) * CONTACT_PITCH + CONTACT / 2 + 0.08, tap_y + 0.125)
         count = int((x_high - x_low - 0.4 - CONTACT) / MCON_PITCH) + 1
         start = (x_low + x_high - (CONTACT + (count - 1) * MCON_PITCH)) / 2 + CONTACT / 2
         for i in range(count):
             drawing.square(MCON, start + i * MCON_PITCH, tap_y, CONTACT)
-        drawing.box(MET1, start - CONTACT / 2 - 0.06, tap_y - 0.16, start + (count - 1) * MCON_PITCH + CONTACT / 2 + 0.06,
-                    tap_y + 0.16)
+        drawing.box(MET1, x_low, tap_y - 0.16, x_high, tap_y + 0.16)
         vias = [start + i * MCON_PITCH for i in range(0, count, 2)]
         for x in vias:
             drawing.via(x, tap_y)
@@ -418,37 +431,36 @@ def main():
         if row.polarity == "p":
             nwell_boxes.append((x_low - 0.3, y_base - 0.3, x_high + 0.3, diff_y + height + 0.3))
 
-        # gates with their contacts below the diffusion
+        # gates with their contacts above the diffusion
         for x0, x1, net, h in row.gates:
             xc = (x0 + x1) / 2
-            yc = diff_y + GATE_CONTACT_Y
             if x1 - x0 < CONTACT + 0.16:
                 sys.exit(f"ota.py: gates shorter than 0.33 um need a wider contact head than row {name} has")
-            drawing.box(POLY, x0, yc - CONTACT / 2 - 0.08, x1, diff_y + h + 0.13)
-            drawing.square(LICON, xc, yc, CONTACT)
-            drawing.box(LI, xc - 0.165, yc - 0.165, xc + 0.165, yc + 0.165)
-            drawing.square(MCON, xc, yc, CONTACT)
-            ty = gate_track_y[net]
-            drawing.box(MET1, xc - STUB / 2, ty - 0.16, xc + STUB / 2, yc + CONTACT / 2 + 0.06)
-            drawing.via(xc, ty)
-        drawing.box(NPC, x_low, diff_y + GATE_CONTACT_Y - 0.185, x_high, diff_y + GATE_CONTACT_Y + 0.185)
-        for net in gate_nets:
-            track(net, gate_track_y[net], [(x0 + x1) / 2 for x0, x1, n, _ in row.gates if n == net])
+            drawing.box(POLY, x0, diff_y - 0.13, x1, gate_y + CONTACT / 2 + 0.08)
+            drawing.square(LICON, xc, gate_y, CONTACT)
+            drawing.box(LI, xc - 0.165, gate_y - 0.165, xc + 0.165, gate_y + 0.165)
+            drawing.square(MCON, xc, gate_y, CONTACT)
+            drawing.box(MET1, xc - STUB / 2, gate_y - CONTACT / 2 - 0.06, xc + STUB / 2, track_y[net] + 0.16)
+            drawing.via(xc, track_y[net])
+        drawing.box(NPC, x_low, gate_y - 0.185, x_high, gate_y + 0.185)
 
         # source and drain contacts with stubs up to their tracks
         for x, net, h in row.contacts:
             low, high = drawing.contact_column(x, diff_y, diff_y + h)
-            if net in sd_track_y:
-                ty = sd_track_y[net]
-                drawing.box(MET1, x - STUB / 2, low, x + STUB / 2, ty + 0.16)
-                drawing.via(x, ty)
+            if net == tap_net:
+                drawing.box(MET1, x - STUB / 2, tap_y, x + STUB / 2, high)
+            elif net in track_y:
+                drawing.box(MET1, x - STUB / 2, low, x + STUB / 2, track_y[net] + 0.16)
+                drawing.via(x, track_y[net])
             else:
                 drawing.box(MET1, x - STUB / 2, low, x + STUB / 2, max(high, low + 0.35))
-        for net in sd_nets:
-            track(net, sd_track_y[net], [x for x, n, _ in row.contacts if n == net])
 
-        top = max(sd_track_y.values()) + TRACK / 2 if sd_track_y else diff_y + height + 0.4
-        y_base = top + ROW_GAP
+        for net in nets:
+            xs = [(x0 + x1) / 2 for x0, x1, n, _ in row.gates if n == net]
+            xs += [x for x, n, _ in row.contacts if n == net and net in sd_nets]
+            track(net, track_y[net], xs)
+
+        y_base = max(track_y.values()) + TRACK / 2 + ROW_GAP
 
     # N-WELL OVER THE PMOS ROWS
     if nwell_boxes:
