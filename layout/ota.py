@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import sys
 
 import klayout.db as db
@@ -54,10 +53,12 @@ DEVICE_TYPES = {
 }
 
 # PLACEMENT
-# Rows from the bottom up. Each slot holds fingers that share one source/drain pair of nets, interleaved.
-# A device named in several slots has its fingers shared out among them. DUMMY is one shorted finger.
-# A "mirrored" row pair is drawn as the row given and its mirror image above it, each with half the
-# fingers, so every device of the pair has its centroid on the row pair's centre.
+# Rows from the bottom up. A slot holds fingers that share both source/drain nets, interleaved, and a
+# device named in several slots has its fingers shared out among them. Slots right of a row's centre are
+# interleaved in reverse, so a pair written symmetrically here is drawn in mirror image. DUMMY is one
+# finger with every terminal on the row's supply. A mirrored row gets a second row, its mirror image,
+# above it, so the loads form a cross-coupled quad with every device centred on the pair of rows.
+# A device with nf = 1 is split into fingers of about finger_width.
 ROWS = [
     {"name": "tail", "slots": [["XM0"]], "finger_width": 4.0},
     {"name": "sensors", "slots": [["XMG3"], ["XM11", "XM12"], ["XM13"], ["XM11", "XM12"], ["XMG4"]],
@@ -183,18 +184,17 @@ def interleave(slot, counts):
 
 
 class Row:
-    def __init__(self, polarity, low_vt, dummy_net):
+    def __init__(self, polarity, low_vt):
         self.polarity = polarity
         self.low_vt = low_vt
-        self.dummy_net = dummy_net
         self.islands = []        # (x0, x1, height)
-        self.gates = []          # (x0, x1, net, height)
+        self.gates = []          # (x0, x1, net, height, device)
         self.contacts = []       # (x, net, height)
         self.x = 0.0
         self.node = None
         self.height = None
 
-    def finger(self, gate, left, right, width, length):
+    def finger(self, device, gate, left, right, width, length):
         if self.node != left or self.height != width:
             if self.node is not None:
                 self.close()
@@ -207,7 +207,7 @@ class Row:
             # back up over the end region and make it a shared one
             self.x += SD_INNER - SD_END
             self.contacts[-1] = (self.x - SD_INNER / 2, left, width)
-        self.gates.append((self.x, self.x + length, gate, width))
+        self.gates.append((self.x, self.x + length, gate, width, device))
         self.x += length
         self.contacts.append((self.x + 0.095 + CONTACT / 2, right, width))
         self.x += SD_END
@@ -222,21 +222,23 @@ class Row:
 def build_row(spec, slots, devices, shares, use):
     first = devices[next(n for s in slots for n in s if n != "DUMMY")]
     polarity, low_vt = first["polarity"], first["lvt"]
-    dummy_net = "vdd" if polarity == "p" else "vss"
-    row = Row(polarity, low_vt, dummy_net)
+    supply = "vdd" if polarity == "p" else "vss"
+    row = Row(polarity, low_vt)
     for index, slot in enumerate(slots):
         names = [n for n in slot if n != "DUMMY"]
         if not names:
             template = devices[next(n for s in slots for n in s if n != "DUMMY")]
             width = shares[next(n for s in slots for n in s if n != "DUMMY")]["width"]
             for _ in slot:
-                row.finger(dummy_net, dummy_net, dummy_net, width, template["l"])
+                row.finger("DUMMY", supply, supply, supply, width, template["l"])
             continue
         counts = {}
         for name in dict.fromkeys(names):
             device = devices[name]
             if (device["polarity"], device["lvt"]) != (polarity, low_vt):
                 sys.exit(f"ota.py: {name} is not of the device type of row {spec['name']}")
+            if device["bulk"] != supply:
+                sys.exit(f"ota.py: the body of {name} is {device['bulk']}, but its row taps {supply}")
             counts[name] = shares[name]["counts"][use[name]]
             use[name] += 1
         nets = {frozenset((devices[n]["source"], devices[n]["drain"])) for n in counts}
@@ -254,7 +256,7 @@ def build_row(spec, slots, devices, shares, use):
             order.reverse()
         for name in order:
             other = drain if node == source else source
-            row.finger(devices[name]["gate"], node, other, shares[name]["width"], devices[name]["l"])
+            row.finger(name, devices[name]["gate"], node, other, shares[name]["width"], devices[name]["l"])
             node = other
     row.close()
     return row
@@ -285,7 +287,7 @@ class Drawing:
         self.top.shapes(self.layers[layer]).insert(db.DText(text, db.DTrans(db.DVector(grid(x), grid(y)))))
 
     def contact_column(self, x, y0, y1):
-        """Licons, li1, mcons and a metal 1 stub over a source/drain or tap column from y0 to y1."""
+        """Licons, li1 and mcons of a source/drain from y0 to y1, and the metal 1 extent that covers them."""
         count = int((y1 - y0 - 0.12 - CONTACT) / CONTACT_PITCH + 1e-9) + 1
         span = CONTACT + (count - 1) * CONTACT_PITCH
         start = (y0 + y1 - span) / 2
@@ -329,20 +331,18 @@ def main():
         if spec.get("mirrored"):
             rows.append((spec["name"] + "_mirror", build_row(spec, spec["mirror_slots"], devices, shares, use)))
 
-    # Centre every row on x = 0.
+    # CENTRE THE ROWS
     for _, row in rows:
         shift = -row.x / 2
         row.islands = [(x0 + shift, x1 + shift, h) for x0, x1, h in row.islands]
-        row.gates = [(x0 + shift, x1 + shift, net, h) for x0, x1, net, h in row.gates]
+        row.gates = [(x0 + shift, x1 + shift, *rest) for x0, x1, *rest in row.gates]
         row.contacts = [(x + shift, net, h) for x, net, h in row.contacts]
 
     # NETS THAT NEED A TRUNK
     rows_of = {}
     for name, row in rows:
-        for _, _, net, _ in row.gates:
-            rows_of.setdefault(net, set()).add((name, "gate"))
-        for _, net, _ in row.contacts:
-            rows_of.setdefault(net, set()).add((name, "sd"))
+        for net in [gate[2] for gate in row.gates] + [contact[1] for contact in row.contacts]:
+            rows_of.setdefault(net, set()).add(name)
     trunk_nets = set(ports) | SUPPLIES
     for net, places in rows_of.items():
         if len(places) > 1:
@@ -381,7 +381,7 @@ def main():
         contact_count = {}
         for _, net, _ in row.contacts:
             contact_count[net] = contact_count.get(net, 0) + 1
-        gate_nets = {net for _, _, net, _ in row.gates}
+        gate_nets = {gate[2] for gate in row.gates}
         tap_net = "vss" if row.polarity == "n" else "vdd"
         sd_nets = {net for net, count in contact_count.items()
                    if net != tap_net and (net in trunk_nets or count > 1)}
@@ -432,7 +432,7 @@ def main():
             nwell_boxes.append((x_low - 0.3, y_base - 0.3, x_high + 0.3, diff_y + height + 0.3))
 
         # gates with their contacts above the diffusion
-        for x0, x1, net, h in row.gates:
+        for x0, x1, net, h, _ in row.gates:
             xc = (x0 + x1) / 2
             if x1 - x0 < CONTACT + 0.16:
                 sys.exit(f"ota.py: gates shorter than 0.33 um need a wider contact head than row {name} has")
@@ -456,7 +456,7 @@ def main():
                 drawing.box(MET1, x - STUB / 2, low, x + STUB / 2, max(high, low + 0.35))
 
         for net in nets:
-            xs = [(x0 + x1) / 2 for x0, x1, n, _ in row.gates if n == net]
+            xs = [(x0 + x1) / 2 for x0, x1, n, *_ in row.gates if n == net]
             xs += [x for x, n, _ in row.contacts if n == net and net in sd_nets]
             track(net, track_y[net], xs)
 
