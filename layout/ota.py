@@ -306,14 +306,6 @@ class Drawing:
         self.square(VIA, x, y, VIA_SIZE)
 
 
-def net_side(net):
-    if net in LEFT_TRUNKS:
-        return "left"
-    if net in RIGHT_TRUNKS:
-        return "right"
-    return None
-
-
 def track_key(net):
     return TRACK_ORDER.index(net) if net in TRACK_ORDER else len(TRACK_ORDER)
 
@@ -347,13 +339,12 @@ def main():
     for net, places in rows_of.items():
         if len(places) > 1:
             trunk_nets.add(net)
-    for net in trunk_nets:
-        if net_side(net) is None:
-            sys.exit(f"ota.py: net {net} needs a trunk but has no side channel")
+    for net in sorted(trunk_nets - set(LEFT_TRUNKS + RIGHT_TRUNKS)):
+        sys.exit(f"ota.py: net {net} needs a trunk but has no side channel")
 
     half_width = max(row.x for _, row in rows) / 2 + 0.5
     trunk_x = {}
-    for side, names, sign in (("left", LEFT_TRUNKS, -1), ("right", RIGHT_TRUNKS, 1)):
+    for names, sign in ((LEFT_TRUNKS, -1), (RIGHT_TRUNKS, 1)):
         x = half_width + CHANNEL_GAP
         for net in names:
             width = SUPPLY_TRUNK if net in SUPPLIES else TRUNK
