@@ -31,7 +31,7 @@ iin vin vip dc 0 ac 0.5
 .control
 set num_threads=1
 save vip vin oa_p oa_n
-ac dec 20 10 1g
+ac dec 20 10 10k
 let gain = (v(oa_p) - v(oa_n)) / (v(vip) - v(vin))
 let gain_db_vec = db(gain)
 meas ac gain_db find gain_db_vec at=100
