@@ -6,7 +6,7 @@
 
 xbias vdd 0 ibias vbn iref_dac bias
 riref iref_dac 0 100k
-xota vdd 0 vip vin oa_p oa_n oa_p oa_n vcm vbn ota
+xota vdd 0 vip vin oa_p oa_n oa_p oa_n vcm vbn vbs ota
 
 * LOADS
 * The comparator is idle and the run gates are open, so the pins and their 1 pF hang beyond the

@@ -10,42 +10,67 @@ XM2_1 d2 vin tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 p
 XM2_2 d2 vin tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 XM2_3 d2 vin tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 XM2_4 d2 vin tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-XM0_1 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ six units of the bias mirror, 60 uA
+XM0_1 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ seven units of the bias mirror, 70 uA
 XM0_2 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
 XM0_3 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
 XM0_4 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
 XM0_5 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
 XM0_6 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XM0_7 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
 
 * PPF LOADS
-* Units of W=1.6 L=0.8 keep the diode-node capacitance low, which holds the main-loop phase margin
-* above 60 degrees at every corner. Narrower units gain another degree but cost 5 dB of HD3 at ss_hot.
-XM3_1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ diode, five units, 19 uA
-XM3_2 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
-XM3_3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
-XM3_4 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
-XM3_5 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
-XM4_1 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ matched to XM3
-XM4_2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
-XM4_3 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
-XM4_4 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
-XM4_5 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
-XM7_1 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ three units, alpha = 0.6 of XM3
-XM7_2 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
-XM7_3 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
-XM8_1 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ matched to XM7
-XM8_2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
-XM8_3 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
+* Units of W=0.8 L=0.8 keep the diode-node capacitance low, which holds the main-loop phase margin
+* above 60 degrees at every corner. Half the total width gains another degree but costs 5 dB of HD3 at ss_hot.
+XM3_1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ diode, ten units, 19 uA
+XM3_2 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM3_3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM3_4 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM3_5 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM3_6 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM3_7 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM3_8 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM3_9 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM3_10 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM4_1 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ matched to XM3
+XM4_2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM4_3 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM4_4 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM4_5 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM4_6 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM4_7 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM4_8 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM4_9 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM4_10 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM7_1 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ six units, alpha = 0.6 of XM3
+XM7_2 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM7_3 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM7_4 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM7_5 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM7_6 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM8_1 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ matched to XM7
+XM8_2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM8_3 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM8_4 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM8_5 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM8_6 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
 
 * OUTPUT MIRRORS
-XM5_1 oa_p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ four units, B = 0.8 of XM3
-XM5_2 oa_p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
-XM5_3 oa_p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
-XM5_4 oa_p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
-XM6_1 oa_n d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ matched to XM5, mirrors XM4
-XM6_2 oa_n d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
-XM6_3 oa_n d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
-XM6_4 oa_n d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ unit
+XM5_1 oa_p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ eight units, B = 0.8 of XM3
+XM5_2 oa_p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM5_3 oa_p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM5_4 oa_p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM5_5 oa_p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM5_6 oa_p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM5_7 oa_p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM5_8 oa_p d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM6_1 oa_n d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ matched to XM5, mirrors XM4
+XM6_2 oa_n d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM6_3 oa_n d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM6_4 oa_n d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM6_5 oa_n d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM6_6 oa_n d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM6_7 oa_n d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM6_8 oa_n d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
 
 * OUTPUT SINKS AND CMFB SENSORS
 XM9_1 oa_p vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ eight units at low overdrive, so the sensors steer the sink current
@@ -74,14 +99,17 @@ XM12_3 cs sense_n vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 nf=1 ad=0.145 as
 XM12_4 cs sense_n vss vss sky130_fd_pr__nfet_01v8_lvt L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ unit
 
 * CMFB REPLICA AT VCM
-* One mirror unit from each diode node feeds a quarter-scale copy of the sinks and sensors, so the sinks
-* follow the sources at every corner. XRL raises the replica drain by about 0.14 V, to the output
+* Two mirror units from each diode node feed a quarter-scale copy of the sinks and sensors, so the sinks
+* follow the sources at every corner. XRL_1 and XRL_2 raise the replica drain by about 0.14 V, to the output
 * level, because the mirror units lose 1 % of current for each 0.08 V of extra drain voltage. The DAC
 * returns a quarter of its common-mode sink current into vbs, which the outputs must supply
 * through Rf in normal operation.
-XM15_1 rep d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ one unit of XM5
-XM16_1 rep d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ one unit of XM6
-XRL rep vbs vss sky130_fd_pr__res_high_po w=1 l=54 $ 18 kOhm, 0.14 V at 8 uA
+XM15_1 rep d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ two units, a quarter of XM5
+XM15_2 rep d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM16_1 rep d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ two units, a quarter of XM6
+XM16_2 rep d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XRL_1 rep rep_mid vss sky130_fd_pr__res_high_po w=0.69 l=16 $ 8 kOhm, two straight halves of 0.14 V at 9 uA
+XRL_2 rep_mid vbs vss sky130_fd_pr__res_high_po w=0.69 l=16 $ second half
 XM9R_1 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of XM9 and XM10
 XM9R_2 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 XM9R_3 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
