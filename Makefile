@@ -3,9 +3,15 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 SIM := signoff sim $(CONFIG)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_hot_lv_rc_high,ff_cold_rc_high,ss_hot_rc_low,ss_cold_rc_low
+CORNERS := tt,ss_hot,ss_cold,ff_cold
+CROSSING_BENCHES := open_loop common_mode stability bandwidth power_up calibration
+JOBS ?= 4
 DIRECTED_OFFSETS_NA := -325,-315,-165,-155,-5,5,155,165,315,325
 
-.PHONY: all rtl netlists gds layout-png main test pytest signoff blocks cal-directed power-up-cal-low clean
+.PHONY: all rtl netlists gds layout-png main test pytest signoff blocks cal-directed power-up-cal-low crossings cf-sweep alpha-samples clean
 
 all: rtl netlists gds
 
@@ -44,8 +50,10 @@ test: pytest signoff
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# Every open item is printed whole first, because a signoff run lists only the rows that fail.
 signoff: all
-	signoff run $(CONFIG)
+	@echo "signoff/pending:"; cat signoff/pending; echo
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # RUNS OUTSIDE CI
 cal-directed: all
@@ -64,6 +72,32 @@ power-up-cal-low: all
 	for corner in tt ss_hot ss_cold ff_cold; do \
 		$(SIM) power_up --corner $$corner -j 2 && $(SIM) power_up_late --corner $$corner -j 2 || exit 1; \
 	done > build/power_up_corners.txt; status=$$?; cat build/power_up_corners.txt; exit $$status
+
+# Each block's shortest bench at the crossings of the specification's ranges, once with the drawn
+# core and once more on the schematic for the loops.
+crossings: all
+	status=0; for bench in $(CROSSING_BENCHES); do \
+		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings/$$bench || status=1; \
+	done > build/crossings.txt; \
+	signoff sim $(CROSSINGS) stability bandwidth common_mode --schematic --corner $(CORNERS),$(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+		--out build/crossings/schematic >> build/crossings.txt || status=1; \
+	cat build/crossings.txt; exit $$status
+
+# Cf at -15 % and +15 % (plate length 14.4 um and 19.6 um against 17 um), each in a copy of the tree.
+cf-sweep: all
+	status=0; for length in 14.4 19.6; do \
+		copy=build/cf_sweep/l$$length; rm -rf $$copy; mkdir -p $$copy; \
+		rsync -a --exclude build --exclude .git ./ $$copy/; \
+		sed -i "s/cap_mim_m3_1 w=15 l=17 /cap_mim_m3_1 w=15 l=$$length /" $$copy/cells/feedback.spice; \
+		grep -q "l=$$length " $$copy/cells/feedback.spice || exit 1; \
+		echo "Cf plate length $$length um"; \
+		(cd $$copy && $(MAKE) -s gds >/dev/null && signoff sim $(CONFIG) stability bandwidth --corner $(CORNERS) -j $(JOBS)) || status=1; \
+	done > build/cf_sweep.txt; cat build/cf_sweep.txt; exit $$status
+
+# PPF ratio of each half of the load over 10 mismatch samples at every corner, on the schematic.
+alpha-samples: all
+	signoff sim $(CROSSINGS) alpha --schematic --corner $(CORNERS),$(CROSSING_CORNERS) --samples 10 -j $(JOBS) \
+		--out build/alpha_samples | tee build/alpha_samples.txt
 
 clean:
 	rm -rf build
