@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -25,6 +26,8 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 LVTN = (125, 44)
+POLY_RES = (66, 13)      # marker of the resistor body
+RPM = (86, 20)
 
 # RULES AND PITCHES (um)
 CONTACT = 0.17
@@ -51,6 +54,8 @@ DEVICE_TYPES = {
     "sky130_fd_pr__pfet_01v8": ("p", False),
     "sky130_fd_pr__pfet_01v8_lvt": ("p", True),
 }
+RESISTOR_TYPES = {"sky130_fd_pr__res_high_po"}
+UNIT_NAME = re.compile(r"(.+)_([0-9]+)$")
 
 # PLACEMENT
 # Rows from the bottom up. A slot holds fingers that share both source/drain nets, interleaved, and a
@@ -69,20 +74,39 @@ ROWS = [
      "finger_width": 4.0},
     {"name": "loads", "mirrored": True,
      "slots": [["DUMMY"], ["XM5"], ["XM3", "XM7"], ["XM15", "XM16"], ["XM4", "XM8"], ["XM6"], ["DUMMY"]],
-     "mirror_slots": [["DUMMY"], ["XM6"], ["XM4", "XM8"], ["DUMMY", "DUMMY"], ["XM3", "XM7"], ["XM5"],
+     "mirror_slots": [["DUMMY"], ["XM6"], ["XM4", "XM8"], ["XM16", "XM15"], ["XM3", "XM7"], ["XM5"],
                       ["DUMMY"]],
      "finger_width": 1.0},
     {"name": "pull_up", "slots": [["XMG5"], ["XMG6"]], "finger_width": 1.0},
 ]
 
+# MATCHED DEVICES
+# Every device of a group must have its fingers centred on the same point.
+COMMON_CENTROID = [
+    ["XM1", "XM2"],
+    ["XM3", "XM4", "XM5", "XM6", "XM7", "XM8", "XM15", "XM16"],
+    ["XM9", "XM10", "XM9R"],
+    ["XM11", "XM12", "XM13"],
+]
+CENTROID_TOLERANCE = 0.005
+
+# POLY RESISTORS
+# Straight p+ poly resistors standing side by side right of the trunks, listed from the trunks outward.
+# The end with a trunk is at the bottom. Top ends on a common net are strapped on metal 1.
+RESISTORS = ["XRL_2", "XRL_1"]
+RES_HEAD = 2.16          # poly past the body at each end: the contact slot and 0.08 um around it
+RES_SLOT = 0.19          # licon slot width, 2.0 um long
+RES_GAP = 0.80
+RES_MARGIN = 1.50        # from the outer trunk
+
 # TRUNKS
 # Side channel of every net that leaves its row, innermost first. d1 and d2, and oa_p and oa_n, take
 # the same place on opposite sides.
 LEFT_TRUNKS = ["d1", "oa_p", "tail", "csr", "sg", "vip", "sense_p", "vbn", "vss"]
-RIGHT_TRUNKS = ["d2", "oa_n", "vbs", "cs", "vin", "sense_n", "vcm", "vdd"]
+RIGHT_TRUNKS = ["d2", "oa_n", "vbs", "rep", "cs", "vin", "sense_n", "vcm", "vdd"]
 SUPPLIES = {"vdd", "vss"}
 QUIET_NEIGHBOURS = {"d1", "d2", "oa_p", "oa_n"}
-TRACK_ORDER = ["d1", "d2", "vdd", "vss", "vbs", "tail", "oa_p", "oa_n", "cs", "csr", "sg", "sg_mid", "vip",
+TRACK_ORDER = ["d1", "d2", "vdd", "vss", "vbs", "rep", "tail", "oa_p", "oa_n", "cs", "csr", "sg", "sg_mid", "vip",
                "vin", "sense_p", "sense_n", "vcm", "vbn"]
 MIRROR_SWAP = {"d1": "d2", "d2": "d1", "oa_p": "oa_n", "oa_n": "oa_p", "vip": "vin", "vin": "vip",
                "sense_p": "sense_n", "sense_n": "sense_p"}
@@ -102,7 +126,8 @@ def read_netlist(path):
         elif line.strip() and not line.lstrip().startswith("*"):
             lines.append(line.strip())
     ports = None
-    devices = {}
+    instances = {}
+    resistors = {}
     inside = False
     for line in lines:
         words = line.split()
@@ -113,32 +138,73 @@ def read_netlist(path):
             inside = False
         elif inside and words[0][0] in "Xx":
             name = words[0]
-            nets = words[1:5]
-            model = words[5]
+            if len(words) > 4 and words[4] in RESISTOR_TYPES:
+                params = parameters(name, words[5:])
+                if words[3] != "vss":
+                    sys.exit(f"ota.py: the body of {name} is {words[3]}, but resistors sit on the vss substrate")
+                resistors[name] = {"ends": (words[1], words[2]), "body": words[3],
+                                   "w": params["w"], "l": params["l"]}
+                continue
+            model = words[5] if len(words) > 5 else None
             if model not in DEVICE_TYPES:
                 sys.exit(f"ota.py: {name} has model {model}, which the script cannot draw")
-            params = {}
-            for word in words[6:]:
-                key, _, value = word.partition("=")
-                params[key.lower()] = float(value)
+            params = parameters(name, words[6:])
+            nets = words[1:5]
             polarity, low_vt = DEVICE_TYPES[model]
-            devices[name] = {
+            instances[name] = {
                 "drain": nets[0], "gate": nets[1], "source": nets[2], "bulk": nets[3],
-                "polarity": polarity, "lvt": low_vt,
+                "model": model, "polarity": polarity, "lvt": low_vt,
                 "w": params["w"], "l": params["l"], "nf": int(params.get("nf", 1)),
             }
     if ports is None:
         sys.exit(f"ota.py: no subcircuit {CELL} in {path}")
-    return ports, devices
+    return ports, merge_units(instances), resistors
 
 
-def check_placement(devices):
-    placed = set()
+def parameters(name, words):
+    params = {}
+    for word in words:
+        key, _, value = word.partition("=")
+        try:
+            params[key.lower()] = float(value)
+        except ValueError:
+            sys.exit(f"ota.py: {name} has a parameter {word} that is not a number")
+    return params
+
+
+def merge_units(instances):
+    """Instances BASE_1 ... BASE_n of one unit become device BASE with n fingers of the unit."""
+    groups = {}
+    devices = {}
+    for name, instance in instances.items():
+        match = UNIT_NAME.match(name)
+        if match:
+            groups.setdefault(match.group(1), {})[int(match.group(2))] = instance
+        else:
+            devices[name] = instance
+    for base, members in groups.items():
+        if base in devices:
+            sys.exit(f"ota.py: {base} is both a device and the name of a group of units")
+        if sorted(members) != list(range(1, len(members) + 1)):
+            sys.exit(f"ota.py: units of {base} are not numbered 1 to {len(members)}: {sorted(members)}")
+        unit = members[1]
+        for index, member in sorted(members.items()):
+            if member["nf"] != 1:
+                sys.exit(f"ota.py: unit {base}_{index} has nf={member['nf']}, but a unit is one finger")
+            if member != unit:
+                different = sorted(key for key in unit if member[key] != unit[key])
+                sys.exit(f"ota.py: unit {base}_{index} differs from {base}_1 in {', '.join(different)}")
+        devices[base] = dict(unit, w=unit["w"] * len(members), nf=len(members))
+    return devices
+
+
+def check_placement(devices, resistors):
+    placed = set(RESISTORS)
     for row in ROWS:
         for slot in row["slots"] + row.get("mirror_slots", []):
             placed.update(name for name in slot if name != "DUMMY")
-    missing = sorted(set(devices) - placed)
-    unknown = sorted(placed - set(devices))
+    missing = sorted(set(devices) - placed) + sorted(set(resistors) - placed)
+    unknown = sorted(placed - set(devices) - set(resistors))
     if missing or unknown:
         sys.exit(f"ota.py: devices without a place: {missing}; placed names not in the netlist: {unknown}")
 
@@ -306,13 +372,51 @@ class Drawing:
         self.square(VIA, x, y, VIA_SIZE)
 
 
+def check_centroids(centres):
+    for group in COMMON_CENTROID:
+        points = {}
+        for name in group:
+            xs = [x for x, _ in centres[name]]
+            ys = [y for _, y in centres[name]]
+            points[name] = (sum(xs) / len(xs), sum(ys) / len(ys))
+        x0, y0 = points[group[0]]
+        for name, (x, y) in points.items():
+            if abs(x - x0) > CENTROID_TOLERANCE or abs(y - y0) > CENTROID_TOLERANCE:
+                sys.exit(f"ota.py: centroid of {name} at ({x:.3f}, {y:.3f}) is off that of {group[0]} "
+                         f"at ({x0:.3f}, {y0:.3f})")
+        print(f"ota.py: {' '.join(group)} centred at ({x0:.3f}, {y0:.3f})")
+
+
+def draw_resistor(drawing, x, y, width, length):
+    """Poly, marker and contact heads of a straight res_high_po; returns its top and the metal 1 of both heads."""
+    # The kit's l runs from slot to slot, and Magic measures the body between the heads and adds 0.16 um.
+    top = y + length - 0.16 + 2 * RES_HEAD
+    drawing.box(POLY, x, y, x + width, top)
+    drawing.box(POLY_RES, x, y + RES_HEAD - 0.08, x + width, top - RES_HEAD + 0.08)
+    drawing.box(NPC, x - 0.095, y - 0.095, x + width + 0.095, top + 0.095)
+    heads = []
+    for y0 in (y, top - RES_HEAD):
+        xc = x + width / 2
+        drawing.box(LICON, xc - RES_SLOT / 2, y0 + 0.08, xc + RES_SLOT / 2, y0 + RES_HEAD - 0.08)
+        drawing.box(LI, x, y0, x + width, y0 + RES_HEAD)
+        count = int((RES_HEAD - 0.12 - CONTACT) / MCON_PITCH + 1e-9) + 1
+        span = CONTACT + (count - 1) * MCON_PITCH
+        start = y0 + (RES_HEAD - span) / 2
+        for i in range(count):
+            drawing.square(MCON, xc, start + CONTACT / 2 + i * MCON_PITCH, CONTACT)
+        head = (x + 0.05, start - 0.06, x + width - 0.05, start + span + 0.06)
+        drawing.box(MET1, *head)
+        heads.append(head)
+    return top, heads
+
+
 def track_key(net):
     return TRACK_ORDER.index(net) if net in TRACK_ORDER else len(TRACK_ORDER)
 
 
 def main():
-    ports, devices = read_netlist(NETLIST)
-    check_placement(devices)
+    ports, devices, resistors = read_netlist(NETLIST)
+    check_placement(devices, resistors)
     shares = finger_shares(devices)
 
     # ROWS OF FINGERS
@@ -339,6 +443,8 @@ def main():
     for net, places in rows_of.items():
         if len(places) > 1:
             trunk_nets.add(net)
+    for name in RESISTORS:
+        trunk_nets.update(net for net in resistors[name]["ends"] if net in rows_of)
     for net in sorted(trunk_nets - set(LEFT_TRUNKS + RIGHT_TRUNKS)):
         sys.exit(f"ota.py: net {net} needs a trunk but has no side channel")
 
@@ -353,6 +459,7 @@ def main():
             x += width / 2 + TRUNK_PITCH - TRUNK
     drawing = Drawing()
     trunk_span = {}
+    centres = {}
 
     def track(net, y, xs):
         """A metal 2 track at y joining the stubs at xs, and the net's trunk if it has one."""
@@ -423,8 +530,9 @@ def main():
             nwell_boxes.append((x_low - 0.3, y_base - 0.3, x_high + 0.3, diff_y + height + 0.3))
 
         # gates with their contacts above the diffusion
-        for x0, x1, net, h, _ in row.gates:
+        for x0, x1, net, h, device in row.gates:
             xc = (x0 + x1) / 2
+            centres.setdefault(device, []).append((xc, diff_y + h / 2))
             if x1 - x0 < CONTACT + 0.16:
                 sys.exit(f"ota.py: gates shorter than 0.33 um need a wider contact head than row {name} has")
             drawing.box(POLY, x0, diff_y - 0.13, x1, gate_y + CONTACT / 2 + 0.08)
@@ -453,6 +561,38 @@ def main():
 
         y_base = max(track_y.values()) + TRACK / 2 + ROW_GAP
 
+    check_centroids(centres)
+
+    # POLY RESISTORS
+    x = max(trunk_x[net] + (SUPPLY_TRUNK if net in SUPPLIES else TRUNK) / 2 for net in RIGHT_TRUNKS) + RES_MARGIN
+    y = 0.0
+    tops = {}
+    outline = []
+    for index, name in enumerate(RESISTORS):
+        resistor = resistors[name]
+        width, length = resistor["w"], resistor["l"]
+        ends = [net for net in resistor["ends"] if net in trunk_nets]
+        if len(ends) != 1:
+            sys.exit(f"ota.py: {name} needs exactly one end on a trunk, not {ends}")
+        bottom_net = ends[0]
+        top_net = next(net for net in resistor["ends"] if net != bottom_net)
+        end, (bottom, top) = draw_resistor(drawing, x, y, width, length)
+        via_y = y + 0.08 + (index + 0.5) * (RES_HEAD - 0.16) / len(RESISTORS)
+        drawing.via(x + width / 2, via_y)
+        track(bottom_net, via_y, [x + width / 2])
+        tops.setdefault(top_net, []).append(top)
+        outline.append((x, y, x + width, end))
+        x += width + RES_GAP
+    for net, heads in tops.items():
+        if len(heads) < 2:
+            sys.exit(f"ota.py: the top end {net} of a resistor joins nothing")
+        drawing.box(MET1, min(h[0] for h in heads), min(h[1] for h in heads),
+                    max(h[2] for h in heads), max(h[3] for h in heads))
+    x0, y0 = min(b[0] for b in outline), min(b[1] for b in outline)
+    x1, y1 = max(b[2] for b in outline), max(b[3] for b in outline)
+    drawing.box(PSDM, x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+    drawing.box(RPM, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+
     # N-WELL OVER THE PMOS ROWS
     if nwell_boxes:
         drawing.box(NWELL, min(b[0] for b in nwell_boxes), min(b[1] for b in nwell_boxes),
@@ -472,7 +612,8 @@ def main():
 
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     drawing.layout.write(GDS)
-    print(f"ota.py: {len(devices)} devices, {sum(len(r.gates) for _, r in rows)} fingers, wrote {os.path.relpath(GDS, ROOT)}")
+    print(f"ota.py: {len(devices)} devices, {sum(len(r.gates) for _, r in rows)} fingers, {len(resistors)} resistors, "
+          f"wrote {os.path.relpath(GDS, ROOT)}")
 
 
 if __name__ == "__main__":
