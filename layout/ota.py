@@ -63,7 +63,8 @@ UNIT_NAME = re.compile(r"(.+)_([0-9]+)$")
 # interleaved in reverse, so a pair written symmetrically here is drawn in mirror image. DUMMY is one
 # finger with every terminal on the row's supply. A mirrored row gets a second row, its mirror image,
 # above it, so the loads form a cross-coupled quad with every device centred on the pair of rows.
-# A device with nf = 1 is split into fingers of about finger_width.
+# Unit instances BASE_1 ... BASE_n are one device BASE here, drawn as one finger a unit. A single device with
+# nf = 1 is split into fingers of about finger_width.
 ROWS = [
     {"name": "tail", "slots": [["XM0"]], "finger_width": 4.0},
     {"name": "sensors", "slots": [["XMG3"], ["XM11", "XM12"], ["XM13"], ["XM11", "XM12"], ["XMG4"]],
@@ -576,12 +577,12 @@ def main():
             sys.exit(f"ota.py: {name} needs exactly one end on a trunk, not {ends}")
         bottom_net = ends[0]
         top_net = next(net for net in resistor["ends"] if net != bottom_net)
-        end, (bottom, top) = draw_resistor(drawing, x, y, width, length)
+        poly_top, (bottom, top) = draw_resistor(drawing, x, y, width, length)
         via_y = y + 0.08 + (index + 0.5) * (RES_HEAD - 0.16) / len(RESISTORS)
         drawing.via(x + width / 2, via_y)
         track(bottom_net, via_y, [x + width / 2])
         tops.setdefault(top_net, []).append(top)
-        outline.append((x, y, x + width, end))
+        outline.append((x, y, x + width, poly_top))
         x += width + RES_GAP
     for net, heads in tops.items():
         if len(heads) < 2:
