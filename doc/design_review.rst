@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and read only the requirements, the locked limits and the plan. A second reading of the plan later added cases S1 to S3. Each row gives the failing case, its severity, what we changed, and the test or run that now covers it.
+The plan was reviewed before design work by reviewers who had no part in it and read only the requirements, the locked limits and the plan. A second reading of the plan later added cases S1 to S3. The landed circuit was then run at corners, crossings and mismatch draws that CI did not use (L1 to L8), and the plan for the drawn core and the model was read once more (F1 to F5). Each row gives the failing case, its severity, what we changed, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - S1
      - No bench judges the binding rows with the extracted OTA core, so a layout that costs 4 degrees of margin at ff_cold would go unseen.
      - serious
-     - Not built yet. The drawn core, its configuration of kind analog and the binding-row benches on the extracted netlist are in pending (ota_layout).
-     - None yet.
+     - The OTA with its CMFB is drawn by layout/ota.py and carries its layout key in signoff/birch_column.toml, so every binding row runs on the extracted core at every corner.
+     - signoff/ota.toml (DRC in Magic and KLayout, LVS, the OTA gain on the extracted core), and every row of signoff/birch_column.toml.
    * - S2
      - The start-up row passed with the guard missing, because the cal gates tie the inputs to vcm during reset. With vcm arriving late, the loop closes from 0 V.
      - serious
@@ -67,3 +67,68 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - cal_en high at reset release starts calibration. The synchronizer and the edge history reset to 0.
      - The RTL bench in tests/ (case with cal_en high through reset).
+   * - L1
+     - pm_main_deg was 57.0 at ff, 85 C, 1.71 V with res and cap low (58.7 at ff_cold), and the drawn core's wiring costs 3 to 4 degrees at the fast corners.
+     - serious
+     - The PPF pole was the loss. The loads are now units of W=0.8 L=0.8, a quarter of the old gate area at the same W/L, and the tail is seven bias units (70 uA). Cf stays 0.5 pF, so the bandwidth at high res and cap holds.
+     - Row phase_margin_main on the extracted core at every corner, and ``make crossings``, which runs the loops on the schematic at the four corners and the crossings.
+   * - L2
+     - The output common mode sat 19 mV to 39 mV below vcm, which was most of the start-up figure.
+     - serious
+     - Two causes. The replica devices were scaled by width, and the kit's corner shift depends on instance width, so the replica ratio moved by 4 %. The outputs also supply the DAC's common-mode sink current (63 I_u) through Rf. Every ratioed device is now a repeated unit, the DAC returns a quarter of its common-mode current into the replica, and a poly resistor lifts the replica drain to the output level.
+     - Row output_common_mode (at most 10 mV) at every corner, and ``make crossings``.
+   * - L3
+     - The power-up bench fed ibias from an ideal source, so no run showed a bias that rises with vdd or arrives late.
+     - moderate
+     - The bench current ramps with vdd in the start-up runs. A third copy with cal held low gets its current 20 us after vdd.
+     - Rows start_up and late_bias_start_up at every corner.
+   * - L4
+     - The logic bridges drove 1.8 V at every corner.
+     - moderate
+     - The bridges drive the corner's vdd and switch at vdd/2.
+     - Row logic_levels at every corner.
+   * - L5
+     - Both offsets were referred to 40 kΩ, while R_t is 33.7 kΩ at ff_cold and 46.6 kΩ at ss_hot.
+     - moderate
+     - The calibration bench measures R_t in the same transient with a 4 uA column-current step after cal_done and refers both offsets to it.
+     - Rows offset_after_calibration and offset_before_calibration, and ``make cal-directed`` at tt, ss_hot and ff_cold, which reads back every injected offset within 5 %.
+   * - L6
+     - The DAC unit moved from 8.7 nA to 11.7 nA over corners because the reference diode was one wide device.
+     - moderate
+     - The reference is built from the unit device.
+     - Row dac_unit_current at every corner.
+   * - L7
+     - The open_loop bench printed alpha from device probes, which the extracted core does not have.
+     - moderate
+     - Alpha is printed by its own bench on the schematic, outside CI. The open_loop bench prints only node figures.
+     - ``make alpha-samples`` (10 samples at every corner and crossing).
+   * - L8
+     - A drawn core that joined sense_p to oa_p inside would close the CMFB loop for good.
+     - moderate
+     - sense_p and sense_n are pins of their own in the layout, joined to oa_p and oa_n in the top.
+     - Row phase_margin_cmfb on the extracted core, and LVS of the drawn core.
+   * - F1
+     - A fault in the drawn core stops being caught once the simulated netlist comes from the GDS.
+     - serious
+     - The fault dead_start_up_guard patches layout/ota.py as well as cells/ota.spice and redraws the GDS.
+     - The faults check of signoff/birch_column.toml.
+   * - F2
+     - thd_error_db cannot catch a circuit fault, because the model is fitted to the faulty circuit in the same run.
+     - serious
+     - Not built yet. The model and its fitted-figure rows are listed in signoff/pending.
+     - None yet.
+   * - F3
+     - A copy whose bench current arrives 20 us late would fail the locked start-up figure at its 20 us reading.
+     - moderate
+     - The late-bias copy is a bench of its own (power_up_late), read 10 us after its current arrives, and out_error_mv keeps its definition.
+     - Row late_bias_start_up at every corner.
+   * - F4
+     - Referring the offset to the corner's R_t cannot fail at tt, where the calibrated-offset row runs.
+     - moderate
+     - The directed cases run at ss_hot and ff_cold as well and read back their injected offset.
+     - ``make cal-directed``.
+   * - F5
+     - A logic bench without a corner would drive a model with typed-in parameters.
+     - moderate
+     - Not built yet. The logic bench waits for the model and is listed in signoff/pending.
+     - None yet.
