@@ -1,9 +1,9 @@
-dac unit bench: sink per code, centring unit, major carry
+dac unit bench: sink per code, centring unit, major carry over 10 mismatch seeds
 
 * CORNER
-* Edit the section, temperature and supply together. tt_mm with .option seed gives one mismatch draw.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.option seed=1
+* Edit the section, temperature and supply together. The deck sets no .option seed, because on every
+* mc_source it would override the seed that the control block gives.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 .temp 27
 .param supply=1.8
 
@@ -38,64 +38,80 @@ Xdac vdd 0 iref inp inn cal cal_b trim0 trim1 trim2 trim3 trim4 trim5
 
 .control
 set num_threads=1
-op
-let high = v(vdd)
-if length(high) = 0
-  echo "error: no operating point"
-  quit 1
-end
-set high = "$&high"
+set total = 0
+set square = 0
 
-* SINK PER CODE
-* Differential sink is the current taken from inn minus the current taken from inp.
-foreach code 0 31 32 63
-  foreach bit 0 1 2 3 4 5
-    let level = $high * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
-    let level_b = $high - level
-    alter vtrim$bit dc = $&level
-    alter vtrim{$bit}_b dc = $&level_b
-  end
+foreach seed 1 2 3 4 5 6 7 8 9 10
+  setseed $seed
+  mc_source
   op
-  let sink = i(vinp) - i(vinn)
-  if length(sink) = 0
-    echo "error: no operating point at code $code"
+  let high = v(vdd)
+  if length(high) = 0
+    echo "error: no operating point at seed $seed"
     quit 1
   end
-  set sink_$code = "$&sink"
-  let sink_na = sink * 1e9
-  echo "sink_na_$code = $&sink_na"
-  let lowest = v(xdac.sink0)
-  foreach bit 1 2 3 4 5
-    if v(xdac.sink$bit) lt lowest
-      let lowest = v(xdac.sink$bit)
+  set high = "$&high"
+
+  * SINK PER CODE
+  * Differential sink is the current taken from inn minus the current taken from inp.
+  foreach code 0 31 32 63
+    foreach bit 0 1 2 3 4 5
+      let level = $high * (floor($code / 2^$bit) - 2 * floor($code / 2^($bit + 1)))
+      let level_b = $high - level
+      alter vtrim$bit dc = $&level
+      alter vtrim{$bit}_b dc = $&level_b
     end
+    op
+    let sink = i(vinp) - i(vinn)
+    if length(sink) = 0
+      echo "error: no operating point at seed $seed, code $code"
+      quit 1
+    end
+    set sink_$code = "$&sink"
+    let lowest = v(xdac.sink0)
+    foreach bit 1 2 3 4 5
+      if v(xdac.sink$bit) lt lowest
+        let lowest = v(xdac.sink$bit)
+      end
+    end
+    echo "lowest_drain_v_{$seed}_$code = $&lowest"
   end
-  echo "lowest_drain_v_$code = $&lowest"
+
+  * CENTRING UNIT
+  * Taken at code 63, where every bit sinks from inn, so inp carries only the centring unit.
+  let inp_off = -i(vinp)
+  set inp_off = "$&inp_off"
+  let gate = v(iref)
+  echo "gate_v_$seed = $&gate"
+  alter vcal dc = $high
+  alter vcal_b dc = 0
+  op
+  let centring_na = (-i(vinp) - $inp_off) * 1e9
+  echo "centring_na_$seed = $&centring_na"
+
+  * STEPS
+  let lsb = ($sink_63 - $sink_0) / 63
+  let carry = $sink_32 - $sink_31
+  let lsb_na = lsb * 1e9
+  let carry_na = carry * 1e9
+  echo "lsb_na_$seed = $&lsb_na"
+  echo "carry_na_$seed = $&carry_na"
+  if lsb lt 10n or lsb gt 30n
+    echo "error: code step out of range at seed $seed"
+    quit 1
+  end
+  let total = $total + carry_na
+  let square = $square + carry_na^2
+  set total = "$&total"
+  set square = "$&square"
 end
 
-* CENTRING UNIT
-* Taken at code 63, where every bit sinks from inn, so inp carries only the centring unit.
-let inp_off = -i(vinp)
-set inp_off = "$&inp_off"
-let gate = v(iref)
-echo "gate_v = $&gate"
-alter vcal dc = $high
-alter vcal_b dc = 0
-op
-let centring_na = (-i(vinp) - $inp_off) * 1e9
-echo "centring_na = $&centring_na"
-
-* STEPS
-let lsb = ($sink_63 - $sink_0) / 63
-let carry = $sink_32 - $sink_31
-let lsb_na = lsb * 1e9
-let carry_na = carry * 1e9
-echo "lsb_na = $&lsb_na"
-echo "carry_na = $&carry_na"
-if lsb lt 10n or lsb gt 30n
-  echo "error: code step out of range"
-  quit 1
-end
+* CARRY SPREAD
+* Sample sigma over the 10 seeds.
+let carry_mean_na = $total / 10
+let carry_sigma_na = sqrt(($square - 10 * carry_mean_na^2) / 9)
+echo "carry_mean_na = $&carry_mean_na"
+echo "carry_sigma_na = $&carry_sigma_na"
 quit 0
 .endc
 .end
