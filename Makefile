@@ -45,7 +45,13 @@ cal-directed: all
 blocks:
 	mkdir -p build/spiceinit
 	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > build/spiceinit/.spiceinit
-	cd benches/blocks && for deck in comparator dac; do SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit ngspice -b $$deck.sp || exit 1; done | tee $(CURDIR)/build/blocks.txt
+	rm -f build/blocks.txt
+# Each deck writes to the log before it is shown, because a pipe into tee would hide a failing deck's status.
+	cd benches/blocks && for deck in comparator dac; do \
+	  SPICE_USERINIT_DIR=$(CURDIR)/build/spiceinit ngspice -b $$deck.sp > $(CURDIR)/build/blocks_$$deck.txt; status=$$?; \
+	  cat $(CURDIR)/build/blocks_$$deck.txt | tee -a $(CURDIR)/build/blocks.txt; \
+	  [ $$status -eq 0 ] || exit 1; \
+	done
 
 power-up-cal-low: all
 	for corner in tt ss_hot ss_cold ff_cold; do $(SIM) power_up --corner $$corner || exit 1; done | tee build/power_up_corners.txt

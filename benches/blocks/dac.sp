@@ -112,6 +112,10 @@ let carry_mean_na = $total / 10
 let carry_sigma_na = sqrt(($square - 10 * carry_mean_na^2) / 9)
 echo "carry_mean_na = $&carry_mean_na"
 echo "carry_sigma_na = $&carry_sigma_na"
+if carry_sigma_na gt 5
+  echo "error: major carry sigma above 5 nA"
+  quit 1
+end
 quit 0
 .endc
 .end
