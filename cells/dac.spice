@@ -1,8 +1,9 @@
 .subckt dac vdd vss iref inp inn cal cal_b trim0 trim1 trim2 trim3 trim4 trim5 trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b
 
 * REFERENCE
-* The diode is 100 separate units, so it shares the units' narrow-width shift at every corner and each unit
-* copies 1/100 of the 1 uA reference. A single wide diode moved I_u from 8.6 nA at ss to 12.2 nA at ff_cold.
+* The diode is 100 separate units, so it has the units' narrow-width shift at every corner. A unit then carries
+* 1.026/100 of the 1 uA reference, a little more than 1/100 because its drain sits at 0.9 V and the diode's at
+* 0.54 V. The gate line carries 12 pF, so its time constant is 0.56 us at tt and 0.64 us at ss_hot.
 XREF_1 iref iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 XREF_2 iref iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 XREF_3 iref iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
