@@ -73,6 +73,10 @@ if length(sink) = 0
   echo "error: no operating point at code 63"
   quit 1
 end
+if v(trim0_i) lt $high / 2 or v(trim5_i) lt $high / 2
+  echo "error: code 63 not applied"
+  quit 1
+end
 
 * The two codes are 126 units of I_d apart.
 let i_unit_na = (sink - $sink_0) / 126 * 1e9
