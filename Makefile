@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_hot_lv_rc_high,ff_cold_rc_high,ss_hot_rc_low,ss_cold_rc_low
 CORNERS := tt,ss_hot,ss_cold,ff_cold
-CROSSING_BENCHES := open_loop common_mode stability bandwidth power_up calibration
+CROSSING_BENCHES := open_loop common_mode stability bandwidth power_up dac_unit calibration
 JOBS ?= 4
 DIRECTED_OFFSETS_NA := -325,-315,-165,-155,-5,5,155,165,315,325
 
