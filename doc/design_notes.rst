@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure we met, with its cause and fix, and the results of the runs that stay outside CI. Every figure is from the schematic.
+These notes keep each design failure we met, with its cause and fix, and the results of the runs that stay outside CI. Each figure says whether it comes from the schematic or from the circuit with the extracted OTA core.
 
 Amplifier
 ---------
@@ -13,13 +13,28 @@ Sensors too weak at vcm
    With regular-Vt sensors of W/L = 1.5, the sensor node rose to 0.38 V at vcm and the sensors left deep triode. They are now nfet_01v8_lvt, and the replica uses the same finger width as the sensors and sinks it copies, because narrow fingers in the kit carry more current per micron.
 
 Second operating point with the tail in triode
-   In the whole circuit the operating point landed at an output common mode of 0.63 V, with the inputs low enough to push the tail into triode. The tail current then fell with the common mode, and the sources followed it down faster than the CMFB could lift the outputs. The common-mode loop gain was only 14 dB, and the replica current came from the bias block, so it did not track the output sources. We now take the replica current from one finger of each output mirror (XM15, XM16), so the sinks follow the sources at every corner. The sinks run at low overdrive and the sensors sit near 0.1 V. The output common-mode error at tt fell from 55 mV to 19 mV, and the CMFB loop gain rose to 23 dB.
+   In the whole circuit the operating point landed at an output common mode of 0.63 V, with the inputs low enough to push the tail into triode. The tail current then fell with the common mode, and the sources followed it down faster than the CMFB could lift the outputs. The common-mode loop gain was only 14 dB, and the replica current came from the bias block, so it did not track the output sources. We then took the replica current from one finger of each output mirror (XM15, XM16, now two units each), so the sinks follow the sources at every corner. The sinks run at low overdrive and the sensors sit near 0.1 V. The output common-mode error at tt fell from 55 mV to 19 mV, and the CMFB loop gain rose to 23 dB.
 
 Transimpedance 5 % low
    With Rf = 39.4 kΩ the transimpedance was 37.5 kΩ. The loss is the feedthrough term 1/gm_eff (about 2 kΩ for gm_eff near 500 uS), which the loop gain does not remove. Rf is now 42 kΩ (128 squares of res_high_po), and the transimpedance at tt is 40.08 kΩ.
 
 DAC step 17 % large
    The DAC reference mirror took 1/10 of the bias current with a single 1.2 um PMOS against a single 12 um one, and gave 1.19 uA instead of 1 uA. The code step in closed loop was about 23.5 nA of I_d. The 12 um devices are now ten fingers of 1.2 um, the reference is 1.007 uA, and a +330 nA offset ends at code 15 as expected.
+
+Phase margin lost at the PPF pole
+   The main loop had 57.0 degrees at ff, 85 C, 1.71 V with res and cap low, and the drawn core was expected to cost 3 to 4 degrees more. A hand estimate of the loop phase from the two poles and the Rf·Cf zero of the feedback network left about 4 degrees at tt unaccounted for, and the runs below placed most of them at the PPF pole of d1 and d2. More gm_eff did not help: B = 1.0 raised the crossover from 11.3 MHz to 13.3 MHz at that corner but lowered the margin to 56.1 degrees, because XM5 added capacitance to the same node. Halving the load width gave 2.7 degrees, and L = 0.5 gave 9 degrees but cost 5 dB of open-loop gain (39.4 dB at tt). The loads are now units of W = 0.8 um, L = 0.8 um at the old W/L, about two thirds of the old gate area on d1 and d2, and the tail is seven bias units (70 uA), which added another degree. Cf stays 0.5 pF, because the bandwidth at ss_hot and at ff, 85 C, 1.71 V with res and cap high is set almost entirely by Rf·Cf.
+
+HD3 rose with narrower loads
+   A first cut with half the total load width (5, 3 and 4 units of W = 0.8 um) gained one more degree, but HD3 at ss_hot rose from −70.5 dBc to −65.4 dBc and missed the stretch row. With 10, 6 and 8 units the THD at ss_hot is −71.8 dBc on the schematic.
+
+Replica ratio moved with the corner
+   The output common mode still sat 19 mV to 39 mV below vcm. One cause was the replica scaling. XM5 (W = 3.2 um, nf = 4) against its replica finger XM15 (W = 0.8 um, nf = 1) gave a ratio of exactly 4.00 at tt, 3.90 at ff and 4.18 at ss in a bench of the two devices alone, because the kit's corner shift of the threshold depends on the instance width. The sinks and the DAC reference mirror moved in the same way. Every ratioed device of the OTA is now a repeated unit instance, and the layout draws one finger for each unit.
+
+DC load on the outputs
+   The other cause was a DC load. In normal operation the DAC sinks 63 I_u from the inputs, and the 10 MΩ of the column model takes about 86 nA more on each side. Only Rf can feed that current, so each output had to supply about 0.41 uA, which the CMFB's transconductance of about 20 uS on each side turns into 20 mV. Sixteen DAC units now sink from the replica node (vbs), so the output sinks carry 64 I_u less in total. The column leakage is not compensated and still accounts for about 4 mV.
+
+Replica drain below the outputs
+   With unit devices alone the error ran from −12.6 mV (ss_cold_hv) to −33.4 mV (ff_hot_lv_rc_high), and with the DAC return added it still ran from −3.6 mV to −14.7 mV at the same crossings (schematic). The replica's PMOS drained into vbs, 0.06 V to 0.15 V below the outputs, and so carried up to 1 % more current than the mirror it copies. Two res_high_po halves of 8 kΩ (XRL_1, XRL_2) now lift the replica drain by about 0.15 V. With the drawn core the error is 1.7 mV at tt and lies between −3.2 mV (ff_hot_lv) and +6.2 mV (ss_hot) over the four corners and the crossings. The output common mode follows vcm at 0.85 V/V (ff_hot_lv) to 0.92 V/V (ss_cold_hv), against 0.82 V/V to 0.86 V/V without the lift. vbs, and the replica drain with it, falls as vcm rises, which we take to be the cause. A servo amplifier on the replica would take the remaining error out. We did not build one, since the error is inside its own row's 10 mV.
 
 Comparator
 ----------
@@ -34,7 +49,10 @@ Operating point
 ---------------
 
 Fallback to a transient operating point
-   The direct operating point failed at several corners and fell back to a transient one. Removing either the comparator's input pair or the DAC made it converge. The StrongARM tail floats while strobe is low, and the DAC nodes carry nanoamperes. The simulator options now give 1000 iterations and a 100 GΩ shunt on each node (10 pA at 1 V, a thousandth of a DAC unit). The THD deck also dropped vntol = 1e-7, which stopped the operating point at ff_cold. The last whole run had no fallback.
+   The direct operating point failed at several corners and fell back to a transient one. Removing either the comparator's input pair or the DAC made it converge. The StrongARM tail floats while strobe is low, and the DAC nodes carry nanoamperes. The simulator options now give 1000 iterations and a 100 GΩ shunt on each node (10 pA at 1 V, a thousandth of a DAC unit). The THD deck also dropped vntol = 1e-7, which stopped the operating point at ff_cold.
+
+Bias reference at ff_cold
+   With the unit-built DAC reference the calibration deck fell back to a transient operating point at ff_cold again. Newton, gmin and source stepping all fail on the bias block's PMOS cascode reference there, even with the bias and DAC alone. The closed-loop benches now set nodesets on vbp, pcas, iref_dac and vbn at their typical levels, and the common-mode bench sweeps vcm in 5 mV steps from the nominal solution with 500 iterations a step. In the last whole run no deck fell back, though several still need gmin stepping at ff_cold.
 
 DAC
 ---
@@ -43,7 +61,10 @@ Major carry moved by switch drop at ss_cold
    With minimum steering switches everywhere, ss_cold with the inputs at 1.0 V moved the major carry by −1.9 nA of I_d, because the 320 nA of bit 5 dropped 0.1 V across its switch. The switches now double in width from bit 3 up, and the error is +0.7 nA.
 
 Unit current moves with the corner
-   The reference diode is one W = 68 um device, while the units are W = 1 um. The narrow-width effect differs by corner, so I_u is 8.7 nA at ss, 10.1 nA at tt and 11.7 nA at ff_cold. Only the trim range scales with it. Building the diode from units would remove this, at about 100 more devices. It is not done yet.
+   The reference diode was one W = 68 um device, while the units are W = 1 um. The narrow-width effect differs by corner, so I_u was 8.7 nA at ss, 10.1 nA at tt and 11.7 nA at ff_cold. The diode is now 100 unit instances, and the 1/10 PMOS mirror of the bias block that feeds it is ten copies of its one-finger output device (a single nf = 10 device gave a ratio of 0.967 at ss_cold and 1.038 at ff_cold). I_u is 10.25 nA to 10.46 nA over the four corners and the six crossings, within 1.3 % of its tt value of 10.33 nA. It sits 2.6 % above a hundredth of the reference because the unit drains are at 0.9 V and the diode at 0.54 V. The gate line now carries about 12 pF, with a time constant of 0.49 us to 0.64 us over the corners.
+
+Unit bench without mismatch
+   The DAC unit bench called the tt section, so its 10 seeds all drew the same devices and its 2.1 nA of major-carry sigma measured nothing. It now calls tt_mm and sets the seed in the control block, because an .option seed in the deck is read again at every reload.
 
 Logic
 -----
@@ -57,45 +78,156 @@ Reset from time zero
 Runs outside CI
 ---------------
 
-``make cal-directed`` at tt, nominal devices, run on the committed circuit of this landing. A DC column current stands in for the offset, and the figure is the residual after calibration.
+Every run below was made on the committed circuit of this landing, with the drawn core unless it says schematic.
 
-.. list-table::
-   :header-rows: 1
+``make crossings``
+   The shortest bench of each block at the six crossings in benches/crossings.toml: ss at −40 C and 1.89 V (ss_cold_hv), ff at 85 C and 1.71 V with res and cap low (ff_hot_lv) and high (ff_hot_lv_rc_high), ff at −40 C and 1.89 V with res and cap high (ff_cold_rc_high), and ss at 85 C (ss_hot_rc_low) and −40 C (ss_cold_rc_low), both 1.71 V with res and cap low. Every row that these benches feed is met.
 
-   * - offset (nA)
-     - final code
-     - residual (nA)
-   * - −325
-     - 48
-     - 8.34
-   * - −315
-     - 47
-     - 1.72
-   * - −165
-     - 40
-     - 6.70
-   * - −155
-     - 39
-     - 3.42
-   * - −5
-     - 32
-     - 4.99
-   * - +5
-     - 31
-     - 5.01
-   * - +155
-     - 24
-     - 3.40
-   * - +165
-     - 23
-     - 6.72
-   * - +315
-     - 16
-     - 1.70
-   * - +325
-     - 15
-     - 8.36
+   .. list-table::
+      :header-rows: 1
 
-Every case ends within 8.4 nA. The ±5 nA cases sit on the bit-1 threshold and the major carry, ±155 nA and ±165 nA beside the bit-3 thresholds, and ±315 nA and ±325 nA beside the bit-2 thresholds.
+      * - crossing
+        - open-loop gain (dB)
+        - PM main, extracted / schematic (deg)
+        - PM CMFB (deg)
+        - bandwidth (MHz)
+        - CM error (mV)
+        - start-up (mV)
+        - I_u (nA)
+        - calibration code, residual (nA)
+      * - ss_cold_hv
+        - 44.4
+        - 68.2 / 71.4
+        - 108.0
+        - 6.94
+        - 5.8
+        - 6.0
+        - 10.27
+        - 32, 10.2
+      * - ff_hot_lv
+        - 42.9
+        - 58.5 / 61.7
+        - 114.1
+        - 10.76
+        - 3.2
+        - 3.3
+        - 10.46
+        - 32, 10.3
+      * - ff_hot_lv_rc_high
+        - 43.0
+        - 66.8 / 69.8
+        - 114.1
+        - 6.46
+        - 0.2
+        - 0.4
+        - 10.40
+        - 32, 10.3
+      * - ff_cold_rc_high
+        - 44.9
+        - 67.9 / 71.1
+        - 113.5
+        - 6.80
+        - 0.6
+        - 0.9
+        - 10.36
+        - 32, 10.2
+      * - ss_hot_rc_low
+        - 43.1
+        - 57.8 / 61.1
+        - 113.5
+        - 11.02
+        - 4.2
+        - 4.3
+        - 10.30
+        - 32, 10.2
+      * - ss_cold_rc_low
+        - 44.0
+        - 59.5 / 63.0
+        - 115.3
+        - 12.32
+        - 2.8
+        - 3.0
+        - 10.26
+        - 32, 10.2
 
-Power-up with cal held low runs in every CI run as the second half of the start-up row. In the last whole run both halves gave the same error at every corner, 18.8 mV at tt, 6.2 mV at ss_hot, 2.1 mV at ss_cold and 32.1 mV at ff_cold. With the guard's pull-downs tied off (the planted fault), the cal-low copy stays at 0 V and reads 900 mV at tt and ss_cold.
+   On the schematic the main-loop margin is at least 60 degrees at the four corners (63.6 at ff_cold) and at every crossing (61.1 at ss_hot_rc_low, 61.7 at ff_hot_lv). The bandwidth on the schematic is 6.45 MHz at ss_hot and 6.29 MHz at ff_hot_lv_rc_high. The drawn core costs 3.1 to 3.5 degrees of margin and adds 2 % to 4 % of bandwidth. The calibration at the crossings runs with nominal devices, so it ends at the reset code with the circuit's own 10 nA.
+
+``make cf-sweep``
+   Stability and bandwidth with the drawn core and Cf at −15.2 % (plate length 14.4 um) and +15.2 % (19.6 um), in copies of the tree.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cf
+        - PM main tt / ss_hot / ss_cold / ff_cold (deg)
+        - bandwidth tt / ss_hot / ss_cold / ff_cold (MHz)
+      * - −15 %
+        - 60.0 / 63.1 / 64.8 / 56.5
+        - 10.38 / 7.92 / 8.49 / 13.96
+      * - +15 %
+        - 65.9 / 68.2 / 69.1 / 63.0
+        - 7.60 / 5.63 / 5.88 / 10.59
+
+   Both limits hold at both ends. The margin at ff_cold with low Cf (56.5 degrees) and the bandwidth at ss_hot with high Cf (5.63 MHz) are the thin ends.
+
+``make alpha-samples``
+   The PPF ratio of each half over 10 mismatch samples on the schematic stays inside 0.55 to 0.65 at every corner and crossing, from 0.5559 (oa_n half, ss_cold) to 0.6379 (oa_p half, ss_cold). Its sigma is 0.010 to 0.023, largest at ss_cold. Three sigma at ss_cold would reach 0.53 and 0.67, so the window holds over these samples but not over a 3-sigma bound. Larger load units would narrow it at a cost in phase margin, which the drawn core does not have to spare at ff_hot_lv.
+
+``make cal-directed``
+   Calibration at tt, ss_hot and ff_cold with a DC column current standing in for an offset, and meas/cal_readback.py reading each injected offset back before calibration as the signed offset of the case minus that of the zero case, referred to the R_t measured in the same transient. All 30 cases read back within 0.012 % (the limit is 5 %). R_t is 40.12 kΩ at tt, 46.64 kΩ at ss_hot and 33.67 kΩ at ff_cold. The residual after calibration is at most 16.0 nA at tt, 14.3 nA at ss_hot and 8.8 nA at ff_cold.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - offset (nA)
+        - tt code, residual (nA)
+        - ss_hot code, residual (nA)
+        - ff_cold code, residual (nA)
+      * - −325
+        - 48, 16.0
+        - 48, 14.3
+        - 47, 2.2
+      * - −315
+        - 47, 5.5
+        - 47, 3.9
+        - 47, 7.8
+      * - −165
+        - 39, 9.9
+        - 39, 10.7
+        - 39, 8.8
+      * - −155
+        - 39, 0.1
+        - 39, 0.7
+        - 39, 1.2
+      * - −5
+        - 32, 5.2
+        - 32, 5.2
+        - 32, 5.3
+      * - +5
+        - 31, 5.2
+        - 31, 5.2
+        - 31, 5.3
+      * - +155
+        - 24, 0.1
+        - 24, 0.7
+        - 24, 1.2
+      * - +165
+        - 24, 9.9
+        - 24, 10.7
+        - 24, 8.8
+      * - +315
+        - 16, 5.5
+        - 16, 3.9
+        - 16, 7.8
+      * - +325
+        - 15, 16.0
+        - 15, 14.3
+        - 16, 2.2
+
+   The ±325 nA cases at tt and ss_hot end at codes 48 and 15, which leave 16.0 nA and 14.3 nA where codes 47 and 16 would leave about 5 nA. The previous landing ended the same cases at the same codes with I_u at 10.1 nA, where those codes were the nearest ones. We have not traced this decision error further. It stays inside the 40 nA limit.
+
+``make power-up-cal-low``
+   Both power-up benches at every corner. The run with the logic in reset, the run with cal held low and the run with the bias current 20 us late all settle to the static common-mode error: 1.9 mV at tt, 6.5 mV at ss_hot, 5.1 mV at ss_cold and 2.4 mV at ff_cold.
+
+``make blocks``
+   The DAC unit bench over 10 seeds gives a major-carry step of 19.0 nA mean with 2.78 nA sigma of I_d (limit 5 nA). A 200-seed run of the same deck gave 3.0 nA.

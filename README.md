@@ -2,7 +2,7 @@
 
 birch_column is a fully differential transimpedance amplifier on SKY130 that reads one column of an analog in-memory-compute array. It turns a differential column current of up to ±10 uA into ±0.4 V (R_t = 40 kΩ) around the bench common-mode voltage, at 1.71 V to 1.89 V and −40 C to 85 C. The amplifier is a single-stage OTA whose gain comes from partial positive feedback in cross-coupled PMOS loads. At power-up a SAR search trims its offset through a 6-bit current DAC at the inputs, with the open-loop OTA as the preamplifier of a StrongARM comparator.
 
-This is the first cut. Every analog block is in transistors and works together, and the calibration logic runs inside ngspice. No block is drawn yet, so every figure below comes from the schematic.
+Every analog block is in transistors, and the calibration logic runs inside ngspice. The OTA with its CMFB, replica and start-up guard is drawn by a klayout.db script as a common-centroid core, and every row of the whole circuit is simulated with that extracted core in place of its schematic. The other blocks are still simulated from their schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -16,6 +16,7 @@ inp ---+--/\/\/\/----+-- outn (pin) --[tg run]-- oa_n
        +-- vin  +-------+
 inn ---+   (mirror image: Rf and Cf from inn to outp, run gate to oa_p, cal gate to vcm)
        +-- dac: 6 binary NMOS sinks steered to inp or inn <-- trim[5:0]
+           common-mode return (16 I_u) --> ota replica (vbs)
 bias <-- ibias          sar_cal: clk, rst_n, cal_en, comp --> cal, equalize, strobe, trim[5:0], cal_done
 ```
 
@@ -40,38 +41,53 @@ The analog top (`cells/birch_column.spice`) takes `cal`, `equalize`, `strobe` an
 
 ## Results
 
-All figures come from `signoff run signoff/birch_column.toml` on the schematic, with estimated wire loads, 1 pF on each output and the 2 pF column model. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, −40 C, res and cap high) and ff_cold (1.89 V, −40 C, res and cap low).
+Each cell gives the schematic figure, then the figure with the extracted OTA core. The schematic figures come from `signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit --schematic`, and the extracted ones from `signoff run signoff/birch_column.toml`, both on the committed circuit with estimated wire loads between blocks, 1 pF on each output and the 2 pF column model. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, −40 C, res and cap high) and ff_cold (1.89 V, −40 C, res and cap low).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| transimpedance (kΩ) | 38 to 42 at tt | 40.08 | | | |
-| transfer linearity (% of 0.8 V) | ≤ 0.25 | 0.105 | 0.166 | 0.128 | 0.067 |
-| open-loop gain (dB) | ≥ 40 | 45.1 | 44.0 | 45.4 | 46.1 |
-| THD, 1 MHz, 16 uA pp (dBc) | ≤ −60 (stretch −66) | −77.3 | −70.5 | −83.9 | −84.8 |
-| bandwidth (MHz) | ≥ 5 | 9.03 | 6.72 | 7.02 | 12.46 |
-| phase margin, main loop (deg) | ≥ 55 | 61.9 | 64.7 | 66.4 | 58.7 |
-| phase margin, CMFB loop (deg) | ≥ 55 | 113.9 | 113.3 | 113.9 | 114.0 |
-| offset after calibration, 10 samples (nA) | ≤ 40 at tt | 12.5 (worst) | | | |
-| offset before calibration, 10 samples (nA) | reported | 91.4 (worst) | | | |
-| calibration time (us) | ≤ 5 | 4.43 | 4.43 | 4.43 | 4.43 |
-| noise, 1 kHz to 5 MHz (nA rms) | ≤ 8 (stretch 6) | 3.11 | 3.35 | | |
-| supply current (uA) | ≤ 300 at tt | 109.3 | | | |
-| start-up, output error (mV) | ≤ 50 | 18.8 | 6.2 | 2.1 | 32.1 |
+| transimpedance (kΩ) | 38 to 42 at tt | 40.11 / 40.11 | | | |
+| transfer linearity (% of 0.8 V) | ≤ 0.25 | 0.103 / 0.103 | 0.162 / 0.163 | 0.126 / 0.127 | 0.066 / 0.067 |
+| open-loop gain (dB) | ≥ 40 | 44.0 / 44.0 | 43.2 / 43.2 | 44.1 / 44.1 | 44.8 / 44.8 |
+| THD, 1 MHz, 16 uA pp (dBc) | ≤ −60 (stretch −66) | −78.8 / −78.7 | −71.8 / −71.8 | −83.6 / −81.9 | −86.5 / −86.2 |
+| THD over 5 mismatch samples (dBc) | ≤ −60 | | −70.3 / −70.8 (worst) | | |
+| bandwidth (MHz) | ≥ 5 | 8.61 / 8.89 | 6.45 / 6.64 | 6.81 / 6.99 | 11.80 / 12.22 |
+| phase margin, main loop (deg) | ≥ 55 | 66.6 / 63.4 | 69.2 / 66.1 | 70.8 / 67.4 | 63.6 / 60.2 |
+| phase margin, CMFB loop (deg) | ≥ 55 | 113.5 / 113.2 | 110.8 / 110.5 | 111.8 / 111.5 | 115.1 / 114.6 |
+| offset after calibration, 10 samples (nA) | ≤ 40 at tt | 15.5 / 11.4 (worst) | | | |
+| offset before calibration, 10 samples (nA) | reported | 128.4 / 84.5 (worst) | | | |
+| calibration time (us) | ≤ 5 | 4.43 / 4.43 | 4.43 / 4.43 | 4.43 / 4.43 | 4.43 / 4.43 |
+| noise, 1 kHz to 5 MHz (nA rms) | ≤ 8 (stretch 6) | 3.05 / 3.05 | 3.33 / 3.34 | | |
+| supply current (uA) | ≤ 300 at tt | 126.8 / 126.8 | | | |
+| start-up, output error (mV) | ≤ 50 | 1.9 / 1.9 | 6.5 / 6.5 | 5.1 / 5.1 | 2.4 / 2.4 |
+| start-up with the bias 20 us late (mV) | ≤ 50 (own row) | 1.9 / 1.9 | 6.5 / 6.5 | 5.1 / 5.1 | 2.4 / 2.4 |
+| output common-mode error (mV) | ≤ 10 (own row) | 1.7 / 1.7 | 6.2 / 6.2 | 4.9 / 4.9 | 2.2 / 2.2 |
+| DAC unit current (nA) | 9.82 to 10.84 (own row) | 10.33 | 10.27 | 10.25 | 10.41 |
+| logic levels, error (mV) | ≤ 10 (own row) | 0.34 | 0.34 | 0.34 | 0.34 |
 | logic reset, unknown outputs | 0 | 0 | | | |
 
-The PPF ratio alpha = gm7/gm3, printed by the open_loop bench, is 0.599 to 0.601 at the four corners (nominal devices).
+The DAC unit and the logic levels do not involve the OTA, so each has one figure. The mismatch samples draw differently on the schematic and on the extracted core, whose fingers are separate devices, so the sampled rows differ between the two columns by more than the others.
+
+The drawn core has its own configuration, `signoff/ota.toml`, with zero DRC errors in Magic and KLayout, an LVS match and the OTA's gain alone on the extracted netlist (`signoff run signoff/ota.toml`):
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| OTA gain alone (dB), schematic / extracted | ≥ 40 | 43.9 / 43.9 | 43.1 / 43.1 | 44.0 / 44.0 | 44.8 / 44.8 |
+
+The core is 73.3 um × 62.9 um (4610 um²). Magic extracts 35.6 fF on d1, 35.2 fF on d2, 29.2 fF on oa_p and 28.9 fF on oa_n. `doc/ota_layout.png` shows it.
+
+![OTA core](doc/ota_layout.png)
 
 Noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's res_high_po model has no voltage coefficient, so the simulated THD leaves out the resistor's own nonlinearity.
 
-The Verilog-A model, the logic bench around it, the logic's OpenROAD flow and the drawn OTA core are not built yet. Their rows stand in `signoff/pending` with everything else that is open, and CI prints that list.
+The Verilog-A model, the logic bench around it, the logic's OpenROAD flow and the datasheet are not built yet. Their rows stand in `signoff/pending` with everything else that is open, and CI prints that list.
 
 ## Running it
 
-Required tools: `signoff` (the project's sign-off command, installed on the machine), ngspice 45, Icarus Verilog 13 (the one on PATH; ngspice's d_cosim can't load a file from Icarus 12), GNU make and Python 3 with numpy, scipy, matplotlib and pytest. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+Required tools: `signoff` (the project's sign-off command, installed on the machine, which runs Magic, netgen and KLayout itself), ngspice 45, Icarus Verilog 13 (the one on PATH; ngspice's d_cosim can't load a file from Icarus 12), GNU make, a Python 3 with the klayout module for the layout script (`$PYTHON_EXE` on this machine), and Python 3 with numpy, scipy, matplotlib and pytest. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make main     # closed-loop triangle at tt: prints the transimpedance, writes build/transfer_tt.png
-make test     # pytest on the measurement scripts and the logic, then signoff run, whole
+make test     # pytest, then the pending list and signoff run, whole, on every configuration in signoff/
 ```
 
 `bash .ci/run` installs make and the Python packages and then runs `make test`. A whole CI run, from a clean clone with an empty HOME, took 59 s to 69 s of wall time on 8 cores over three runs, against a target of 30 minutes.
@@ -80,9 +96,14 @@ Runs outside CI, each recorded in `doc/design_notes.rst`:
 
 | target | what it runs |
 |---|---|
-| `make cal-directed` | calibration at tt with a DC column current standing in for an offset beside the bit-1, bit-2 and bit-3 thresholds and at the major carry |
-| `make power-up-cal-low` | the power-up bench at every corner, which also prints the run with cal held low |
-| `make blocks` | the comparator and DAC unit benches |
+| `make cal-directed` | calibration at tt, ss_hot and ff_cold with a DC column current standing in for an offset beside the bit-1, bit-2 and bit-3 thresholds and at the major carry, and the read-back of each injected offset |
+| `make power-up-cal-low` | both power-up benches at every corner |
+| `make blocks` | the comparator and DAC unit benches, the DAC over 10 mismatch seeds |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, with the drawn core, and the loops on the schematic |
+| `make cf-sweep` | stability and bandwidth with Cf at −15 % and +15 % at the four corners |
+| `make alpha-samples` | the PPF ratio of each half of the load over 10 mismatch samples at every corner and crossing, on the schematic |
+
+The crossing corners are in `benches/crossings.toml`, which includes the configuration and adds them.
 
 `doc/transfer_tt.png` is a copy of the plot that `make main` writes.
 
@@ -91,9 +112,10 @@ Runs outside CI, each recorded in `doc/design_notes.rst`:
 | folder | contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE; `birch_column.spice` is the top, included by the benches |
+| layout/ | `ota.py`, which draws the OTA core into build/gds/ota.gds, and `plot.py`, which draws doc/ota_layout.png |
 | rtl/ | `sar_cal.sv` |
 | benches/ | ngspice decks of the rows, the column model, unit benches in `blocks/`, and the generated `column_open.spice` with its generator |
-| meas/ | THD and transfer measurement, and the transfer plot |
-| signoff/ | configuration, the copy of the locked limits, and `pending` |
+| meas/ | THD, transfer and offset read-back measurement, and the transfer plot |
+| signoff/ | the two configurations, the copies of the locked limits, and `pending` |
 | tests/ | pytest files, `cases/` (our own inputs) and `faults/` (planted bugs) |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and the plots |
