@@ -36,7 +36,8 @@ xbt50 trim5 vss vss vdd vdd trim5_ib sky130_fd_sc_hd__inv_1
 xbt51 trim5_ib vss vss vdd vdd trim5_i sky130_fd_sc_hd__inv_1
 
 * ESTIMATED WIRE LOADS
-* Estimates for the first floorplan (about 100 um of metal 2 per net at 0.1 fF/um, more on the long runs).
+* Routing between blocks, estimated for the first floorplan (about 100 um of metal 2 per net at 0.1 fF/um,
+* more on the long runs). The OTA core's own wiring comes from its extraction, so no estimate sits inside it.
 cw_inp inp vss 20f
 cw_inn inn vss 20f
 cw_oap oa_p vss 15f
