@@ -90,7 +90,7 @@ make main     # closed-loop triangle at tt: prints the transimpedance, writes bu
 make test     # pytest, then the pending list and signoff run, whole, on every configuration in signoff/
 ```
 
-`bash .ci/run` installs make and the Python packages and then runs `make test`. A whole CI run, from a clean clone with an empty HOME, took 59 s to 69 s of wall time on 8 cores over three runs, against a target of 30 minutes.
+`bash .ci/run` installs make and the Python packages and then runs `make test`. A whole CI run, from a clean clone with an empty HOME, took 4 min 35 s of wall time on 8 cores, against a target of 30 minutes. Most of it is the whole-circuit configuration and its two planted faults.
 
 Runs outside CI, each recorded in `doc/design_notes.rst`:
 
