@@ -2,7 +2,7 @@
 * INPUT PAIR AND TAIL
 * Every ratioed device in this cell is built from repeated unit instances. The kit shifts the threshold
 * by instance width at the slow and fast corners, so a W=3.2 nf=4 device carries 3.90 to 4.18 times a W=0.8 one.
-XM1_1 d1 vip tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm about 340 uS at 31 uA, 32 um2 for flicker; four units for the common centroid
+XM1_1 d1 vip tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm about 360 uS at 35 uA, 32 um2 for flicker; four units for the common centroid
 XM1_2 d1 vip tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 XM1_3 d1 vip tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 XM1_4 d1 vip tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
@@ -21,7 +21,7 @@ XM0_7 tail vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 
 * PPF LOADS
 * Units of W=0.8 L=0.8 keep the diode-node capacitance low, which holds the main-loop phase margin
 * above 60 degrees at every corner. Half the total width gains another degree but costs 5 dB of HD3 at ss_hot.
-XM3_1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ diode, ten units, 19 uA
+XM3_1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ diode, ten units, 22 uA
 XM3_2 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
 XM3_3 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
 XM3_4 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
