@@ -1,6 +1,7 @@
 CONFIG := signoff/birch_column.toml
 PYTHON ?= python3
 IVERILOG ?= iverilog
+OPENVAF ?= openvaf
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 SIM := signoff sim $(CONFIG)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -11,9 +12,9 @@ CROSSING_BENCHES := open_loop common_mode stability bandwidth power_up dac_unit 
 JOBS ?= 4
 DIRECTED_OFFSETS_NA := -325,-315,-165,-155,-5,5,155,165,315,325
 
-.PHONY: all rtl netlists gds layout-png main test pytest signoff blocks cal-directed power-up-cal-low crossings cf-sweep alpha-samples clean
+.PHONY: all rtl osdi netlists gds layout-png main test pytest signoff blocks cal-directed power-up-cal-low crossings cf-sweep alpha-samples clean
 
-all: rtl netlists gds
+all: rtl osdi netlists gds
 
 # LOGIC
 build/sar_cal.vvp: rtl/sar_cal.sv
@@ -25,6 +26,13 @@ build/sar_reset.vvp: benches/sar_reset.sv rtl/sar_cal.sv
 	$(IVERILOG) -g2012 -o $@ $^
 
 rtl: build/sar_cal.vvp build/sar_reset.vvp
+
+# MODEL
+build/model/birch_column.osdi: model/birch_column.va
+	mkdir -p build/model
+	$(OPENVAF) $< -o $@
+
+osdi: build/model/birch_column.osdi
 
 # DRAWN OTA CORE
 # The script runs in about a second, so the GDS is always redrawn.

@@ -1,0 +1,95 @@
+import math
+
+import numpy as np
+
+
+class FitError(Exception):
+    """Block data from which a model parameter cannot be fitted."""
+
+
+def _checked(x, y, least):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.ndim != 1:
+        raise FitError("sweep and response differ in length")
+    if len(x) < least:
+        raise FitError(f"{len(x)} points, {least} needed")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise FitError("the data hold a value that is not a number")
+    if np.any(np.diff(x) <= 0):
+        raise FitError("the sweep does not rise monotonically")
+    return x, y
+
+
+def zero_crossing(x, y):
+    x, y = _checked(x, y, 2)
+    sign = np.sign(y)
+    crossings = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
+    if len(crossings) == 0:
+        raise FitError("the response never crosses zero")
+    if len(crossings) > 1 and not np.all(np.diff(crossings) == 1):
+        raise FitError("the response crosses zero more than once")
+    k = crossings[0]
+    if y[k] == y[k + 1]:
+        return x[k]
+    return x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+
+
+def transconductance(v_id, i_od, v_fit):
+    """gm_eff, its cubic term k3 (i = gm (v + k3 v^3) about the offset) and the input offset."""
+    v_id, i_od = _checked(v_id, i_od, 7)
+    v_zero = zero_crossing(v_id, i_od)
+    inside = np.abs(v_id - v_zero) <= v_fit * (1 + 1e-9)
+    if np.count_nonzero(inside) < 7:
+        raise FitError(f"fewer than 7 points within {v_fit:g} V of the offset")
+    cubic, square, linear, constant = np.polyfit(v_id[inside] - v_zero, i_od[inside], 3)
+    if not linear > 0:
+        raise FitError(f"the transconductance {linear:g} S is not positive")
+    return {"gm_eff": linear, "k3": cubic / linear, "vos": -v_zero}
+
+
+def output_conductance(v_od, i_od):
+    """r_out and the cubic term of the output conductance, from i_od = -(v + k3 v^3) / r_out."""
+    v_od, i_od = _checked(v_od, i_od, 7)
+    cubic, square, linear, constant = np.polyfit(v_od, i_od, 3)
+    if not linear < 0:
+        raise FitError(f"the output conductance {-linear:g} S is not positive")
+    return {"r_out": -1 / linear, "k3_out": cubic / linear}
+
+
+def capacitance(freq, admittance, at):
+    """Capacitance from the imaginary part of an admittance at the listed frequency nearest to 'at'."""
+    freq = np.asarray(freq, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if len(freq) == 0 or len(freq) != len(admittance):
+        raise FitError("no admittance data")
+    k = int(np.argmin(np.abs(np.log(freq / at))))
+    if abs(math.log(freq[k] / at)) > math.log(1.5):
+        raise FitError(f"no frequency near {at:g} Hz")
+    return admittance[k].imag / (2 * math.pi * freq[k])
+
+
+def single_pole(freq, response, low, high):
+    """Pole frequency of a one-pole fit to the phase of a response between low and high."""
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    band = (freq >= low) & (freq <= high)
+    if np.count_nonzero(band) < 2:
+        raise FitError(f"fewer than 2 points from {low:g} Hz to {high:g} Hz")
+    lag = -np.angle(response[band] / response[0])
+    if np.any(lag <= 0) or np.any(lag >= math.pi / 2):
+        raise FitError("the phase lag leaves 0 to 90 degrees in the band")
+
+    # Least squares of tan(lag) = f / f_p through the origin
+    slope = np.sum(freq[band] * np.tan(lag)) / np.sum(freq[band] ** 2)
+    return 1 / slope
+
+
+def ppf_ratio(gm_cross, gm_diode):
+    if not gm_diode > 0:
+        raise FitError(f"the diode transconductance {gm_diode:g} S is not positive")
+    return gm_cross / gm_diode
+
+
+def thd_error(thd_model, thd_transistors):
+    return abs(thd_model - thd_transistors)

@@ -1,0 +1,27 @@
+* OTA, bias and DAC held at the closed-loop operating point
+vdd vdd 0 {vdd}
+vcm vcm 0 0.9
+vbias_sup bias_sup 0 {vdd}
+ib bias_sup ibias 10u
+
+xbias vdd 0 ibias vbn iref_dac bias
+xdac vdd 0 iref_dac vip vin 0 vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd cm_return dac
+xota vdd 0 vip vin oa_p oa_n oa_p oa_n vcm vbn cm_return ota
+cw_vbn vbn 0 20f
+
+* INPUT AND OUTPUT HOLDS
+vd vd 0 dc 0 ac 0
+vo vo 0 dc 0 ac 0
+bip drive_p 0 v = 0.9 + v(vd) / 2
+bin drive_n 0 v = 0.9 - v(vd) / 2
+vmip drive_p vip 0
+vmin drive_n vin 0
+bop hold_p 0 v = 0.9 + v(vo) / 2
+bon hold_n 0 v = 0.9 - v(vo) / 2
+vmp oa_p hold_p 0
+vmn oa_n hold_n 0
+
+* DIODE-NODE PROBES
+* Current sources on the OTA's own nets d1 and d2, for the PPF node's admittance
+idp 0 xota.d1 dc 0 ac 0
+idn 0 xota.d2 dc 0 ac 0
