@@ -60,7 +60,7 @@ def expand(path, replace, skip, seen=()):
         if number == 0 and path.suffix == ".sp":
             continue
         if not match:
-            lines.append(line)
+            lines.append(line.replace("$ROOT", str(ROOT)))
             continue
         target = match.group(1).strip("\"'")
         target = replace.get(target, target)

@@ -23,9 +23,22 @@ module sar_cal (
     DONE
   } phase_t;
 
-  localparam logic [1:0] SETTLE_LAST   = 2'd3;  // 4 cycles of input settling
-  localparam logic [1:0] HALF_BIT_LAST = 2'd2;  // 3 cycles equalized, 3 integrating
-  localparam logic [5:0] TRIM_MIDSCALE = 6'b100000;
+  localparam logic [2:0] SETTLE_LAST    = 3'd3;  // 4 cycles of input settling
+  localparam logic [2:0] INTEGRATE_LAST = 3'd1;  // 2 cycles, strobe in the second
+  localparam logic [5:0] TRIM_MIDSCALE  = 6'b100000;
+
+  // The step into bit k's trial moves I_d by 2^k I_u, and the inputs settle with Rf and the
+  // 2 pF column (about 120 ns). The larger steps get longer equalized trials, so that the
+  // residue left at the strobe stays below a sixth of I_u.
+  function automatic logic [2:0] trial_last(input logic [5:0] mask);
+    case (mask)
+      6'b010000: trial_last = 3'd6;
+      6'b001000: trial_last = 3'd5;
+      6'b000100: trial_last = 3'd4;
+      6'b000010: trial_last = 3'd3;
+      default:   trial_last = 3'd2;  // bit 5 follows the settle phase
+    endcase
+  endfunction
 
   // CAL_EN SYNCHRONIZER
   // The synchronizer and the edge history reset to 0, so cal_en held high
@@ -47,45 +60,45 @@ module sar_cal (
 
   // NEXT STATE
   phase_t     phase, phase_next;
-  logic [1:0] count, count_next;
+  logic [2:0] count, count_next;
   logic [5:0] bit_mask, bit_mask_next;
   logic [5:0] trim_next;
 
   always_comb begin
     phase_next    = phase;
-    count_next    = count + 2'd1;
+    count_next    = count + 3'd1;
     bit_mask_next = bit_mask;
     trim_next     = trim;
 
     // A cal_en edge restarts the search from any phase
     if (start) begin
       phase_next    = START;
-      count_next    = 2'd0;
+      count_next    = 3'd0;
       bit_mask_next = TRIM_MIDSCALE;
       trim_next     = TRIM_MIDSCALE;
     end else begin
       case (phase)
         START: begin
           phase_next = SETTLE;
-          count_next = 2'd0;
+          count_next = 3'd0;
         end
         SETTLE:
           if (count == SETTLE_LAST) begin
             phase_next = TRIAL;
-            count_next = 2'd0;
+            count_next = 3'd0;
           end
         TRIAL:
-          if (count == HALF_BIT_LAST) begin
+          if (count == trial_last(bit_mask)) begin
             phase_next = INTEGRATE;
-            count_next = 2'd0;
+            count_next = 3'd0;
           end
         INTEGRATE:
-          if (count == HALF_BIT_LAST) begin
+          if (count == INTEGRATE_LAST) begin
             // comp = 1 (oa_p above oa_n) clears the trial bit, and the next
             // lower bit is set for its own trial.
             trim_next     = (comp ? trim & ~bit_mask : trim) | (bit_mask >> 1);
             bit_mask_next = bit_mask >> 1;
-            count_next    = 2'd0;
+            count_next    = 3'd0;
             if (bit_mask == 6'b000001)
               phase_next = FINISH;
             else
@@ -95,7 +108,7 @@ module sar_cal (
           phase_next = DONE;
         default: begin  // IDLE, DONE
           phase_next = phase;
-          count_next = 2'd0;
+          count_next = 3'd0;
         end
       endcase
     end
@@ -108,7 +121,7 @@ module sar_cal (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase    <= IDLE;
-      count    <= 2'd0;
+      count    <= 3'd0;
       bit_mask <= TRIM_MIDSCALE;
       trim     <= TRIM_MIDSCALE;
       cal      <= 1'b1;
@@ -124,7 +137,7 @@ module sar_cal (
                   (phase_next == TRIAL) || (phase_next == INTEGRATE);
       equalize <= (phase_next == START) || (phase_next == SETTLE) ||
                   (phase_next == TRIAL);
-      strobe   <= (phase_next == INTEGRATE) && (count_next == HALF_BIT_LAST);
+      strobe   <= (phase_next == INTEGRATE) && (count_next == INTEGRATE_LAST);
       cal_done <= (phase_next == DONE);
     end
 

@@ -13,7 +13,7 @@ COSIM_IMAGE = pathlib.Path("build") / "sar_cal.vvp"  # as named in the deck
 
 BENCH_CASES = 25
 COSIM_CODE = 37
-COSIM_TIME_US = 4.431  # cal_en at 0.52 us, cal_done 45 clock edges later
+COSIM_TIME_US = 4.831  # cal_en at 0.52 us, cal_done 49 clock edges later
 COSIM_TIME_TOLERANCE_US = 0.02
 TIMEOUT_S = 120
 
@@ -105,7 +105,7 @@ def test_bench_passes(tmp_path):
 
 @pytest.mark.parametrize("original, replacement", [
     ("(comp ? trim & ~bit_mask : trim)", "(comp ? trim : trim & ~bit_mask)"),
-    ("(count_next == HALF_BIT_LAST)", "(count_next == 2'd1)"),
+    ("(count_next == INTEGRATE_LAST)", "(count_next == 3'd0)"),
     ("      cal      <= 1'b1;", "      cal      <= 1'b0;"),
     ("      cal_en_sync <= 2'b00;\n      cal_en_seen <= 1'b0;",
      "      cal_en_sync <= 2'b11;\n      cal_en_seen <= 1'b1;"),

@@ -5,7 +5,7 @@ module sar_cal_tb;
   localparam int PERIOD          = 100;  // 10 MHz
   localparam int INPUT_SKEW      = 30;   // inputs change this long after a rising edge
   localparam int LATENCY         = 3;    // edges from cal_en to the first calibration cycle
-  localparam int SCHEDULE_CYCLES = 42;   // first calibration cycle to the first cal_done cycle
+  localparam int SCHEDULE_CYCLES = 46;   // first calibration cycle to the first cal_done cycle
   localparam int LIMIT_CYCLES    = 50;   // 5 us at 10 MHz
   localparam int DECISION_DELAY  = 20;
 
@@ -98,21 +98,38 @@ module sar_cal_tb;
       error("output changed between clock edges");
 
   // EXPECTED SCHEDULE
-  // Packed as {cal, equalize, strobe, cal_done, trim}.
+  // Packed as {cal, equalize, strobe, cal_done, trim}. Each bit has an equalized trial,
+  // longer for the larger steps of bits 4 to 1, then two integrating cycles with the strobe in
+  // the second.
+  function automatic int trial_cycles(input int bit_index);
+    case (bit_index)
+      4:       return 7;
+      3:       return 6;
+      2:       return 5;
+      1:       return 4;
+      default: return 3;
+    endcase
+  endfunction
+
   function automatic logic [9:0] expected_outputs(input int cycle, input int code);
-    int bit_index;
+    int start;
+    int length;
     int phase;
     logic [5:0] upper;
 
     if (cycle < 5)
       return {4'b1100, 6'b100000};
-    if (cycle < 5 + 6 * 6) begin
-      bit_index = 5 - (cycle - 5) / 6;
-      phase     = (cycle - 5) % 6;
-      upper     = 6'(code) & ~6'((1 << (bit_index + 1)) - 1);
-      return {1'b1, phase < 3, phase == 5, 1'b0, upper | 6'(1 << bit_index)};
+    start = 5;
+    for (int bit_index = 5; bit_index >= 0; bit_index--) begin
+      length = trial_cycles(bit_index) + 2;
+      if (cycle < start + length) begin
+        phase = cycle - start;
+        upper = 6'(code) & ~6'((1 << (bit_index + 1)) - 1);
+        return {1'b1, phase < trial_cycles(bit_index), phase == length - 1, 1'b0, upper | 6'(1 << bit_index)};
+      end
+      start += length;
     end
-    if (cycle == 5 + 6 * 6)
+    if (cycle == start)
       return {4'b0000, 6'(code)};
     return {4'b0001, 6'(code)};
   endfunction

@@ -7,15 +7,15 @@ SAR calibration controller in Icarus through d_cosim
 
 * STIMULUS
 * The comparator decisions make the search land on code 37 (100101). The
-* strobe cycles end at 1.85, 2.45, 3.05, 3.65, 4.25 and 4.85 us, and comp
+* strobe cycles end at 1.75, 2.65, 3.45, 4.15, 4.75 and 5.25 us, and comp
 * only moves in the middle of the following trial phase. Note that rst_n low
 * from time 0 is no edge to Icarus, so the reset values appear only at the
 * first clock edge.
 vclk   clk    0 PULSE(0 1.8 50n 1n 1n 49n 100n)
 vrst   rst_n  0 PWL(0 0 320n 0 321n 1.8)
 vcalen cal_en 0 PWL(0 0 520n 0 521n 1.8)
-vcomp  comp   0 PWL(0 0 2.15u 0 2.151u 1.8 3.35u 1.8 3.351u 0
-+                   3.95u 0 3.951u 1.8 4.55u 1.8 4.551u 0)
+vcomp  comp   0 PWL(0 0 2.1u 0 2.101u 1.8 3.7u 1.8 3.701u 0
++                   4.35u 0 4.351u 1.8 4.9u 1.8 4.901u 0)
 
 * CONTROLLER
 * d_cosim takes the inputs, then the outputs, each in the order of the module
