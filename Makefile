@@ -11,7 +11,7 @@ CROSSING_BENCHES := open_loop common_mode stability bandwidth power_up dac_unit 
 JOBS ?= 4
 DIRECTED_OFFSETS_NA := -325,-315,-165,-155,-5,5,155,165,315,325
 
-.PHONY: all rtl netlists gds layout-png main test pytest signoff blocks cal-directed power-up-cal-low crossings cf-sweep alpha-samples clean
+.PHONY: all rtl netlists gds layout-png main test pytest signoff blocks cal-directed power-up-cal-low crossings cf-sweep alpha-samples flow clean
 
 all: rtl netlists gds
 
@@ -25,6 +25,11 @@ build/sar_reset.vvp: benches/sar_reset.sv rtl/sar_cal.sv
 	$(IVERILOG) -g2012 -o $@ $^
 
 rtl: build/sar_cal.vvp build/sar_reset.vvp
+
+# LOGIC FLOW
+# Not part of all, because signoff runs the flow itself as the bench sar_flow.
+flow:
+	bash flow/sar_flow.sh
 
 # DRAWN OTA CORE
 # The script runs in about a second, so the GDS is always redrawn.
