@@ -75,6 +75,45 @@ Icarus versions
 Reset from time zero
    With rst_n low from time zero Icarus sees no falling edge, so the logic's outputs take their reset values only at the first clock edge, about 50 ns in. The power-up bench starts its supply ramp at zero anyway, and the reset test checks the outputs from the first falling clock edge.
 
+Logic flow
+----------
+
+The calibration logic goes from RTL to GDS through the kit's OpenROAD flow scripts on sky130hd in the bench sar_flow (``flow/sar_flow.sh``), so every signoff run places and routes it again. The flow reads ``rtl/sar_cal.sv`` through Yosys's slang front end and builds into build/flow. Timing uses two Liberty corners, ss at 1.60 V and 100 C and ff at 1.95 V and −40 C, which lie outside the column's supply and temperature range on both sides. The constraints in ``flow/constraint.sdc`` give clk a 100 ns period with 0.2 ns of setup and 0.05 ns of hold uncertainty, derate every delay by 0.95 early and 1.05 late, and put 20 ns of input and output delay on the other ports, with a minimum of zero. Hold repair works to a margin of 0.1 ns. A hook after the final report (``flow/corner_slack.tcl``) writes the worst path of each group at each corner, and ``flow/flow_figures.py`` takes the worst corner from it and counts the violations in the detailed router's report.
+
+``signoff sim signoff/birch_column.toml sar_flow --corner tt`` on the committed RTL gave the figures below. The routed block has 27 flip-flops and 19 hold buffers on a die of 62.1 um × 62.1 um, at 40 % utilization. One run takes 70 s to 80 s of wall time on two cores (NUM_CORES = 2), and two runs gave identical databases at every step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - reported
+     - slow
+     - fast
+   * - setup slack (ns)
+     - ≥ 0
+     - 76.53
+     - 76.53
+     - 78.60
+   * - hold slack (ns)
+     - ≥ 0
+     - 0.165
+     - 0.650
+     - 0.165
+   * - route violations
+     - 0
+     - 0
+     -
+     -
+
+The worst setup path is the recovery check of rst_n at the phase register, because rst_n is timed as an input with 20 ns of external delay. The worst hold path is the second stage of the cal_en synchronizer at the fast corner, which has no logic between its two flip-flops.
+
+No slack for each corner
+   report_worst_slack in the OpenROAD on the machine has no -corner option (STA-0562), and the flow's own final report gives one worst slack over both corners together. The hook therefore runs report_checks with -scenes once for each corner.
+
+Final report stopped by the hook
+   The first hook redirected report_units into its report, which that command does not accept (STA-0564), and the flow stopped in its last step. The hook now takes the output with with_output_to_variable and writes it itself. The parser refuses a report whose time unit is not 1ns.
+
 Runs outside CI
 ---------------
 

@@ -64,8 +64,11 @@ Each cell gives the schematic figure, then the figure with the extracted OTA cor
 | DAC unit current (nA) | 9.82 to 10.84 (own row) | 10.33 | 10.27 | 10.25 | 10.41 |
 | logic levels, error (mV) | ≤ 10 (own row) | 0.34 | 0.34 | 0.34 | 0.34 |
 | logic reset, unknown outputs | 0 | 0 | | | |
+| logic setup slack, worst of slow and fast (ns) | ≥ 0 | 76.53 | | | |
+| logic hold slack, worst of slow and fast (ns) | ≥ 0 | 0.165 | | | |
+| logic route violations | 0 | 0 | | | |
 
-The DAC unit and the logic levels do not involve the OTA, so each has one figure. The mismatch samples draw differently on the schematic and on the extracted core, whose fingers are separate devices, so the sampled rows differ between the two columns by more than the others.
+The DAC unit, the logic levels and the logic's flow do not involve the OTA, so each has one figure. The flow's figures are the worse of its own slow and fast Liberty corners (`doc/design_notes.rst`, Logic flow). The mismatch samples draw differently on the schematic and on the extracted core, whose fingers are separate devices, so the sampled rows differ between the two columns by more than the others.
 
 The drawn core has its own configuration, `signoff/ota.toml`, with zero DRC errors in Magic and KLayout, an LVS match and the OTA's gain alone on the extracted netlist (`signoff run signoff/ota.toml`):
 
@@ -79,18 +82,19 @@ The core is 73.3 um × 62.9 um (4610 um²). Magic extracts 35.6 fF on d1, 35.2 f
 
 Noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's res_high_po model has no voltage coefficient, so the simulated THD leaves out the resistor's own nonlinearity.
 
-The Verilog-A model, the logic bench around it, the logic's OpenROAD flow and the datasheet are not built yet. Their rows stand in `signoff/pending` with everything else that is open, and CI prints that list.
+The Verilog-A model, the logic bench around it and the datasheet are not built yet. Their rows stand in `signoff/pending` with everything else that is open, and CI prints that list.
 
 ## Running it
 
-Required tools: `signoff` (the project's sign-off command, installed on the machine, which runs Magic, netgen and KLayout itself), ngspice 45, Icarus Verilog 13 (the one on PATH; ngspice's d_cosim can't load a file from Icarus 12), GNU make, a Python 3 with the klayout module for the layout script (`$PYTHON_EXE` on this machine), and Python 3 with numpy, scipy, matplotlib and pytest. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+Required tools: `signoff` (the project's sign-off command, installed on the machine, which runs Magic, netgen and KLayout itself), ngspice 45, Icarus Verilog 13 (the one on PATH; ngspice's d_cosim can't load a file from Icarus 12), GNU make, a Python 3 with the klayout module for the layout script (`$PYTHON_EXE` on this machine), and Python 3 with numpy, scipy, matplotlib and pytest. The logic's flow also needs OpenROAD, Yosys with read_slang, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` (/opt/orfs/flow by default), the sky130A PDK in `$PDK_ROOT` (/opt/pdk by default) and /usr/bin/time, which the flow's Makefile calls. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make main     # closed-loop triangle at tt: prints the transimpedance, writes build/transfer_tt.png
 make test     # pytest, then the pending list and signoff run, whole, on every configuration in signoff/
+make flow     # the logic's OpenROAD flow alone, into build/flow: prints setup and hold slack and route violations
 ```
 
-`bash .ci/run` installs make and the Python packages and then runs `make test`. A whole CI run, from a clean clone with an empty HOME, took 4 min 35 s of wall time on 8 cores, against a target of 30 minutes. Most of it is the whole-circuit configuration and its two planted faults.
+`bash .ci/run` installs make and the Python packages and then runs `make test`. A whole CI run, from a clean clone with an empty HOME, took 4 min 35 s of wall time on 8 cores, against a target of 30 minutes. Most of it is the whole-circuit configuration and its two planted faults. The logic's flow was added after that run, and takes 70 s to 80 s more on two cores.
 
 Runs outside CI, each recorded in `doc/design_notes.rst`:
 
@@ -114,6 +118,7 @@ The crossing corners are in `benches/crossings.toml`, which includes the configu
 | cells/ | one block a file, hand-written SPICE; `birch_column.spice` is the top, included by the benches |
 | layout/ | `ota.py`, which draws the OTA core into build/gds/ota.gds, and `plot.py`, which draws doc/ota_layout.png |
 | rtl/ | `sar_cal.sv` |
+| flow/ | the OpenROAD flow of the logic: `sar_flow.sh`, its `config.mk`, `constraint.sdc` and report hook, and `flow_figures.py`, which reads the figures from the reports |
 | benches/ | ngspice decks of the rows, the column model, unit benches in `blocks/`, and the generated `column_open.spice` with its generator |
 | meas/ | THD, transfer and offset read-back measurement, and the transfer plot |
 | signoff/ | the two configurations, the copies of the locked limits, and `pending` |
