@@ -12,7 +12,7 @@ CROSSING_BENCHES := open_loop common_mode stability bandwidth power_up dac_unit 
 JOBS ?= 4
 DIRECTED_OFFSETS_NA := -325,-315,-165,-155,-5,5,155,165,315,325
 
-.PHONY: all rtl osdi netlists gds layout-png main test pytest signoff blocks cal-directed power-up-cal-low crossings cf-sweep alpha-samples clean
+.PHONY: all rtl osdi netlists gds layout-png main test pytest signoff blocks cal-directed power-up-cal-low crossings cf-sweep alpha-samples flow clean
 
 all: rtl osdi netlists gds
 
@@ -26,6 +26,11 @@ build/sar_reset.vvp: benches/sar_reset.sv rtl/sar_cal.sv
 	$(IVERILOG) -g2012 -o $@ $^
 
 rtl: build/sar_cal.vvp build/sar_reset.vvp
+
+# LOGIC FLOW
+# Not part of all, because signoff runs the flow itself as the bench sar_flow.
+flow:
+	bash flow/sar_flow.sh
 
 # MODEL
 build/model/birch_column.osdi: model/birch_column.va
