@@ -26,6 +26,9 @@ MODEL_TOP = "model/birch_column.spice"
 MODEL_NODESETS = "model/nodesets.spice"
 TRANSISTOR_TOP = "cells/birch_column.spice"
 TRANSISTOR_NODESETS = "benches/nodesets.spice"
+MODEL_OPEN = "model/column_open.spice"
+TRANSISTOR_OPEN = "benches/column_open.spice"
+ON_MODEL = {TRANSISTOR_TOP: MODEL_TOP, TRANSISTOR_NODESETS: MODEL_NODESETS, TRANSISTOR_OPEN: MODEL_OPEN}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -249,7 +252,7 @@ def main(argv=None):
         }
         if args.thd:
             thd_transistors = thd_of(folder, "transistors")
-            thd_model = thd_of(folder, "model", {TRANSISTOR_TOP: MODEL_TOP, TRANSISTOR_NODESETS: MODEL_NODESETS}, [card])
+            thd_model = thd_of(folder, "model", ON_MODEL, [card])
             figures.update({
                 "thd_transistors_dbc": thd_transistors,
                 "thd_model_dbc": thd_model,

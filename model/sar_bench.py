@@ -73,7 +73,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     folder = Path(args.folder).resolve()
-    replace = {extract.TRANSISTOR_TOP: extract.MODEL_TOP, extract.TRANSISTOR_NODESETS: extract.MODEL_NODESETS}
+    replace = extract.ON_MODEL
 
     try:
         params, i_unit, f_ppf = extract.extract(folder)

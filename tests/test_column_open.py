@@ -25,3 +25,15 @@ def test_top_without_the_ota_line_fails():
     top = (ROOT / "cells" / "birch_column.spice").read_text().replace("xota ", "xother ")
     with pytest.raises(ValueError):
         column_open.render(top)
+
+
+def test_opens_the_model_inputs():
+    text = column_open.render_model((ROOT / "model" / "birch_column.spice").read_text())
+    assert "nota vdd vss gate_p gate_n oa_p oa_n vcm birch_ota" in text
+    assert "nota vdd vss inp inn" not in text
+
+
+def test_model_top_without_the_ota_line_fails():
+    top = (ROOT / "model" / "birch_column.spice").read_text().replace("nota ", "nother ")
+    with pytest.raises(ValueError):
+        column_open.render_model(top)
