@@ -11,6 +11,9 @@ save outp outn
 ac dec 50 1k 200meg
 let zt = mag(v(outp) - v(outn))
 let zt_db = db(zt)
+set wr_singlescale
+set wr_vecnames
+wrdata closed_loop.txt zt_db
 meas ac zt_low find zt_db at=10k
 let zt_3db = zt_low - 3
 meas ac f3db when zt_db=zt_3db fall=1

@@ -28,6 +28,10 @@ set num_threads=1
 save outp outn cal_en cal_done trim0 trim1 trim2 trim3 trim4 trim5
 tran 2n 9.3u 0 2n
 let vod = v(outp) - v(outn)
+let trim_code = 32*(v(trim5) gt 0.9) + 16*(v(trim4) gt 0.9) + 8*(v(trim3) gt 0.9) + 4*(v(trim2) gt 0.9) + 2*(v(trim1) gt 0.9) + (v(trim0) gt 0.9)
+set wr_singlescale
+set wr_vecnames
+wrdata calibration.txt vod trim_code cal_en cal_done
 meas tran vod_before avg vod from=1.2u to=1.5u
 meas tran vod_after avg vod from=7.5u to=8u
 meas tran vod_step avg vod from=8.8u to=9.3u

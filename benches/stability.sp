@@ -57,6 +57,9 @@ let dm_db = db(t_dm)
 let cm_db = db(t_cm)
 let dm_deg = cph(t_dm)*180/pi
 let cm_deg = cph(t_cm)*180/pi
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt dm_db dm_deg
 meas ac dm_dc_db find dm_db at=1k
 meas ac cm_dc_db find cm_db at=1k
 meas ac f_dm when dm_db=0 fall=1

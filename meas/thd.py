@@ -15,7 +15,7 @@ COARSEST_STEP = 1 / 50  # of a period
 FLOOR_DBC = -300.0
 
 
-def harmonic_powers(time, signal, freq, periods, harmonics):
+def spectrum(time, signal, freq, periods):
     period = 1 / freq
     start = time[-1] - periods * period
     if start < time[0] - 1e-6 * period:
@@ -36,13 +36,17 @@ def harmonic_powers(time, signal, freq, periods, harmonics):
     samples = resample(time, signal, start, period / POINTS_PER_PERIOD, periods * POINTS_PER_PERIOD, "cubic")
 
     # Whole periods with a rectangular window put harmonic k in bin k * periods.
-    spectrum = np.abs(np.fft.rfft(samples)) / len(samples)
+    amplitudes = np.abs(np.fft.rfft(samples)) / len(samples)
     floor = 1e-9 * np.max(np.abs(samples))
-    largest = int(np.argmax(spectrum[1:])) + 1
-    if not spectrum[periods] > floor or largest != periods:
-        found = f", the largest tone is at {largest / (periods * period):g} Hz" if spectrum[largest] > floor else ""
+    largest = int(np.argmax(amplitudes[1:])) + 1
+    if not amplitudes[periods] > floor or largest != periods:
+        found = f", the largest tone is at {largest / (periods * period):g} Hz" if amplitudes[largest] > floor else ""
         raise WaveformError(f"no fundamental at {freq:g} Hz{found}")
-    return spectrum[periods * np.arange(1, harmonics + 1)] ** 2
+    return amplitudes
+
+
+def harmonic_powers(time, signal, freq, periods, harmonics):
+    return spectrum(time, signal, freq, periods)[periods * np.arange(1, harmonics + 1)] ** 2
 
 
 def measure(waveform, signal, freq, periods=4, harmonics=9):

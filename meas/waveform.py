@@ -31,7 +31,7 @@ class Waveform:
         return self.columns[name]
 
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"{path}: no such file")
@@ -49,8 +49,8 @@ def read_wrdata(path):
     header_line, names = lines[0]
     if all(_is_number(name) for name in names):
         raise WaveformError(f"{path}: line {header_line} holds no vector names (the deck needs 'set wr_vecnames')")
-    if names[0] != "time":
-        raise WaveformError(f"{path}: first column is '{names[0]}', expected 'time'")
+    if names[0] != scale:
+        raise WaveformError(f"{path}: first column is '{names[0]}', expected '{scale}'")
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
         # Without wr_singlescale every vector gets its own time column.
@@ -74,9 +74,10 @@ def read_wrdata(path):
         raise WaveformError(f"{path}: {len(rows)} data rows, at least 2 needed")
     data = np.array(rows)
 
-    # TIME ORDER
+    # SCALE ORDER
     # ngspice prints time with nine digits, so two points close to a breakpoint can repeat.
-    # The first of each repeated time is kept.
+    # The first of each repeated point is kept.
+    unit = {"time": " s", "frequency": " Hz"}.get(scale, "")
     keep = np.concatenate(([True], np.diff(data[:, 0]) != 0))
     data = data[keep]
     row_lines = np.array(row_lines)[keep]
@@ -84,10 +85,11 @@ def read_wrdata(path):
     if len(falls):
         first = falls[0]
         raise WaveformError(
-            f"{path}: line {row_lines[first + 1]}, time falls from {data[first, 0]:.9g} s to {data[first + 1, 0]:.9g} s"
+            f"{path}: line {row_lines[first + 1]}, {scale} falls "
+            f"from {data[first, 0]:.9g}{unit} to {data[first + 1, 0]:.9g}{unit}"
         )
     if len(data) < 2:
-        raise WaveformError(f"{path}: a single distinct time point")
+        raise WaveformError(f"{path}: a single distinct {scale} point")
 
     return Waveform(path, {name: data[:, index] for index, name in enumerate(names)})
 
