@@ -11,8 +11,9 @@ CORNERS := tt,ss_hot,ss_cold,ff_cold
 CROSSING_BENCHES := open_loop common_mode stability bandwidth power_up dac_unit calibration
 JOBS ?= 4
 DIRECTED_OFFSETS_NA := -325,-315,-165,-155,-5,5,155,165,315,325
+RUNS ?= build/signoff/birch_column/spec
 
-.PHONY: all rtl osdi netlists gds layout-png main test pytest signoff blocks cal-directed power-up-cal-low crossings cf-sweep alpha-samples clean
+.PHONY: all rtl osdi netlists gds layout-png main test pytest signoff blocks cal-directed power-up-cal-low crossings cf-sweep alpha-samples plots clean
 
 all: rtl osdi netlists gds
 
@@ -112,6 +113,11 @@ cf-sweep: all
 alpha-samples: all
 	signoff sim $(CROSSINGS) alpha --schematic --corner $(CORNERS),$(CROSSING_CORNERS) --samples 10 -j $(JOBS) \
 		--out build/alpha_samples | tee build/alpha_samples.txt
+
+# DATASHEET PLOTS
+# RUNS may list several spec folders, such as those of signoff sim runs, as long as each bench is in one.
+plots:
+	$(PYTHON) meas/plot_datasheet.py $(RUNS) --out doc/plots
 
 clean:
 	rm -rf build

@@ -107,6 +107,8 @@ The crossing corners are in `benches/crossings.toml`, which includes the configu
 
 `doc/transfer_tt.png` is a copy of the plot that `make main` writes.
 
+`make plots` draws the datasheet's plots into `doc/plots` from the run folders of the last `signoff run`: the transfer with its INL, the THD spectrum, the closed-loop transimpedance and the differential loop gain at the four corners, and a calibration trace. The spectrum carries the Verilog-A model's harmonics when the model bench has run. `RUNS` can name other spec folders instead, for example those of `signoff sim` runs, as long as each bench is in exactly one of them. Each plot names the netlist and the command that made its runs, and the script fails on a missing or unreadable run.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -115,7 +117,7 @@ The crossing corners are in `benches/crossings.toml`, which includes the configu
 | layout/ | `ota.py`, which draws the OTA core into build/gds/ota.gds, and `plot.py`, which draws doc/ota_layout.png |
 | rtl/ | `sar_cal.sv` |
 | benches/ | ngspice decks of the rows, the column model, unit benches in `blocks/`, and the generated `column_open.spice` with its generator |
-| meas/ | THD, transfer and offset read-back measurement, and the transfer plot |
+| meas/ | THD, transfer and offset read-back measurement, the transfer plot and the datasheet plots |
 | signoff/ | the two configurations, the copies of the locked limits, and `pending` |
 | tests/ | pytest files, `cases/` (our own inputs) and `faults/` (planted bugs) |
 | doc/ | design review table, design notes and the plots |
