@@ -124,5 +124,9 @@ alpha-samples: all
 plots:
 	$(PYTHON) meas/plot_datasheet.py $(RUNS) --out doc/plots
 
+# gm_eff on the fitted model from 0.1 to 4 times its fitted value, for the window of the bounded GBW.
+gm-window: all
+	signoff sim benches/gm_window.toml gm_window --corner $(CORNERS) -j $(JOBS) --out build/gm_window | tee build/gm_window.txt
+
 clean:
 	rm -rf build
