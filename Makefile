@@ -13,7 +13,7 @@ JOBS ?= 4
 DIRECTED_OFFSETS_NA := -325,-315,-165,-155,-5,5,155,165,315,325
 RUNS ?= build/signoff/birch_column/spec
 
-.PHONY: all rtl osdi netlists gds layout-png main test pytest signoff blocks cal-directed power-up-cal-low crossings cf-sweep alpha-samples flow plots gm-window clean
+.PHONY: all rtl osdi netlists gds layout-png main test pytest signoff blocks cal-directed power-up-cal-low crossings cf-sweep alpha-samples flow plots gm-window ppf-gain clean
 
 all: rtl osdi netlists gds
 
@@ -126,7 +126,11 @@ plots:
 
 # gm_eff on the fitted model from 0.1 to 4 times its fitted value, for the window of the bounded GBW.
 gm-window: all
-	signoff sim benches/gm_window.toml gm_window --corner $(CORNERS) -j $(JOBS) --out build/gm_window | tee build/gm_window.txt
+	signoff sim benches/model_runs.toml gm_window --corner $(CORNERS) -j $(JOBS) --out build/gm_window | tee build/gm_window.txt
+
+# The OTA's DC gain with and without its cross-coupled loads, in one run of the same netlist.
+ppf-gain: all
+	signoff sim benches/model_runs.toml ppf_gain --corner $(CORNERS) -j $(JOBS) --out build/ppf_gain | tee build/ppf_gain.txt
 
 clean:
 	rm -rf build

@@ -75,6 +75,53 @@ Icarus versions
 Reset from time zero
    With rst_n low from time zero Icarus sees no falling edge, so the logic's outputs take their reset values only at the first clock edge, about 50 ns in. The power-up bench starts its supply ramp at zero anyway, and the reset test checks the outputs from the first falling clock edge.
 
+Model
+-----
+
+The Verilog-A model (``model/birch_column.va``) replaces the OTA and the trim DAC in a copy of the top (``model/birch_column.spice``), so it drives the kit's Rf, Cf, gates and comparator exactly as the transistors do. The OTA is a transconductor. A cubic input stage drives the PPF node, whose conductance is gm_diode (1 − α) + g_node, and the outputs carry gm_eff times that node with r_out, a cubic term of the output conductance and c_out. ``model/extract.py`` fits it at the corner of each run from block runs of the same netlist: a DC sweep of the input and of the output with the outputs held at vcm, AC of the input, output and diode-node admittances, the gm of the PPF devices found by their connections, and the DAC unit bench. The figures below come from ``signoff sim signoff/birch_column.toml model --corner tt`` with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fitted figure
+     - tt
+   * - gm_eff (uS)
+     - 638.7
+   * - cubic term k3 (1/V²)
+     - −12.27
+   * - α = gm7/gm3
+     - 0.600
+   * - PPF pole (MHz)
+     - 63.2
+   * - r_out (kΩ), output cubic (1/V²)
+     - 248.2, 0.064
+   * - c_out, c_in (fF)
+     - 81.4, 287.0
+   * - I_u (nA)
+     - 10.33
+   * - THD, transistors / model (dBc)
+     - −78.74 / −79.92
+
+Diode-node pole above the loop's
+   The diode node alone (G_d 63.8 uS, C_d 141.5 fF) puts the PPF pole at 71.7 MHz, but the phase of gm_eff falls as if the pole were at 63 MHz, because the output mirrors add their own delay. The model's node capacitance is therefore fitted to gm_eff's phase from 3 MHz to 30 MHz. With it the model's loop gives 63.1 degrees and 8.89 MHz at tt, where the transistors give 63.4 degrees and 8.89 MHz.
+
+Where the third harmonic comes from
+   With the output cubic set to zero the model's THD at tt is −81.4 dBc, and with the input cubic set to zero it is −90.2 dBc. The input stage sets HD3, and the output conductance adds about 1.5 dB. Both terms stay in the model.
+
+Electrical alpha below the window
+   α from the diode node's differential and common-mode conductances is (G_c − G_d)/(G_c + G_d) = 0.559 at tt, because the output conductance on the node (8.6 uS) adds to both. The fitted α is the ratio of the devices' gm, as the loads were sized, and g_node is kept as a parameter of its own.
+
+Nodesets of the bias block
+   The transistor decks point the bias block's nodes at their levels, and the model top has no bias block, so ngspice stopped on the nodeset. The model runs take ``model/nodesets.spice`` in place of the bench's nodesets, and ``model/extract.py`` inlines the bench decks with that and the model top substituted.
+
+Logic bench
+-----------
+
+The bench sar_bench (``model/sar_bench.py``) fits the model at tt, measures the OTA input voltage per DAC unit in calibration mode, and then runs the whole calibration deck on the model with the model's offset set beside a threshold of every bit, at the major carry and beyond both ends of the range (28 cases, 0.3 I_u from each threshold). It checks the final code against the ideal search and cal_done against 48 clock cycles after cal_en.
+
+Off by one code after the large trim steps
+   The first run with the old schedule (three equalized and three integrating cycles for every bit) failed 4 of its 28 cases. The cases 0.3 I_u beside the bit-4 thresholds (±32 I_u) and below the bit-3 thresholds ended one code off, as the transistor cases at ±325 nA had. The step into bit k's trial moves I_d by 2^k I_u, and the inputs settle through Rf into the 2 pF column with about 120 ns. Integrated from the third cycle, 3.8 % of the step was still there, 1.2 I_u at bit 4. The trials of bits 4 to 1 now last 7, 6, 5 and 4 cycles and the integration two cycles, with the strobe in the second. The residue is then below 0.2 I_u at tt for every bit, the calibration takes 48 cycles (4.83 us, limit 5 us), and all 28 cases pass.
+
 Logic flow
 ----------
 
@@ -213,7 +260,7 @@ Every run below was made on the committed circuit of this landing, with the draw
    The PPF ratio of each half over 10 mismatch samples on the schematic stays inside 0.55 to 0.65 at every corner and crossing, from 0.5559 (oa_n half, ss_cold) to 0.6379 (oa_p half, ss_cold). Its sigma is 0.010 to 0.023, largest at ss_cold. Three sigma at ss_cold would reach 0.53 and 0.67, so the window holds over these samples but not over a 3-sigma bound. Larger load units would narrow it at a cost in phase margin, which the drawn core does not have to spare at ff_hot_lv.
 
 ``make cal-directed``
-   Calibration at tt, ss_hot and ff_cold with a DC column current standing in for an offset, and meas/cal_readback.py reading each injected offset back before calibration as the signed offset of the case minus that of the zero case, referred to the R_t measured in the same transient. All 30 cases read back within 0.012 % (the limit is 5 %). R_t is 40.12 kΩ at tt, 46.64 kΩ at ss_hot and 33.67 kΩ at ff_cold. The residual after calibration is at most 16.0 nA at tt, 14.3 nA at ss_hot and 8.8 nA at ff_cold.
+   Calibration at tt, ss_hot and ff_cold with a DC column current standing in for an offset, and meas/cal_readback.py reading each injected offset back before calibration as the signed offset of the case minus that of the zero case, referred to the R_t measured in the same transient. This run is with the 48-cycle schedule. All 30 cases read back within 0.011 % (the limit is 5 %). R_t is 40.12 kΩ at tt, 46.64 kΩ at ss_hot and 33.67 kΩ at ff_cold. The residual after calibration is at most 9.9 nA at tt, 10.7 nA at ss_hot and 8.8 nA at ff_cold, and every case ends at the code nearest its offset.
 
    .. list-table::
       :header-rows: 1
@@ -223,8 +270,8 @@ Every run below was made on the committed circuit of this landing, with the draw
         - ss_hot code, residual (nA)
         - ff_cold code, residual (nA)
       * - −325
-        - 48, 16.0
-        - 48, 14.3
+        - 47, 4.5
+        - 47, 6.1
         - 47, 2.2
       * - −315
         - 47, 5.5
@@ -259,11 +306,11 @@ Every run below was made on the committed circuit of this landing, with the draw
         - 16, 3.9
         - 16, 7.8
       * - +325
-        - 15, 16.0
-        - 15, 14.3
+        - 16, 4.5
+        - 16, 6.1
         - 16, 2.2
 
-   The ±325 nA cases at tt and ss_hot end at codes 48 and 15, which leave 16.0 nA and 14.3 nA where codes 47 and 16 would leave about 5 nA. The previous landing ended the same cases at the same codes with I_u at 10.1 nA, where those codes were the nearest ones. We have not traced this decision error further. It stays inside the 40 nA limit.
+   With the earlier 44-cycle schedule the ±325 nA cases at tt and ss_hot ended at codes 48 and 15, which left 16.0 nA and 14.3 nA. The logic bench traced this to the input settling after the bit-4 step (see Logic bench above).
 
 ``make power-up-cal-low``
    Both power-up benches at every corner. The run with the logic in reset, the run with cal held low and the run with the bias current 20 us late all settle to the static common-mode error: 1.9 mV at tt, 6.5 mV at ss_hot, 5.1 mV at ss_cold and 2.4 mV at ff_cold.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and read only the requirements, the locked limits and the plan. A second reading of the plan later added cases S1 to S3. The landed circuit was then run at corners, crossings and mismatch draws that CI did not use (L1 to L8), and the plan for the drawn core and the model was read once more (F1 to F5). Each row gives the failing case, its severity, what we changed, and the test or run that now covers it.
+The plan was reviewed before design work by reviewers who had no part in it and read only the requirements, the locked limits and the plan. A second reading of the plan later added cases S1 to S3. The landed circuit was then run at corners, crossings and mismatch draws that CI did not use (L1 to L8), and the plan for the drawn core and the model was read once more (F1 to F5). The logic bench around the model later found a fault in the calibration schedule (M1). Each row gives the failing case, its severity, what we changed, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R1
      - In calibration the open-loop OTA (A0 · C_L/gm_eff of 250 ns to 600 ns) still carries the previous trial at the strobe, so a search can end two codes off (45 nA left at tt for V_os = +4.6 mV).
      - serious
-     - The equalize gate shorts oa_p to oa_n while the DAC steps and the input settles, and opens two cycles before the strobe.
+     - The equalize gate shorts oa_p to oa_n while the DAC steps and the input settles, and opens one cycle before the strobe (two cycles before M1).
      - Row offset_after_calibration over 10 samples, and ``make cal-directed`` (offsets beside the bit-1, bit-2 and bit-3 thresholds and at the major carry).
    * - R2
      - The main-loop phase margin and the bandwidth did not close together, with the PPF pole at 3x crossover and a GBW set by an 80 uA tail.
@@ -115,8 +115,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - F2
      - thd_error_db cannot catch a circuit fault, because the model is fitted to the faulty circuit in the same run.
      - serious
-     - Not built yet. The model and its fitted-figure rows are listed in signoff/pending.
-     - None yet.
+     - The fitted figures have rows of their own: ppf_ratio (α from 0.55 to 0.65), model_unit_current (I_u within 5 % of its typical 10.33 nA) and model_transconductance (gm_eff inside the 200 uS to 1800 uS window in which the model keeps 5 MHz of bandwidth and 55 degrees of margin at every corner). The fault dac_reference_short builds the DAC reference with 90 units and must fail model_unit_current.
+     - Rows ppf_ratio, model_unit_current and model_transconductance at every corner, the fault dac_reference_short, and ``make gm-window``.
    * - F3
      - A copy whose bench current arrives 20 us late would fail the locked start-up figure at its 20 us reading.
      - moderate
@@ -130,5 +130,10 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - F5
      - A logic bench without a corner would drive a model with typed-in parameters.
      - moderate
-     - Not built yet. The logic bench waits for the model and is listed in signoff/pending.
-     - None yet.
+     - The bench sar_bench fits the model through the run's own netlist at tt before its cases, and sets the model's offset in units of the fitted I_u and the measured input voltage per unit.
+     - Row logic_bench.
+   * - M1
+     - With three equalized cycles for every bit, the trial after a large trim step starts integrating while 3.8 % of the step is still on the inputs (Rf into the 2 pF column, about 120 ns). Offsets 0.3 I_u beside the bit-4 and bit-3 thresholds ended one code off, and so did the transistor cases at ±325 nA.
+     - moderate
+     - The trials of bits 4, 3, 2 and 1 last 7, 6, 5 and 4 cycles, and the integration two cycles with the strobe in the second. Calibration takes 48 cycles (4.83 us of the 5 us limit).
+     - Row logic_bench (28 cases beside every bit's threshold), row calibration_time, and ``make cal-directed``.

@@ -76,7 +76,10 @@ def single_pole(freq, response, low, high):
     band = (freq >= low) & (freq <= high)
     if np.count_nonzero(band) < 2:
         raise FitError(f"fewer than 2 points from {low:g} Hz to {high:g} Hz")
-    lag = -np.angle(response[band] / response[0])
+    # The phase is taken against the sign of the lowest-frequency value, which is real at DC.
+    if response[0].real == 0:
+        raise FitError("the response has no sign at the lowest frequency")
+    lag = -np.angle(response[band] * np.sign(response[0].real))
     if np.any(lag <= 0) or np.any(lag >= math.pi / 2):
         raise FitError("the phase lag leaves 0 to 90 degrees in the band")
 

@@ -1,0 +1,208 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import extract, fit, gm_window, ppf_gain, sar_bench  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model"
+
+
+# TRANSCONDUCTANCE FIT
+
+def test_transconductance_of_a_known_cubic_with_offset():
+    v = np.linspace(-0.06, 0.06, 121)
+    gm, k3, vos = 640e-6, -12.0, 1.5e-3
+    i = gm * ((v + vos) + k3 * (v + vos) ** 3)
+    params = fit.transconductance(v, i, 0.03)
+    assert params["gm_eff"] == pytest.approx(gm, rel=1e-6)
+    assert params["k3"] == pytest.approx(k3, rel=1e-4)
+    assert params["vos"] == pytest.approx(vos, rel=1e-3)
+
+
+def test_transconductance_keeps_the_sign_of_the_offset_and_cubic():
+    v = np.linspace(-0.06, 0.06, 121)
+    i = 500e-6 * ((v - 2e-3) + 8.0 * (v - 2e-3) ** 3)
+    params = fit.transconductance(v, i, 0.03)
+    assert params["vos"] == pytest.approx(-2e-3, rel=1e-3)
+    assert params["k3"] == pytest.approx(8.0, rel=1e-4)
+
+
+def test_inverted_transconductance_fails():
+    v = np.linspace(-0.06, 0.06, 121)
+    with pytest.raises(fit.FitError):
+        fit.transconductance(v, -640e-6 * v, 0.03)
+
+
+def test_transconductance_refuses_garbled_data():
+    v = np.linspace(-0.06, 0.06, 121)
+    i = 640e-6 * v
+    i[5] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.transconductance(v, i, 0.03)
+    with pytest.raises(fit.FitError):
+        fit.transconductance(v[:3], i[:3], 0.03)
+    with pytest.raises(fit.FitError):
+        fit.transconductance(v[::-1], 640e-6 * v[::-1], 0.03)
+
+
+def test_output_conductance_of_a_known_resistance():
+    v = np.linspace(-0.4, 0.4, 41)
+    r, k3 = 250e3, 0.06
+    params = fit.output_conductance(v, -(v + k3 * v ** 3) / r)
+    assert params["r_out"] == pytest.approx(r, rel=1e-6)
+    assert params["k3_out"] == pytest.approx(k3, rel=1e-4)
+    with pytest.raises(fit.FitError):
+        fit.output_conductance(v, v / r)
+
+
+# AC FITS
+
+def test_capacitance_at_a_frequency():
+    f = np.logspace(5, 9, 81)
+    y = 1 / 250e3 + 2j * math.pi * f * 80e-15
+    assert fit.capacitance(f, y, 1e6) == pytest.approx(80e-15, rel=1e-9)
+    assert fit.capacitance(f, -y, 1e6) == pytest.approx(-80e-15, rel=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.capacitance(f[:10], y[:10], 1e9)
+
+
+def test_single_pole_of_a_known_response():
+    f = np.logspace(5, 9, 81)
+    response = 640e-6 / (1 + 1j * f / 63e6)
+    assert fit.single_pole(f, response, 3e6, 30e6) == pytest.approx(63e6, rel=1e-6)
+    assert fit.single_pole(f, response, 3e6, 30e6) != pytest.approx(126e6, rel=0.1)
+    with pytest.raises(fit.FitError):
+        fit.single_pole(f, np.conj(response), 3e6, 30e6)
+
+
+def test_ppf_ratio_and_thd_error():
+    assert fit.ppf_ratio(81e-6, 135e-6) == pytest.approx(0.6)
+    with pytest.raises(fit.FitError):
+        fit.ppf_ratio(81e-6, 0.0)
+    assert fit.thd_error(-79.9, -78.7) == pytest.approx(1.2)
+    assert fit.thd_error(-78.7, -79.9) == pytest.approx(1.2)
+
+
+# NETLIST AND OUTPUT PARSING
+
+def test_ppf_devices_found_by_connection():
+    devices = extract.ppf_devices(CASES / "ota_extracted.spice")
+    assert [name for name, model in devices[("diode", "d1")]] == ["x1", "x4"]
+    assert [name for name, model in devices[("cross", "d1")]] == ["x2"]
+    assert [name for name, model in devices[("diode", "d2")]] == ["x3"]
+    assert [name for name, model in devices[("cross", "d2")]] == ["x5"]
+    lines = extract.probe_lines(devices)
+    assert "let gm_diode_d1 = @m.xota.x1.msky130_fd_pr__pfet_01v8_lvt[gm] + @m.xota.x4.msky130_fd_pr__pfet_01v8_lvt[gm]" in lines
+
+
+def test_ppf_devices_missing_fails(tmp_path):
+    netlist = tmp_path / "ota.spice"
+    netlist.write_text(".subckt ota vdd vss d1 d2\nX1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1\n.ends\n")
+    with pytest.raises(extract.RunError, match="no cross on d1"):
+        extract.ppf_devices(netlist)
+    netlist.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(extract.RunError, match="no subcircuit ota"):
+        extract.ppf_devices(netlist)
+
+
+def test_table_reads_named_columns():
+    sweep, value = extract.table(CASES / "dc_table.txt", ["i_od"])
+    assert list(sweep) == [-0.001, 0.0, 0.001]
+    assert list(value) == [-6.4e-07, 0.0, 6.4e-07]
+
+
+def test_table_refuses_missing_or_garbled(tmp_path):
+    with pytest.raises(extract.RunError, match="no such file"):
+        extract.table(tmp_path / "none.txt", ["i_od"])
+    with pytest.raises(extract.RunError, match="no column"):
+        extract.table(CASES / "dc_table.txt", ["y_re"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("v-sweep i_od\n0.0 1e-6\n0.001 oops\n")
+    with pytest.raises(extract.RunError):
+        extract.table(garbled, ["i_od"])
+
+
+def test_printed_values_and_missing_ones():
+    output = "gm_diode_d1 = 1.38e-04\nnoise line\ni_unit_na = 1.0329e+01\n"
+    assert extract.printed(output, ["i_unit_na"], "deck") == {"i_unit_na": 10.329}
+    with pytest.raises(extract.RunError, match="volts_per_unit"):
+        extract.printed(output, ["volts_per_unit"], "deck")
+
+
+# LOGIC BENCH EXPECTATIONS
+
+def test_ideal_code_beside_the_major_carry_and_ends():
+    assert sar_bench.ideal_code(-0.3) == 32
+    assert sar_bench.ideal_code(0.3) == 31
+    assert sar_bench.ideal_code(31.7) == 16
+    assert sar_bench.ideal_code(32.3) == 15
+    assert sar_bench.ideal_code(-150.0) == 63
+    assert sar_bench.ideal_code(150.0) == 0
+
+
+def test_ideal_code_falls_as_the_offset_rises():
+    offsets = np.linspace(-70, 70, 561)
+    codes = [sar_bench.ideal_code(x) for x in offsets]
+    assert all(a >= b for a, b in zip(codes, codes[1:]))
+    for x in offsets:
+        code = sar_bench.ideal_code(x)
+        if 0 < code < 63:
+            assert abs(x + 2 * code - 63) <= 1 + 1e-9
+
+
+def test_cases_sit_beside_every_bit_threshold():
+    offsets = sar_bench.cases()
+    assert len(offsets) >= 20
+    for code in (32, 16, 48, 24, 56, 28, 60, 30, 2, 31, 63, 1):
+        edge = sar_bench.threshold(code)
+        below = [x for x in offsets if edge - 0.5 < x < edge]
+        above = [x for x in offsets if edge < x < edge + 0.5]
+        assert below and above
+        assert sar_bench.ideal_code(below[0]) == code
+        assert sar_bench.ideal_code(above[0]) == code - 1
+    assert min(offsets) < -64 and max(offsets) > 64
+
+
+def test_judge_flags_code_and_timing():
+    good = (sar_bench.ENABLE_TO_EDGE + sar_bench.SCHEDULE_CYCLES * sar_bench.CLOCK_PERIOD) * 1e6 + 0.001
+    assert sar_bench.judge(0.3, 31, good) == []
+    assert len(sar_bench.judge(0.3, 32, good)) == 1
+    assert len(sar_bench.judge(0.3, 31, good + 0.1)) == 1
+    assert len(sar_bench.judge(0.3, 31, good - 0.1)) == 1
+
+
+# GM WINDOW
+
+def test_crossing_in_both_directions():
+    gm = [100, 200, 300, 400]
+    assert gm_window.crossing(gm, [4.0, 6.0, 7.0, 8.0], 5.0, rising=True) == pytest.approx(150)
+    assert gm_window.crossing(gm, [60.0, 58.0, 54.0, 50.0], 55.0, rising=False) == pytest.approx(275)
+    with pytest.raises(fit.FitError):
+        gm_window.crossing(gm, [6.0, 7.0, 8.0, 9.0], 5.0, rising=True)
+    with pytest.raises(fit.FitError):
+        gm_window.crossing(gm, [6.0, 7.0], 5.0, rising=True)
+
+
+# OTA WITHOUT ITS CROSS-COUPLED LOADS
+
+def test_without_cross_drops_only_the_cross_coupled_devices():
+    netlist = CASES / "ota_extracted.spice"
+    text, removed = ppf_gain.without_cross(netlist, extract.ppf_devices(netlist))
+    names = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
+    assert removed == 2
+    assert names == ["X0", "X1", "X3", "X4", "X6", "X7", "X8"]
+
+
+def test_without_cross_refuses_a_continued_device_line(tmp_path):
+    netlist = tmp_path / "ota.spice"
+    text = (CASES / "ota_extracted.spice").read_text().replace(
+        "X2 vdd d2 d1 vdd sky130_fd_pr__pfet_01v8_lvt", "X2 vdd d2 d1 vdd sky130_fd_pr__pfet_01v8_lvt\nX2 vdd d2 d1 vdd sky130_fd_pr__pfet_01v8_lvt")
+    netlist.write_text(text)
+    with pytest.raises(extract.RunError, match="one line each"):
+        ppf_gain.without_cross(netlist, extract.ppf_devices(netlist))
