@@ -15,7 +15,8 @@ COARSEST_STEP = 1 / 50  # of a period
 FLOOR_DBC = -300.0
 
 
-def harmonic_powers(time, signal, freq, periods, harmonics):
+def spectrum(time, signal, freq, periods):
+    """Amplitude of each FFT bin over the last whole periods, with the fundamental in bin 'periods'."""
     period = 1 / freq
     start = time[-1] - periods * period
     if start < time[0] - 1e-6 * period:
@@ -36,29 +37,43 @@ def harmonic_powers(time, signal, freq, periods, harmonics):
     samples = resample(time, signal, start, period / POINTS_PER_PERIOD, periods * POINTS_PER_PERIOD, "cubic")
 
     # Whole periods with a rectangular window put harmonic k in bin k * periods.
-    spectrum = np.abs(np.fft.rfft(samples)) / len(samples)
+    amplitude = np.abs(np.fft.rfft(samples)) / len(samples)
     floor = 1e-9 * np.max(np.abs(samples))
-    largest = int(np.argmax(spectrum[1:])) + 1
-    if not spectrum[periods] > floor or largest != periods:
-        found = f", the largest tone is at {largest / (periods * period):g} Hz" if spectrum[largest] > floor else ""
+    largest = int(np.argmax(amplitude[1:])) + 1
+    if not amplitude[periods] > floor or largest != periods:
+        found = f", the largest tone is at {largest / (periods * period):g} Hz" if amplitude[largest] > floor else ""
         raise WaveformError(f"no fundamental at {freq:g} Hz{found}")
-    return spectrum[periods * np.arange(1, harmonics + 1)] ** 2
+    return amplitude
+
+
+def harmonic_powers(time, signal, freq, periods, harmonics):
+    return spectrum(time, signal, freq, periods)[periods * np.arange(1, harmonics + 1)] ** 2
+
+
+# A power that is exactly zero is reported at the floor, to keep the figure a number.
+def dbc(power, reference):
+    if power <= 0:
+        return FLOOR_DBC
+    return max(10 * np.log10(power / reference), FLOOR_DBC)
 
 
 def measure(waveform, signal, freq, periods=4, harmonics=9):
     powers = harmonic_powers(waveform.time, waveform[signal], freq, periods, harmonics)
-
-    # A harmonic that is exactly zero is reported at the floor, to keep the figure a number.
-    def dbc(power):
-        if power <= 0:
-            return FLOOR_DBC
-        return max(10 * np.log10(power / powers[0]), FLOOR_DBC)
-
     return {
-        "thd_dbc": dbc(np.sum(powers[1:])),
-        "hd2_dbc": dbc(powers[1]),
-        "hd3_dbc": dbc(powers[2]),
+        "thd_dbc": dbc(np.sum(powers[1:]), powers[0]),
+        "hd2_dbc": dbc(powers[1], powers[0]),
+        "hd3_dbc": dbc(powers[2], powers[0]),
     }
+
+
+def noise_floor_dbc(waveform, signal, freq, periods, harmonics=9):
+    """Median power of the bins up to the highest harmonic counted, harmonics left out, against the fundamental."""
+    if periods < 2:
+        raise WaveformError(f"{periods} period leaves no bins between the harmonics")
+    power = spectrum(waveform.time, waveform[signal], freq, periods) ** 2
+    bins = np.arange(1, harmonics * periods + 1)
+    bins = bins[bins % periods != 0]
+    return dbc(np.median(power[bins]), power[periods])
 
 
 def main(argv=None):

@@ -210,3 +210,41 @@ def test_repeated_time_rows_dropped(tmp_path):
     waveform = read_wrdata(path)
     assert list(waveform.time) == [0, 1e-9, 2e-9]
     assert list(waveform["v(outp)-v(outn)"]) == [1, 2, 3]
+
+
+# NOISE FLOOR
+
+def comb_file(tmp_path, periods=4, record=6, harmonics=None):
+    # On the resampling grid itself, so the spline adds nothing. Below 18 bins (of the 4-period window)
+    # each bin between harmonics holds a tone of 1e-4 of the fundamental, above it 4e-4.
+    step = PERIOD / thd.POINTS_PER_PERIOD
+    time = np.arange(record * thd.POINTS_PER_PERIOD + 1) * step
+    signal = tone(time, harmonics or {}, phase=0.0)
+    for index in range(1, 9 * periods + 1):
+        if index % periods:
+            size = 1e-4 if index < 18 else 4e-4
+            signal += 0.32 * size * np.sin(2 * np.pi * index * FREQ / periods * time + 0.3 * index)
+    return write_wrdata(tmp_path / "thd.dat", {"time": time, "vod": signal})
+
+
+def test_noise_floor_is_the_median_bin(tmp_path):
+    waveform = read_wrdata(comb_file(tmp_path))
+    assert thd.noise_floor_dbc(waveform, "vod", FREQ, 4) == pytest.approx(20 * np.log10(4e-4), abs=0.05)
+
+
+def test_noise_floor_leaves_out_harmonics(tmp_path):
+    waveform = read_wrdata(comb_file(tmp_path, harmonics={2: -40, 3: -45, 9: -50}))
+    assert thd.noise_floor_dbc(waveform, "vod", FREQ, 4) == pytest.approx(20 * np.log10(4e-4), abs=0.05)
+    assert thd.measure(waveform, "vod", FREQ, 4)["hd3_dbc"] == pytest.approx(-45, abs=0.05)
+
+
+def test_noise_floor_needs_two_periods(tmp_path):
+    waveform = read_wrdata(comb_file(tmp_path))
+    with pytest.raises(WaveformError, match="no bins between the harmonics"):
+        thd.noise_floor_dbc(waveform, "vod", FREQ, 1)
+
+
+def test_noise_floor_short_record(tmp_path):
+    waveform = read_wrdata(comb_file(tmp_path, record=3))
+    with pytest.raises(WaveformError, match="holds 3.000 periods of 1e\\+06 Hz, 4 needed"):
+        thd.noise_floor_dbc(waveform, "vod", FREQ, 4)
