@@ -11,8 +11,14 @@ CORNERS := tt,ss_hot,ss_cold,ff_cold
 CROSSING_BENCHES := open_loop common_mode stability bandwidth power_up dac_unit calibration
 JOBS ?= 4
 DIRECTED_OFFSETS_NA := -325,-315,-165,-155,-5,5,155,165,315,325
+RECORDS := benches/records.toml
+RECORD_SAMPLES := 10
+# Sigma of the signed offset before calibration over the mismatch samples at tt, in nA. Left empty, the
+# calibration record runs those samples first and takes the sigma from them.
+OFFSET_SIGMA_NA ?=
 
-.PHONY: all rtl osdi netlists gds layout-png main test pytest signoff blocks cal-directed power-up-cal-low crossings cf-sweep alpha-samples clean
+.PHONY: all rtl osdi netlists gds layout-png main test pytest signoff blocks cal-directed power-up-cal-low crossings cf-sweep alpha-samples \
+	records records-linearity records-spectrum records-calibration clean
 
 all: rtl osdi netlists gds
 
@@ -112,6 +118,37 @@ cf-sweep: all
 alpha-samples: all
 	signoff sim $(CROSSINGS) alpha --schematic --corner $(CORNERS),$(CROSSING_CORNERS) --samples 10 -j $(JOBS) \
 		--out build/alpha_samples | tee build/alpha_samples.txt
+
+# LONG RUNS ON THE MODEL
+# Each record fits the model at tt in its own run, then runs one long deck on the model alone.
+records: records-linearity records-spectrum records-calibration
+
+records-linearity records-spectrum: records-%: all
+	mkdir -p build/records
+	start=$$(date +%s); \
+	signoff sim $(RECORDS) $* --corner tt -j 1 --out build/records/$* > build/records_$*.txt; status=$$?; \
+	echo "wall time $$(( $$(date +%s) - start )) s" >> build/records_$*.txt; \
+	cat build/records_$*.txt; exit $$status
+
+# Model calibrations, two at a time, at offsets drawn with the mismatch sigma of the transistors.
+records-calibration: all
+	mkdir -p build/records
+	start=$$(date +%s); sigma="$(OFFSET_SIGMA_NA)"; \
+	if [ -z "$$sigma" ]; then \
+		$(SIM) calibration --corner tt --samples $(RECORD_SAMPLES) -j 2 --out build/records/mismatch \
+			> build/records_mismatch.txt && \
+		$(PYTHON) model/records.py sigma build/records/mismatch --samples $(RECORD_SAMPLES) >> build/records_mismatch.txt; \
+		status=$$?; echo "wall time $$(( $$(date +%s) - start )) s" >> build/records_mismatch.txt; \
+		cat build/records_mismatch.txt; [ $$status -eq 0 ] || exit 1; \
+		sigma=$$(sed -n 's/^offset_sigma_na = //p' build/records_mismatch.txt); \
+	fi; \
+	[ -n "$$sigma" ] || { echo "no offset sigma"; exit 1; }; \
+	start=$$(date +%s); \
+	signoff sim $(RECORDS) calibration_offsets --corner tt --at offset_sigma_na=$$sigma -j 1 \
+		--out build/records/calibration > build/records_calibration.txt; status=$$?; \
+	cp build/records/calibration/spec/calibration_offsets/*/cases.csv build/records_calibration_cases.csv || status=1; \
+	echo "wall time $$(( $$(date +%s) - start )) s" >> build/records_calibration.txt; \
+	cat build/records_calibration.txt; exit $$status
 
 clean:
 	rm -rf build
