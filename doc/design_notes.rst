@@ -231,3 +231,90 @@ Every run below was made on the committed circuit of this landing, with the draw
 
 ``make blocks``
    The DAC unit bench over 10 seeds gives a major-carry step of 19.0 nA mean with 2.78 nA sigma of I_d (limit 5 nA). A 200-seed run of the same deck gave 3.0 nA.
+
+Records on the model
+--------------------
+
+The runs below take too long for CI with the transistor OTA and run on the Verilog-A model in its place. Each bench of ``benches/records.toml`` first fits the model at tt in its own run, with model/extract.py on the extracted OTA core (the ``ota`` cell carries its layout key, and the bench's netlist holds the drawn core), and then runs one long deck on ``model/birch_column.spice``. The comparator, the gates, the feedback network and the logic buffers stay in transistors there, and the logic runs in Icarus. Every figure in this section comes from that model, fitted at tt (gm_eff = 638.7 uS, I_u = 10.33 nA), and not from the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - command
+     - wall time
+   * - ``make records-linearity``
+     - ``signoff sim benches/records.toml linearity --corner tt -j 1 --out build/records/linearity``
+     - 21 s
+   * - ``make records-spectrum``
+     - ``signoff sim benches/records.toml spectrum --corner tt -j 1 --out build/records/spectrum``
+     - 39 s
+   * - ``make records-calibration``
+     - ``signoff sim signoff/birch_column.toml calibration --corner tt --samples 10 -j 2 --out build/records/mismatch``, then ``signoff sim benches/records.toml calibration_offsets --corner tt --at offset_sigma_na=39.1753 -j 1 --out build/records/calibration``
+     - 113 s, then 332 s
+
+Each target writes its output and wall time to ``build/records_*.txt``, and the calibration record writes its cases to ``build/records_calibration_cases.csv`` as well. ``make records`` runs all three. No run failed.
+
+``make records-linearity``
+   A DC sweep of the column current over ±10 uA of I_d in 2001 points (``model/linearity.sp``), closed loop in normal operation at code 32. The transimpedance is the slope of the line fit in meas/transfer.py, and the INL is the largest deviation from that line over 0.8 V. The same card also runs through the transfer bench's triangle.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - DC sweep
+        - triangle
+      * - transimpedance (kΩ)
+        - 40.121
+        - 40.121
+      * - INL (% of 0.8 V)
+        - 0.0053, largest at +10 uA
+        - 0.102
+
+   The transistors give 40.11 kΩ and 0.103 % in the transfer row. With the same card the static INL is about 19 times smaller than the triangle's. Most of the row's INL is therefore the triangle's dynamic error, not the static curve. The model's own nonlinearity is its two fitted cubic terms, and the static figure is only as good as those fits.
+
+``make records-spectrum``
+   The stimulus of ``benches/thd.sp`` (1 MHz, 16 uA peak to peak of I_d) runs for 68 us at the bench's 1 ns step, and meas/thd.py measures the last 64 periods. The noise floor is the median power of the FFT bins between DC and the ninth harmonic, with the harmonic bins left out, per bin and against the fundamental.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - THD (dBc)
+        - HD2 (dBc)
+        - HD3 (dBc)
+        - noise floor (dBc per bin)
+      * - −79.93
+        - −124.42
+        - −79.93
+        - −172.3
+
+   The ``model`` bench gives −79.92 dBc over 4 periods with the same fit and −78.74 dBc on the transistors. The longer record moves the model's figure by less than 0.01 dB. The floor lies 92 dB under HD3, which keeps the simulator's and the resampling's own errors well out of the THD. The fitted nonlinearity is odd, and HD2 is 44 dB under HD3.
+
+``make records-calibration``
+   The offsets come from a normal distribution whose sigma is 39.18 nA, the sample sigma of offset_before_signed_na over the 10 mismatch samples of the calibration bench at tt with the drawn core (−37.7 nA to +84.5 nA). The target runs those samples first, and setting OFFSET_SIGMA_NA skips them. Note that ten samples give the sigma only to about ±24 %. 200 offsets are drawn with seed 1 (−106.2 nA to +112.5 nA), and each is calibrated by ``benches/calibration.sp`` on the model in its own ngspice run, two at a time, with the deck's ``offset_na`` as the DC column current.
+
+   The ideal code for an offset I of I_d is the code c from 0 to 63 with the smallest |I + (2c − 63) I_u|, which follows the trim polarity in model/birch_column.va (a set bit sinks its units from inn). We checked the sign by hand on the first draw. An offset of 13.54 nA leaves 3.21 nA at code 31, against 17.45 nA at code 30 and 23.87 nA at code 32, and the run ended at code 31 with 3.209 nA. Every run that ended at its ideal code left the residual that the rule gives, within 0.5 pA.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - value
+      * - runs, failed
+        - 200, 0
+      * - residual after calibration, worst (nA)
+        - 11.44, at an offset of −83.75 nA
+      * - residual after calibration, mean (nA)
+        - 5.37
+      * - residuals above 40 nA
+        - 0
+      * - codes other than the ideal
+        - 8, each one step away
+      * - offset before calibration less the injected one, mean (nA)
+        - 10.33
+
+   The last figure is the +I_u of the reset code, and the model's own offset is below 0.01 nA.
+
+   The eight codes that miss are each one step nearer mid-scale than the ideal. Their ideal residuals are 9.22 nA to 10.29 nA against I_u = 10.33 nA. Each of these offsets therefore lies within 1.11 nA of the threshold between two codes, and the code taken leaves 0.08 nA to 2.23 nA more than the ideal one would.
+
+   No draw comes near ±325 nA, where ``make cal-directed`` finds the transistor circuit one code off at tt and ss_hot. The model also ends +325 nA at code 15 with 15.9 nA, which puts the cause outside the transistors of the OTA and the DAC. In a trace of that run the bit-4 trial is strobed 0.50 us after its 16-code step. The differential input is then at −0.02 mV, where the −5.6 nA left at the trial code settles to about −0.24 mV, the OTA output is still at +8.5 mV, and the comparator clears the bit. With the column model's 2 pF on each input halved, the same run ends at code 16 with 4.8 nA. This points at the inputs settling through Rf too slowly after a large step for the five clock cycles from a code step to its strobe. We did not change the logic, and the residual at ±325 nA stays inside the 40 nA limit.

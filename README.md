@@ -102,8 +102,9 @@ Runs outside CI, each recorded in `doc/design_notes.rst`:
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, with the drawn core, and the loops on the schematic |
 | `make cf-sweep` | stability and bandwidth with Cf at −15 % and +15 % at the four corners |
 | `make alpha-samples` | the PPF ratio of each half of the load over 10 mismatch samples at every corner and crossing, on the schematic |
+| `make records` | on the model fitted at tt: the DC transfer in 2001 points, THD over 64 periods, and 200 calibrations at offsets drawn with the transistors' mismatch sigma (`records-linearity`, `records-spectrum`, `records-calibration`) |
 
-The crossing corners are in `benches/crossings.toml`, which includes the configuration and adds them.
+The crossing corners are in `benches/crossings.toml`, which includes the configuration and adds them. The model's long runs are in `benches/records.toml` in the same way.
 
 `doc/transfer_tt.png` is a copy of the plot that `make main` writes.
 
