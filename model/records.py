@@ -19,7 +19,7 @@ from meas.waveform import WaveformError, read_wrdata
 from model import extract, fit
 from model.extract import RunError
 
-MODEL = {extract.TRANSISTOR_TOP: extract.MODEL_TOP, extract.TRANSISTOR_NODESETS: extract.MODEL_NODESETS}
+MODEL = extract.ON_MODEL
 
 # LINEARITY
 SWEEP_POINTS = 2001
@@ -41,7 +41,7 @@ CODES = 64
 AFTER_LIMIT_NA = 40
 CAL_PRINTED = ("rt_kohm", "offset_before_signed_na", "offset_after_na", "code")
 CAL_OFFSET = ".param offset_na=0\n"
-CAL_LOGIC = "$ROOT/build/sar_cal.vvp"
+CAL_LOGIC = str(ROOT / "build/sar_cal.vvp")  # as model/extract.py inlines $ROOT
 LOGIC = ROOT / "build/sar_cal.vvp"
 SAMPLE_FIGURE = "offset_before_signed_na"
 
