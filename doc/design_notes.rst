@@ -381,6 +381,8 @@ Each target writes its output and wall time to ``build/records_*.txt``, and the 
 
    The ideal code for an offset I of I_d is the code c from 0 to 63 with the smallest |I + (2c − 63) I_u|, which follows the trim polarity in model/birch_column.va (a set bit sinks its units from inn). We checked the sign by hand on the first draw. An offset of 13.54 nA leaves 3.21 nA at code 31, against 17.45 nA at code 30 and 23.87 nA at code 32, and the run ended at code 31 with 3.209 nA. Every run that ended at its ideal code left the residual that the rule gives, within 0.5 pA.
 
+   The run below is with the 48-cycle schedule (``make records-calibration OFFSET_SIGMA_NA=39.1753``, 347 s).
+
    .. list-table::
       :header-rows: 1
 
@@ -389,18 +391,18 @@ Each target writes its output and wall time to ``build/records_*.txt``, and the 
       * - runs, failed
         - 200, 0
       * - residual after calibration, worst (nA)
-        - 11.44, at an offset of −83.75 nA
+        - 11.16, at an offset of +21.48 nA
       * - residual after calibration, mean (nA)
-        - 5.37
+        - 5.38
       * - residuals above 40 nA
         - 0
       * - codes other than the ideal
-        - 8, each one step away
+        - 9, each one step away
       * - offset before calibration less the injected one, mean (nA)
         - 10.33
 
    The last figure is the +I_u of the reset code, and the model's own offset is below 0.01 nA.
 
-   The eight codes that miss are each one step nearer mid-scale than the ideal. Their ideal residuals are 9.22 nA to 10.29 nA against I_u = 10.33 nA. Each of these offsets therefore lies within 1.11 nA of the threshold between two codes, and the code taken leaves 0.08 nA to 2.23 nA more than the ideal one would.
+   The nine codes that miss are each one step nearer mid-scale than the ideal. Their offsets lie within 0.08 I_u (0.84 nA) of a threshold between two codes, at ±2, ±4 and +8 I_u, and the code taken leaves 0.08 nA to 1.65 nA more than the ideal one would. The logic bench places its cases 0.3 I_u from the thresholds, where every case ends at the ideal code.
 
-   No draw comes near ±325 nA, where ``make cal-directed`` finds the transistor circuit one code off at tt and ss_hot. The model also ends +325 nA at code 15 with 15.9 nA, which puts the cause outside the transistors of the OTA and the DAC. In a trace of that run the bit-4 trial is strobed 0.50 us after its 16-code step. The differential input is then at −0.02 mV, where the −5.6 nA left at the trial code settles to about −0.24 mV, the OTA output is still at +8.5 mV, and the comparator clears the bit. With the column model's 2 pF on each input halved, the same run ends at code 16 with 4.8 nA. This points at the inputs settling through Rf too slowly after a large step for the five clock cycles from a code step to its strobe. We did not change the logic, and the residual at ±325 nA stays inside the 40 nA limit.
+   The first run of this record, with the 44-cycle schedule, gave a worst residual of 11.44 nA, a mean of 5.37 nA and 8 codes one step off. In that run +325 nA also ended at code 15 with 15.9 nA on the model, as on the transistors. A trace showed the bit-4 trial strobed while the differential input was at −0.02 mV, where it settles to about −0.24 mV, and with the column model's 2 pF halved the run ended at code 16 with 4.8 nA. The logic bench found the same error, and the schedule was changed (see Logic bench above).
