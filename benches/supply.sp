@@ -2,6 +2,11 @@
 .include benches/closed_loop.spice
 .include benches/normal_mode.spice
 
+* The comparator's hold latch keeps its last decision in operation. At ff_cold the operating point
+* lands on the latch's saddle despite the nodeset, and 130 uA then flow through it for the whole
+* transient, so its state is forced for the operating point and released in the transient.
+.ic v(xdut.xcomp.hold_p)=0 v(xdut.xcomp.hold_n)={vdd}
+
 .control
 set num_threads=1
 save vdd#branch

@@ -45,6 +45,9 @@ Hysteresis from a latch on the StrongARM nodes
 Metastable hold latch in the operating point
    The hold latch has a symmetric saddle. The operating point lands on it with strobe low, and a noiseless transient never leaves it. 90 uA of crowbar current then showed up in the supply bench, which read 199 uA instead of 109 uA. The normal-mode benches and the calibration bench now set a nodeset on the latch. In calibration the first strobe settles it anyway.
 
+Supply current on the latch's saddle
+   The supply bench read 257 uA at ff_cold on the schematic, against 127 uA at tt. The operating point had put the comparator's hold latch on its saddle (both outputs at 0.86 V) in spite of the nodeset, and the noiseless transient stayed there with 130 uA through the latch. The bench now forces the latch's state with .ic for the operating point only, and reads 129.3 uA at ff_cold. The row is held at tt, where the figure is unchanged.
+
 Operating point
 ---------------
 

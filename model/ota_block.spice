@@ -9,6 +9,9 @@ xdac vdd 0 iref_dac vip vin 0 vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd cm_return 
 xota vdd 0 vip vin oa_p oa_n oa_p oa_n vcm vbn cm_return ota
 cw_vbn vbn 0 20f
 
+* Without these the DC sweeps at ff_cold needed gmin stepping at every point and took two minutes.
+.nodeset v(xbias.vbp)={vdd-0.72} v(xbias.pcas)={vdd-0.9} v(iref_dac)=0.55 v(vbn)=0.62
+
 * INPUT AND OUTPUT HOLDS
 vd vd 0 dc 0 ac 0
 vo vo 0 dc 0 ac 0
