@@ -81,35 +81,82 @@ Reset from time zero
 Model
 -----
 
-The Verilog-A model (``model/birch_column.va``) replaces the OTA and the trim DAC in a copy of the top (``model/birch_column.spice``), so it drives the kit's Rf, Cf, gates and comparator exactly as the transistors do. The OTA is a transconductor. A cubic input stage drives the PPF node, whose conductance is gm_diode (1 − α) + g_node, and the outputs carry gm_eff times that node with r_out, a cubic term of the output conductance and c_out. ``model/extract.py`` fits it at the corner of each run from block runs of the same netlist: a DC sweep of the input and of the output with the outputs held at vcm, AC of the input, output and diode-node admittances, the gm of the PPF devices found by their connections, and the DAC unit bench. The figures below come from ``signoff sim signoff/birch_column.toml model --corner tt`` with the extracted core.
+The Verilog-A model (``model/birch_column.va``) replaces the OTA and the trim DAC in a copy of the top (``model/birch_column.spice``), so it drives the kit's Rf, Cf, gates and comparator exactly as the transistors do. The OTA is a transconductor. A cubic input stage drives the PPF node, whose conductance is gm_diode (1 − α) + g_node, and the outputs carry gm_eff times that node with r_out, a cubic term of the output conductance and c_out. ``model/extract.py`` fits it at the corner of each run from block runs of the same netlist: a DC sweep of the input and of the output with the outputs held at vcm, AC of the input, output and diode-node admittances, the gm of the PPF devices found by their connections, and the DAC unit bench. The figures below come from the model bench of ``signoff run signoff/birch_column.toml`` with the extracted core, and the bandwidth and margin of the model from ``make gm-window`` (the runs at the fitted gm_eff).
 
 .. list-table::
    :header-rows: 1
 
    * - fitted figure
      - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
    * - gm_eff (uS)
      - 638.7
+     - 549.0
+     - 735.2
+     - 788.4
    * - cubic term k3 (1/V²)
      - −12.27
+     - −10.30
+     - −11.05
+     - −15.49
    * - α = gm7/gm3
      - 0.600
+     - 0.600
+     - 0.600
+     - 0.600
    * - PPF pole (MHz)
-     - 63.2
-   * - r_out (kΩ), output cubic (1/V²)
-     - 248.2, 0.064
+     - 62.8
+     - 57.2
+     - 74.2
+     - 71.0
+   * - r_out (kΩ)
+     - 248.2
+     - 263.7
+     - 218.1
+     - 221.6
+   * - output cubic (1/V²)
+     - 0.064
+     - 0.146
+     - 0.068
+     - 0.025
    * - c_out, c_in (fF)
      - 81.4, 287.0
+     - 81.8, 287.1
+     - 81.9, 291.0
+     - 80.9, 288.3
    * - I_u (nA)
      - 10.33
+     - 10.27
+     - 10.25
+     - 10.41
    * - THD, transistors / model (dBc)
      - −78.74 / −79.92
+     - −71.79 / −77.19
+     - −81.88 / −83.11
+     - −86.22 / −84.73
+   * - bandwidth, transistors / model (MHz)
+     - 8.89 / 8.90
+     - 6.64 / 6.66
+     - 6.99 / 7.00
+     - 12.22 / 12.23
+   * - main-loop margin, transistors / model (deg)
+     - 63.4 / 63.1
+     - 66.1 / 65.8
+     - 67.4 / 67.2
+     - 60.2 / 59.9
+
+α is exactly 0.600 at every corner, because at zero input the diode and cross-coupled units share their gate, source and drain voltages, so their gm ratio is their count ratio. Only mismatch and a slip in the unit count move it.
 
 Diode-node pole above the loop's
    The diode node alone (G_d 63.8 uS, C_d 141.5 fF) puts the PPF pole at 71.7 MHz, but the phase of gm_eff falls as if the pole were at 63 MHz, because the output mirrors add their own delay. The model's node capacitance is therefore fitted to gm_eff's phase from 3 MHz to 30 MHz. With it the model's loop gives 63.1 degrees and 8.89 MHz at tt, where the transistors give 63.4 degrees and 8.89 MHz.
 
 Where the third harmonic comes from
    With the output cubic set to zero the model's THD at tt is −81.4 dBc, and with the input cubic set to zero it is −90.2 dBc. The input stage sets HD3, and the output conductance adds about 1.5 dB. Both terms stay in the model.
+
+Model THD 5.4 dB low at ss_hot
+   The agreement row is held at tt, where the model is 1.2 dB off. At ss_cold and ff_cold it is 1.2 dB and 1.5 dB off, but at ss_hot the model gives −77.2 dBc against −71.8 dBc. Two candidate terms were checked on the schematic at ss_hot. The gm_eff falls by only 0.31 % with the outputs held 0.36 V apart, and a fifth-order fit of the output conductance changes its cubic term by 19 %, too little to close 5.4 dB. The transistors' output common mode, which the model holds at vcm, carries 1.13 mV at 2 MHz in the THD run at ss_hot, from the CMFB sensors' square law. We have not shown that this ripple accounts for the missing HD3, and the model keeps its ideal common mode. The datasheet gives the model's THD at ss_hot with this caveat.
 
 Electrical alpha below the window
    α from the diode node's differential and common-mode conductances is (G_c − G_d)/(G_c + G_d) = 0.559 at tt, because the output conductance on the node (8.6 uS) adds to both. The fitted α is the ratio of the devices' gm, as the loads were sized, and g_node is kept as a parameter of its own.
@@ -314,6 +361,69 @@ Every run below was made on the committed circuit of this landing, with the draw
         - 16, 2.2
 
    With the earlier 44-cycle schedule the ±325 nA cases at tt and ss_hot ended at codes 48 and 15, which left 16.0 nA and 14.3 nA. The logic bench traced this to the input settling after the bit-4 step (see Logic bench above).
+
+``make gm-window``
+   The model fitted at each corner, with gm_eff scaled from 0.1 to 4 times its fitted value and every other parameter kept, runs the bandwidth bench and a differential loop-gain bench (``model/loop_gain.sp`` on the generated ``model/column_open.spice``). The window is where the bandwidth is at least 5 MHz and the main-loop margin at least 55 degrees. The row model_transconductance takes the narrowest window, rounded inwards to 200 uS to 1790 uS.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - fitted gm_eff (uS)
+        - 5 MHz reached at (uS)
+        - 55 degrees reached at (uS)
+      * - tt
+        - 638.7
+        - 145.8
+        - 1989
+      * - ss_hot
+        - 549.0
+        - 196.9
+        - 1796
+      * - ss_cold
+        - 735.2
+        - 187.0
+        - 2241
+      * - ff_cold
+        - 788.4
+        - 117.0
+        - 2106
+
+   The margin moves little with gm_eff, because the crossover and the Rf·Cf zero move together. It falls below 55 degrees only when the crossover nears the PPF pole.
+
+``make ppf-gain``
+   The extraction deck's DC sweeps on the run's OTA netlist and on a copy without the twelve cross-coupled fingers, found by connection, in the same run with the extracted core.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - gm_eff with / without (uS)
+        - r_out with / without (kΩ)
+        - DC gain with / without (dB)
+        - enhancement (dB)
+      * - tt
+        - 638.7 / 281.2
+        - 248.2 / 177.4
+        - 44.00 / 33.96
+        - 10.04
+      * - ss_hot
+        - 549.0 / 241.6
+        - 263.7 / 181.4
+        - 43.21 / 32.84
+        - 10.38
+      * - ss_cold
+        - 735.2 / 322.3
+        - 218.1 / 158.0
+        - 44.10 / 34.14
+        - 9.97
+      * - ff_cold
+        - 788.4 / 346.7
+        - 221.6 / 162.5
+        - 44.85 / 35.01
+        - 9.83
+
+   Without the cross-coupled devices the diodes carry the whole pair current, so the mirrors and the output sinks run at a higher current and r_out falls as well.
 
 ``make power-up-cal-low``
    Both power-up benches at every corner. The run with the logic in reset, the run with cal held low and the run with the bias current 20 us late all settle to the static common-mode error: 1.9 mV at tt, 6.5 mV at ss_hot, 5.1 mV at ss_cold and 2.4 mV at ff_cold.

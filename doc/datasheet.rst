@@ -1,0 +1,372 @@
+birch_column datasheet
+======================
+
+birch_column is a fully differential transimpedance amplifier for SKY130 that reads one column of an analog in-memory-compute array. It turns a differential column current of up to ±10 uA into ±0.4 V around a common-mode reference, with a transimpedance of 40 kΩ and THD below −70 dBc at 1 MHz. The amplifier is a single-stage OTA whose gain comes from partial positive feedback (PPF) in cross-coupled PMOS loads. At power-up a successive-approximation search trims the offset through a 6-bit current DAC at the inputs, with the open-loop OTA as the preamplifier of a StrongARM comparator.
+
+Every analog block is a transistor-level SPICE subcircuit on the kit's devices. The OTA core with its CMFB sensors, replica and start-up guard is drawn by a klayout.db script, and every figure marked extracted below was simulated with that extracted core. The calibration logic is synthesisable SystemVerilog, run in ngspice through d_cosim and taken through the kit's OpenROAD flow. A Verilog-A model of the OTA and the trim DAC is fitted at each corner from block runs of the same netlist.
+
+Block diagram
+-------------
+
+::
+
+                 Cf
+           +-----||------+
+    inp ---+--/\/\/\/----+-- outn (pin) --[tg run]-- oa_n
+    (2 pF) |    Rf       +--[tg cal]-- vcm
+           +-- vip  +-------+   oa_p, oa_n --[tg equalize]--
+                    |  ota  |   oa_p, oa_n --> comparator (strobe) --> comp
+           +-- vin  +-------+
+    inn ---+   (mirror image: Rf and Cf from inn to outp, run gate to oa_p, cal gate to vcm)
+           +-- dac: 6 binary NMOS sinks steered to inp or inn <-- trim[5:0]
+               common-mode return (16 I_u) --> ota replica (vbs)
+    bias <-- ibias          sar_cal: clk, rst_n, cal_en, comp --> cal, equalize, strobe, trim[5:0], cal_done
+
+The output pins sit on the resistor side of the run gates, so the gates are inside the loop and their on-resistance leaves the transfer. V_od = V(outp) − V(outn) = +R_t · I_d, where I_d is the current into inp minus the current into inn.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 1.71 V to 1.89 V
+   * - inp, inn
+     - analog in
+     - column current, held at vcm by the loop
+   * - outp, outn
+     - analog out
+     - V_od around vcm, at vcm while calibrating
+   * - vcm
+     - analog in
+     - 0.9 V, CMFB reference and calibration return of Rf
+   * - ibias
+     - analog in
+     - 10 uA into the pin
+   * - clk
+     - digital in
+     - 10 MHz
+   * - rst_n
+     - digital in
+     - asynchronous reset, active low; the calibration gates are on while it is low
+   * - cal_en
+     - digital in
+     - a rising edge starts calibration, and cal_en already high when rst_n is released also starts it
+   * - cal_done
+     - digital out
+     - high once the trim code is final and the loop is closed again
+   * - trim[5:0]
+     - digital out
+     - trim code, 100000 after reset
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - supply
+     - 1.71 V to 1.89 V
+   * - temperature
+     - −40 C to 85 C
+   * - input full scale
+     - ±10 uA of I_d
+   * - column source on each input
+     - 2 pF and 10 MΩ to vss
+   * - load on each output
+     - 1 pF
+   * - vcm
+     - 0.9 V through 100 Ω
+   * - ibias
+     - 10 uA
+   * - clk
+     - 10 MHz, 1 ns edges
+
+The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.71 V, −40 C, high) and ff_cold (ff, 1.89 V, −40 C, low).
+
+Results
+-------
+
+Each cell gives the schematic figure, the figure with the extracted OTA core, and the model's figure where the model has one. The blocks other than the OTA core are simulated from their schematics with estimated wire loads in both columns.
+
+- Schematic: ``signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit model --schematic --samples 0`` at the four corners, with the calibration samples at tt and the THD samples at ss_hot run separately.
+- Extracted: ``signoff run signoff/birch_column.toml``.
+- Model: the Verilog-A model fitted at the corner on the extracted core. THD comes from the model bench of the signoff run, bandwidth and phase margin from ``make gm-window`` (the runs at the fitted gm_eff), the DC gain is gm_eff · r_out of the fit, and the transimpedance and INL at tt from ``make records-linearity`` (the bench's triangle).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - transimpedance (kΩ)
+     - 38 to 42 at tt
+     - 40.11 / 40.11 / 40.12
+     - 46.62 / 46.62
+     - 44.24 / 44.24
+     - 33.66 / 33.66
+   * - transfer INL (% of 0.8 V)
+     - ≤ 0.25
+     - 0.103 / 0.103 / 0.102
+     - 0.162 / 0.163
+     - 0.126 / 0.127
+     - 0.066 / 0.067
+   * - open-loop gain (dB)
+     - ≥ 40
+     - 44.0 / 44.0 / 44.0
+     - 43.2 / 43.2 / 43.2
+     - 44.1 / 44.1 / 44.1
+     - 44.8 / 44.8 / 44.8
+   * - THD, 1 MHz, 16 uA pp (dBc)
+     - ≤ −60 (stretch −66)
+     - −78.8 / −78.7 / −79.9
+     - −71.8 / −71.8 / −77.2
+     - −83.5 / −81.9 / −83.1
+     - −86.5 / −86.2 / −84.7
+   * - THD over 5 mismatch samples, worst (dBc)
+     - ≤ −60
+     -
+     - −70.3 / −70.8
+     -
+     -
+   * - bandwidth (MHz)
+     - ≥ 5
+     - 8.61 / 8.89 / 8.90
+     - 6.45 / 6.64 / 6.66
+     - 6.81 / 6.99 / 7.00
+     - 11.80 / 12.22 / 12.23
+   * - phase margin, main loop (deg)
+     - ≥ 55
+     - 66.6 / 63.4 / 63.1
+     - 69.2 / 66.1 / 65.8
+     - 70.8 / 67.4 / 67.2
+     - 63.6 / 60.2 / 59.9
+   * - phase margin, CMFB loop (deg)
+     - ≥ 55
+     - 113.5 / 113.2
+     - 110.8 / 110.5
+     - 111.8 / 111.5
+     - 115.1 / 114.6
+   * - noise, 1 kHz to 5 MHz (nA rms)
+     - ≤ 8 (stretch 6)
+     - 3.05 / 3.05
+     - 3.33 / 3.34
+     - 2.56
+     - 2.72
+   * - supply current (uA)
+     - ≤ 300 at tt
+     - 126.8 / 126.8
+     - 124.0
+     - 123.0
+     - 129.3
+   * - start-up, output error (mV)
+     - ≤ 50
+     - 1.9 / 1.9
+     - 6.5 / 6.5
+     - 5.1 / 5.1
+     - 2.4 / 2.4
+   * - output common-mode error (mV)
+     - ≤ 10 (own row)
+     - 1.7 / 1.7
+     - 6.2 / 6.2
+     - 4.9 / 4.9
+     - 2.2 / 2.2
+   * - calibration time (us)
+     - ≤ 5
+     - 4.83 / 4.83
+     - 4.83 / 4.83
+     - 4.83 / 4.83
+     - 4.83 / 4.83
+   * - DAC unit current I_u (nA)
+     - 9.82 to 10.84 (own row)
+     - 10.33 / 10.33 / 10.33
+     - 10.27 / 10.27 / 10.27
+     - 10.25 / 10.25 / 10.25
+     - 10.41 / 10.41 / 10.41
+
+The noise rows are held at tt and ss_hot and the supply row at tt, so the signoff run has no figure elsewhere. The noise at ss_cold and ff_cold comes from the schematic run. The supply current at ss_hot, ss_cold and ff_cold comes from ``signoff sim signoff/birch_column.toml supply`` with the extracted core, after the bench was changed to start the comparator's latch off its saddle (see the design notes).
+
+The model's THD agrees with the transistors' within 1.2 dB at tt (the row model_thd_agreement, at most 3 dB), 1.2 dB at ss_cold and 1.5 dB at ff_cold. At ss_hot it reads 5.4 dB low. The model holds its output common mode at vcm, while the transistors' common mode carries a 2 MHz ripple of 1.13 mV from the CMFB sensors in that run. We have not shown that the ripple is the cause, so the model's THD at ss_hot should not be used as an estimate.
+
+Calibration
+-----------
+
+After reset the trim code is 100000 and the calibration gates hold outp and outn at vcm, so Rf returns the inputs to vcm. A rising edge of cal_en, synchronised in two flip-flops, starts the search. The outputs are opened from the feedback network, the OTA runs open loop into the comparator, and each bit is decided in two phases. While equalize is high the OTA outputs are shorted and the inputs settle to the trial code. Then the outputs integrate the residue for two cycles, the comparator is strobed in the second, and a decision with oa_p above oa_n clears the trial bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - phase
+     - clock cycles
+   * - synchroniser
+     - 2
+   * - start and settle
+     - 1 + 4
+   * - bit 5 to bit 0, equalized trial
+     - 3, 7, 6, 5, 4, 3
+   * - bit 5 to bit 0, integration
+     - 2 each
+   * - finish, loop closed again
+     - 1
+   * - total
+     - 48 (4.83 us from cal_en to cal_done at 10 MHz)
+
+The trials after the larger trim steps are longer, because a step into bit k's trial moves I_d by 2^k I_u and the inputs settle through Rf into the 2 pF column with a time constant of about 120 ns.
+
+A set bit sinks its units from inn and a cleared bit from inp, and a centring unit sinks from inp during calibration only. In normal operation the trim adds (2 · code − 63) · I_u to I_d. With I_u of 10.33 nA at tt a code step is 20.7 nA of I_d, and the range is ±651 nA, about ±26 mV at the outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - schematic
+     - extracted
+     - model
+   * - offset before calibration over 10 samples at tt, worst (nA)
+     - 128.4
+     - 84.5
+     -
+   * - offset after calibration over 10 samples at tt, worst (nA)
+     - 15.5
+     - 11.4
+     -
+   * - offset after calibration over 200 offsets of 39.2 nA sigma, worst / mean (nA)
+     -
+     -
+     - 11.2 / 5.4
+   * - logic bench, 28 offsets beside every bit's threshold, failures
+     -
+     -
+     - 0
+
+The samples come from the runs named under Results, the 200 offsets from ``make records-calibration`` (sigma of the extracted core's samples at tt, seed 1), and the logic bench from the signoff run. In the model record nine codes end one step from the ideal one, each for an offset within 0.84 nA of a threshold, and none leaves more than 11.2 nA. ``make cal-directed`` on the transistors with the drawn core puts offsets beside the bit thresholds and at the major carry at tt, ss_hot and ff_cold, and every case ends at the code nearest its offset with at most 10.7 nA left.
+
+PPF gain enhancement
+--------------------
+
+``make ppf-gain`` sweeps the OTA of the run's netlist and a copy without its twelve cross-coupled fingers in the same run, both with the extracted core. The cross-coupled devices are 0.6 of the diode, and the enhancement is close to 10 dB at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gm_eff with / without (uS)
+     - DC gain with / without (dB)
+     - enhancement (dB)
+   * - tt
+     - 638.7 / 281.2
+     - 44.00 / 33.96
+     - 10.0
+   * - ss_hot
+     - 549.0 / 241.6
+     - 43.21 / 32.84
+     - 10.4
+   * - ss_cold
+     - 735.2 / 322.3
+     - 44.10 / 34.14
+     - 10.0
+   * - ff_cold
+     - 788.4 / 346.7
+     - 44.85 / 35.01
+     - 9.8
+
+Model
+-----
+
+``model/birch_column.va`` contains two modules, compiled with OpenVAF. The OTA is a transconductor with a cubic input term, a PPF node whose conductance is gm_diode (1 − α) + g_node, an output resistance with its own cubic term, output and input capacitances, an input offset and a common-mode output held at vcm. The trim DAC sinks (2 · code − 63) · I_u, or (2 · code − 64) · I_u during calibration. The model replaces the OTA and the DAC in a copy of the top, and the kit's Rf, Cf, gates, comparator and logic buffers stay in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fitted figure (extracted core, signoff run)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - gm_eff (uS), row window 200 to 1790
+     - 638.7
+     - 549.0
+     - 735.2
+     - 788.4
+   * - α = gm7/gm3, row window 0.55 to 0.65
+     - 0.600
+     - 0.600
+     - 0.600
+     - 0.600
+   * - PPF pole (MHz)
+     - 62.8
+     - 57.2
+     - 74.2
+     - 71.0
+   * - r_out (kΩ)
+     - 248.2
+     - 263.7
+     - 218.1
+     - 221.6
+   * - I_u (nA), row window 9.82 to 10.84
+     - 10.33
+     - 10.27
+     - 10.25
+     - 10.41
+
+The gm_eff window is the narrowest range over the four corners in which the model keeps 5 MHz of bandwidth and 55 degrees of main-loop margin. The other fitted figures are in the design notes.
+
+Logic
+-----
+
+sar_cal passes a reset test in Icarus with no unknown output, 25 cases of its own testbench, and the logic bench around the model. The kit's OpenROAD flow scripts place and route it on sky130hd with the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, −40 C) Liberty corners and a 5 % derate, in the bench sar_flow of the signoff run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - worst setup slack over both corners (ns)
+     - 76.38
+   * - worst hold slack over both corners (ns)
+     - 0.123
+   * - violations after detailed routing
+     - 0
+   * - design area (um²)
+     - 1645, 38 % of the core
+
+Layout
+------
+
+The OTA core measures 73.3 um × 62.9 um (4610 um²). The input pair is a common centroid with dummies at both ends, and the PPF diodes and cross-coupled devices are interdigitated about one centroid with the output mirrors. Magic extracts 35.6 fF on d1, 35.2 fF on d2, 29.2 fF on oa_p and 28.9 fF on oa_n. ``signoff run signoff/ota.toml`` finds no DRC error in Magic or KLayout and an LVS match.
+
+.. image:: ota_layout.png
+
+Limits of the estimates
+-----------------------
+
+- Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibration's kT/C and comparator noise are not simulated.
+- The kit's res_high_po model has no voltage coefficient, so the simulated THD leaves out the resistor's own nonlinearity.
+- Only the OTA core is drawn. The other blocks and the wiring between blocks carry estimated capacitances.
+- The model is fitted with its outputs held at vcm, and its input cubic over ±30 mV. Its common mode is ideal, its output swing limit (0.2 V from each rail) is not fitted, and its THD is checked against the transistors at every corner but held to 3 dB at tt only.
+- The mismatch figures come from 10 samples at tt and 5 at ss_hot. Ten samples give a sigma only to about ±24 %.
+
+Plots
+-----
+
+The plots are drawn by ``make plots`` (``meas/plot_datasheet.py``) from the run folders of the last ``signoff run signoff/birch_column.toml``, with the extracted core.
+
+.. image:: plots/transfer.png
+
+.. image:: plots/thd_spectrum.png
+
+.. image:: plots/closed_loop.png
+
+.. image:: plots/loop_gain.png
+
+.. image:: plots/calibration.png

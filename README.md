@@ -41,21 +41,21 @@ The analog top (`cells/birch_column.spice`) takes `cal`, `equalize`, `strobe` an
 
 ## Results
 
-Each cell gives the schematic figure, then the figure with the extracted OTA core. The schematic figures come from `signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit --schematic`, and the extracted ones from `signoff run signoff/birch_column.toml`, both on the committed circuit with estimated wire loads between blocks, 1 pF on each output and the 2 pF column model. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, −40 C, res and cap high) and ff_cold (1.89 V, −40 C, res and cap low).
+The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives these results with the Verilog-A model's figures beside them, the calibration, the PPF gain enhancement and the plots. Each cell here gives the schematic figure, then the figure with the extracted OTA core. The schematic figures come from `signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit model --schematic`, and the extracted ones from `signoff run signoff/birch_column.toml`, both on the committed circuit with estimated wire loads between blocks, 1 pF on each output and the 2 pF column model. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, −40 C, res and cap high) and ff_cold (1.89 V, −40 C, res and cap low).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | transimpedance (kΩ) | 38 to 42 at tt | 40.11 / 40.11 | | | |
 | transfer linearity (% of 0.8 V) | ≤ 0.25 | 0.103 / 0.103 | 0.162 / 0.163 | 0.126 / 0.127 | 0.066 / 0.067 |
 | open-loop gain (dB) | ≥ 40 | 44.0 / 44.0 | 43.2 / 43.2 | 44.1 / 44.1 | 44.8 / 44.8 |
-| THD, 1 MHz, 16 uA pp (dBc) | ≤ −60 (stretch −66) | −78.8 / −78.7 | −71.8 / −71.8 | −83.6 / −81.9 | −86.5 / −86.2 |
+| THD, 1 MHz, 16 uA pp (dBc) | ≤ −60 (stretch −66) | −78.8 / −78.7 | −71.8 / −71.8 | −83.5 / −81.9 | −86.5 / −86.2 |
 | THD over 5 mismatch samples (dBc) | ≤ −60 | | −70.3 / −70.8 (worst) | | |
 | bandwidth (MHz) | ≥ 5 | 8.61 / 8.89 | 6.45 / 6.64 | 6.81 / 6.99 | 11.80 / 12.22 |
 | phase margin, main loop (deg) | ≥ 55 | 66.6 / 63.4 | 69.2 / 66.1 | 70.8 / 67.4 | 63.6 / 60.2 |
 | phase margin, CMFB loop (deg) | ≥ 55 | 113.5 / 113.2 | 110.8 / 110.5 | 111.8 / 111.5 | 115.1 / 114.6 |
 | offset after calibration, 10 samples (nA) | ≤ 40 at tt | 15.5 / 11.4 (worst) | | | |
 | offset before calibration, 10 samples (nA) | reported | 128.4 / 84.5 (worst) | | | |
-| calibration time (us) | ≤ 5 | 4.43 / 4.43 | 4.43 / 4.43 | 4.43 / 4.43 | 4.43 / 4.43 |
+| calibration time (us) | ≤ 5 | 4.83 / 4.83 | 4.83 / 4.83 | 4.83 / 4.83 | 4.83 / 4.83 |
 | noise, 1 kHz to 5 MHz (nA rms) | ≤ 8 (stretch 6) | 3.05 / 3.05 | 3.33 / 3.34 | | |
 | supply current (uA) | ≤ 300 at tt | 126.8 / 126.8 | | | |
 | start-up, output error (mV) | ≤ 50 | 1.9 / 1.9 | 6.5 / 6.5 | 5.1 / 5.1 | 2.4 / 2.4 |
@@ -64,11 +64,16 @@ Each cell gives the schematic figure, then the figure with the extracted OTA cor
 | DAC unit current (nA) | 9.82 to 10.84 (own row) | 10.33 | 10.27 | 10.25 | 10.41 |
 | logic levels, error (mV) | ≤ 10 (own row) | 0.34 | 0.34 | 0.34 | 0.34 |
 | logic reset, unknown outputs | 0 | 0 | | | |
-| logic setup slack, worst of slow and fast (ns) | ≥ 0 | 76.53 | | | |
-| logic hold slack, worst of slow and fast (ns) | ≥ 0 | 0.165 | | | |
+| logic bench around the model, failures of 28 cases | 0 | 0 | | | |
+| logic setup slack, worst of slow and fast (ns) | ≥ 0 | 76.38 | | | |
+| logic hold slack, worst of slow and fast (ns) | ≥ 0 | 0.123 | | | |
 | logic route violations | 0 | 0 | | | |
+| model THD against the transistors (dB) | ≤ 3 at tt | 1.27 / 1.18 | 5.40 / 5.40 | 1.76 / 1.23 | 1.55 / 1.49 |
+| model fit: α = gm7/gm3 | 0.55 to 0.65 (own row) | 0.600 / 0.600 | 0.600 / 0.600 | 0.600 / 0.600 | 0.600 / 0.600 |
+| model fit: I_u (nA) | 9.82 to 10.84 (own row) | 10.33 | 10.27 | 10.25 | 10.41 |
+| model fit: gm_eff (uS) | 200 to 1790 (own row) | 638.7 / 638.7 | 549.0 / 549.0 | 735.2 / 735.2 | 788.4 / 788.4 |
 
-The DAC unit, the logic levels and the logic's flow do not involve the OTA, so each has one figure. The flow's figures are the worse of its own slow and fast Liberty corners (`doc/design_notes.rst`, Logic flow). The mismatch samples draw differently on the schematic and on the extracted core, whose fingers are separate devices, so the sampled rows differ between the two columns by more than the others.
+The DAC unit, the logic levels, the logic bench and the logic's flow do not involve the OTA's layout, so each has one figure. The model's THD agreement is held at tt only. At ss_hot the model reads 5.4 dB low, which the datasheet explains. The flow's figures are the worse of its own slow and fast Liberty corners (`doc/design_notes.rst`, Logic flow). The mismatch samples draw differently on the schematic and on the extracted core, whose fingers are separate devices, so the sampled rows differ between the two columns by more than the others.
 
 The drawn core has its own configuration, `signoff/ota.toml`, with zero DRC errors in Magic and KLayout, an LVS match and the OTA's gain alone on the extracted netlist (`signoff run signoff/ota.toml`):
 
@@ -82,11 +87,11 @@ The core is 73.3 um × 62.9 um (4610 um²). Magic extracts 35.6 fF on d1, 35.2 f
 
 Noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's res_high_po model has no voltage coefficient, so the simulated THD leaves out the resistor's own nonlinearity.
 
-The Verilog-A model, the logic bench around it and the datasheet are not built yet. Their rows stand in `signoff/pending` with everything else that is open, and CI prints that list.
+The Verilog-A model (`model/birch_column.va`) replaces the OTA and the trim DAC in a copy of the top and is fitted at each corner from block runs of the same netlist by `model/extract.py`. The bench `model` compares its THD with the transistors', and `sar_bench` runs the calibration logic around it over 28 offsets beside every bit's threshold.
 
 ## Running it
 
-Required tools: `signoff` (the project's sign-off command, installed on the machine, which runs Magic, netgen and KLayout itself), ngspice 45, Icarus Verilog 13 (the one on PATH; ngspice's d_cosim can't load a file from Icarus 12), GNU make, a Python 3 with the klayout module for the layout script (`$PYTHON_EXE` on this machine), and Python 3 with numpy, scipy, matplotlib and pytest. The logic's flow also needs OpenROAD, Yosys with read_slang, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` (/opt/orfs/flow by default), the sky130A PDK in `$PDK_ROOT` (/opt/pdk by default) and /usr/bin/time, which the flow's Makefile calls. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+Required tools: `signoff` (the project's sign-off command, installed on the machine, which runs Magic, netgen and KLayout itself), ngspice 45, Icarus Verilog 13 (the one on PATH; ngspice's d_cosim can't load a file from Icarus 12), OpenVAF for the Verilog-A model, GNU make, a Python 3 with the klayout module for the layout script (`$PYTHON_EXE` on this machine), and Python 3 with numpy, scipy, matplotlib and pytest. The logic's flow also needs OpenROAD, Yosys with read_slang, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` (/opt/orfs/flow by default), the sky130A PDK in `$PDK_ROOT` (/opt/pdk by default) and /usr/bin/time, which the flow's Makefile calls. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make main     # closed-loop triangle at tt: prints the transimpedance, writes build/transfer_tt.png
@@ -94,7 +99,7 @@ make test     # pytest, then the pending list and signoff run, whole, on every c
 make flow     # the logic's OpenROAD flow alone, into build/flow: prints setup and hold slack and route violations
 ```
 
-`bash .ci/run` installs make and the Python packages and then runs `make test`. A whole CI run, from a clean clone with an empty HOME, took 4 min 35 s of wall time on 8 cores, against a target of 30 minutes. Most of it is the whole-circuit configuration and its two planted faults. The logic's flow was added after that run, and takes 70 s to 80 s more on two cores.
+`bash .ci/run` installs make, time and the Python packages and then runs `make test`. A whole `make signoff` on this tree took 8 min 1 s of wall time on 8 cores in the run that made the datasheet's extracted figures, against a CI target of 30 minutes. Most of it is the whole-circuit configuration, whose fault check runs every bench once more on a clean copy before it plants the faults.
 
 Runs outside CI, each recorded in `doc/design_notes.rst`:
 
@@ -106,9 +111,11 @@ Runs outside CI, each recorded in `doc/design_notes.rst`:
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, with the drawn core, and the loops on the schematic |
 | `make cf-sweep` | stability and bandwidth with Cf at −15 % and +15 % at the four corners |
 | `make alpha-samples` | the PPF ratio of each half of the load over 10 mismatch samples at every corner and crossing, on the schematic |
+| `make gm-window` | gm_eff of the fitted model from 0.1 to 4 times its value at every corner, for the window of bandwidth and phase margin that the row model_transconductance holds |
+| `make ppf-gain` | the OTA's DC gain with and without its cross-coupled loads, in one run of the same netlist at every corner |
 | `make records` | on the model fitted at tt: the DC transfer in 2001 points, THD over 64 periods, and 200 calibrations at offsets drawn with the transistors' mismatch sigma (`records-linearity`, `records-spectrum`, `records-calibration`) |
 
-The crossing corners are in `benches/crossings.toml`, which includes the configuration and adds them. The model's long runs are in `benches/records.toml` in the same way.
+The crossing corners are in `benches/crossings.toml`, which includes the configuration and adds them. The model's long runs are in `benches/records.toml` and `benches/model_runs.toml` in the same way.
 
 `doc/transfer_tt.png` is a copy of the plot that `make main` writes.
 
@@ -121,9 +128,10 @@ The crossing corners are in `benches/crossings.toml`, which includes the configu
 | cells/ | one block a file, hand-written SPICE; `birch_column.spice` is the top, included by the benches |
 | layout/ | `ota.py`, which draws the OTA core into build/gds/ota.gds, and `plot.py`, which draws doc/ota_layout.png |
 | rtl/ | `sar_cal.sv` |
+| model/ | the Verilog-A model, the model's copy of the top, its fitting script `extract.py` with the block decks, the logic bench `sar_bench.py`, and the scripts of the runs on the model |
 | flow/ | the OpenROAD flow of the logic: `sar_flow.sh`, its `config.mk`, `constraint.sdc` and report hook, and `flow_figures.py`, which reads the figures from the reports |
 | benches/ | ngspice decks of the rows, the column model, unit benches in `blocks/`, and the generated `column_open.spice` with its generator |
 | meas/ | THD, transfer and offset read-back measurement, the transfer plot and the datasheet plots |
 | signoff/ | the two configurations, the copies of the locked limits, and `pending` |
 | tests/ | pytest files, `cases/` (our own inputs) and `faults/` (planted bugs) |
-| doc/ | design review table, design notes and the plots |
+| doc/ | the datasheet, the design review table, the design notes and the plots |
