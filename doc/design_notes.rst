@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure we met, with its cause and fix, and the results of the runs that stay outside CI. Each figure says whether it comes from the schematic or from the circuit with the extracted OTA core.
+These notes keep each design failure we met, with its cause and fix, and the results of the runs that stay outside CI. Each figure says whether it comes from the schematic, from the circuit with the extracted OTA core, or from the Verilog-A model.
 
 Amplifier
 ---------
@@ -177,7 +177,7 @@ Logic flow
 
 The calibration logic goes from RTL to GDS through the kit's OpenROAD flow scripts on sky130hd in the bench sar_flow (``flow/sar_flow.sh``), so every signoff run places and routes it again. The flow reads ``rtl/sar_cal.sv`` through Yosys's slang front end and builds into build/flow. Timing uses two Liberty corners, ss at 1.60 V and 100 C and ff at 1.95 V and −40 C, which lie outside the column's supply and temperature range on both sides. The constraints in ``flow/constraint.sdc`` give clk a 100 ns period with 0.2 ns of setup and 0.05 ns of hold uncertainty, derate every delay by 0.95 early and 1.05 late, and put 20 ns of input and output delay on the other ports, with a minimum of zero. Hold repair works to a margin of 0.1 ns. A hook after the final report (``flow/corner_slack.tcl``) writes the worst path of each group at each corner, and ``flow/flow_figures.py`` takes the worst corner from it and counts the violations in the detailed router's report.
 
-``signoff sim signoff/birch_column.toml sar_flow --corner tt`` on the committed RTL gave the figures below. The routed block has 27 flip-flops and 19 hold buffers on a die of 62.1 um × 62.1 um, at 40 % utilization. One run takes 70 s to 80 s of wall time on two cores (NUM_CORES = 2), and two runs gave identical databases at every step.
+The signoff run of the datasheet, with the 48-cycle schedule, gave the figures below from ``6_corner_slack.rpt``. The routed block has 28 flip-flops and 4 hold buffers on a die of 69.9 um × 69.9 um, at 38 % utilization (1645 um² of cells). One run takes 70 s to 80 s of wall time on two cores (NUM_CORES = 2), and two runs gave identical databases at every step. The first flow run, on the 44-cycle RTL with a 2-bit phase counter, gave 76.53 ns and 0.165 ns with 27 flip-flops.
 
 .. list-table::
    :header-rows: 1
@@ -189,14 +189,14 @@ The calibration logic goes from RTL to GDS through the kit's OpenROAD flow scrip
      - fast
    * - setup slack (ns)
      - ≥ 0
-     - 76.53
-     - 76.53
-     - 78.60
+     - 76.38
+     - 76.38
+     - 78.53
    * - hold slack (ns)
      - ≥ 0
-     - 0.165
-     - 0.650
-     - 0.165
+     - 0.123
+     - 0.524
+     - 0.123
    * - route violations
      - 0
      - 0
