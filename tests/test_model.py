@@ -206,3 +206,27 @@ def test_without_cross_refuses_a_continued_device_line(tmp_path):
     netlist.write_text(text)
     with pytest.raises(extract.RunError, match="one line each"):
         ppf_gain.without_cross(netlist, extract.ppf_devices(netlist))
+
+
+# DECK EXPANSION
+
+def test_expand_puts_the_model_top_in_place_of_the_transistors():
+    lines = extract.expand(ROOT / "benches" / "thd.sp", extract.ON_MODEL, {"ota", "dac"})
+    text = "\n".join(lines)
+    assert "nota vdd vss inp inn oa_p oa_n vcm birch_ota" in text
+    assert "xota vdd vss" not in text
+    assert "xdut.xbias" not in text
+    assert not any(line.startswith("* thd:") for line in lines)
+
+
+def test_expand_keeps_the_transistor_top_without_replacement():
+    text = "\n".join(extract.expand(ROOT / "benches" / "thd.sp", {}, set()))
+    assert "xota vdd vss inp inn oa_p oa_n oa_p oa_n vcm vbn cm_return ota" in text
+    assert "$ROOT" not in "\n".join(extract.expand(ROOT / "benches" / "calibration.sp", {}, set()))
+
+
+def test_expand_refuses_a_missing_include(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.include benches/none.spice\n")
+    with pytest.raises(extract.RunError, match="not found"):
+        extract.expand(deck, {}, set())
