@@ -37,3 +37,19 @@ def test_model_top_without_the_ota_line_fails():
     top = (ROOT / "model" / "birch_column.spice").read_text().replace("nota ", "nother ")
     with pytest.raises(ValueError):
         column_open.render_model(top)
+
+
+def test_model_top_replaces_the_ota_bias_and_dac():
+    text = column_open.render_model_top((ROOT / "cells" / "birch_column.spice").read_text())
+    assert "nota vdd vss inp inn oa_p oa_n vcm birch_ota" in text
+    assert "ntrim vdd vss inp inn cal_i trim0_i trim1_i trim2_i trim3_i trim4_i trim5_i birch_trim" in text
+    assert "rbias ibias vss 55k" in text
+    for gone in ("xota ", "xbias ", "xdac ", "cw_vbn "):
+        assert gone not in text
+    assert "xcomp vdd vss oa_p oa_n strobe_i comp comparator" in text
+
+
+def test_model_top_without_the_dac_line_fails():
+    top = (ROOT / "cells" / "birch_column.spice").read_text().replace("xdac ", "xother ")
+    with pytest.raises(ValueError):
+        column_open.render_model_top(top)

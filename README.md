@@ -128,7 +128,7 @@ The crossing corners are in `benches/crossings.toml`, which includes the configu
 | cells/ | one block a file, hand-written SPICE; `birch_column.spice` is the top, included by the benches |
 | layout/ | `ota.py`, which draws the OTA core into build/gds/ota.gds, and `plot.py`, which draws doc/ota_layout.png |
 | rtl/ | `sar_cal.sv` |
-| model/ | the Verilog-A model, the model's copy of the top, its fitting script `extract.py` with the block decks, the logic bench `sar_bench.py`, and the scripts of the runs on the model |
+| model/ | the Verilog-A model, the model's top (generated from `cells/birch_column.spice` by `benches/column_open.py`), its fitting script `extract.py` with the block decks, the logic bench `sar_bench.py`, and the scripts of the runs on the model |
 | flow/ | the OpenROAD flow of the logic: `sar_flow.sh`, its `config.mk`, `constraint.sdc` and report hook, and `flow_figures.py`, which reads the figures from the reports |
 | benches/ | ngspice decks of the rows, the column model, unit benches in `blocks/`, and the generated `column_open.spice` with its generator |
 | meas/ | THD, transfer and offset read-back measurement, the transfer plot and the datasheet plots |
