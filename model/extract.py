@@ -216,6 +216,14 @@ def model_card(params, i_unit):
             f".model birch_trim birch_column_trim i_unit={i_unit:.6e}\n")
 
 
+def fit_card(folder):
+    """Fits the model in folder and writes its cards to model_fit.spice there."""
+    params, i_unit, f_ppf = extract(folder)
+    card = Path(folder) / "model_fit.spice"
+    card.write_text(model_card(params, i_unit))
+    return params, i_unit, f_ppf, card
+
+
 # CLOSED-LOOP THD
 def thd_of(folder, name, replace=None, extra=()):
     sub = Path(folder) / name
@@ -235,9 +243,7 @@ def main(argv=None):
     folder = Path(args.folder).resolve()
 
     try:
-        params, i_unit, f_ppf = extract(folder)
-        card = folder / "model_fit.spice"
-        card.write_text(model_card(params, i_unit))
+        params, i_unit, f_ppf, card = fit_card(folder)
         figures = {
             "model_gm_eff_us": params["gm_eff"] * 1e6,
             "model_k3_per_v2": params["k3"],

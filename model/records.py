@@ -51,13 +51,6 @@ class RecordError(Exception):
 
 
 # MODEL AND DECKS
-def fitted(folder):
-    params, i_unit, f_ppf = extract.extract(folder)
-    card = folder / "model_fit.spice"
-    card.write_text(extract.model_card(params, i_unit))
-    return card, i_unit
-
-
 def edited(text, old, new):
     found = text.count(old)
     if found != 1:
@@ -81,7 +74,7 @@ def transfer_figures(sweep, current, voltage, full_scale=FULL_SCALE):
 
 
 def linearity(folder):
-    card, _ = fitted(folder)
+    card = extract.fit_card(folder)[3]
     extract.run("linearity", extract.compose("linearity on the model", "model/linearity.sp", [card], MODEL), folder)
     sweep, current, voltage = extract.table(folder / "linearity.txt", ["id", "vod"])
     figures = transfer_figures(sweep, current, voltage)
@@ -99,7 +92,7 @@ def linearity(folder):
 
 # SPECTRUM
 def spectrum(folder):
-    card, _ = fitted(folder)
+    card = extract.fit_card(folder)[3]
     stop = f"{(THD_SETTLE + THD_PERIODS / THD_FREQ) * 1e6:g}u"
     text = extract.compose("spectrum on the model", "benches/thd.sp", [card], MODEL)
     text = edited(text, THD_TRAN, f"tran 1n {stop} 0 1n")
@@ -181,7 +174,7 @@ def calibration(folder, sigma_na):
         raise RecordError(f"an offset sigma of {sigma_na:g} nA")
     if not LOGIC.is_file():
         raise RunError(f"{LOGIC} not built; run make rtl")
-    card, i_unit = fitted(folder)
+    params, i_unit, f_ppf, card = extract.fit_card(folder)
     text = extract.compose("calibration on the model", "benches/calibration.sp", [card], MODEL)
     text = edited(text, CAL_LOGIC, LOGIC.name)
 

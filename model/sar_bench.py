@@ -75,9 +75,7 @@ def main(argv=None):
     replace = extract.ON_MODEL
 
     try:
-        params, i_unit, f_ppf = extract.extract(folder)
-        card = folder / "model_fit.spice"
-        card.write_text(extract.model_card(params, i_unit))
+        params, i_unit, f_ppf, card = extract.fit_card(folder)
         output = extract.run("trim_gain", extract.compose("trim_gain", "model/trim_gain.sp", [card], replace), folder)
         volts_per_unit = extract.printed(output, ["volts_per_unit"], "trim_gain")["volts_per_unit"]
         if not volts_per_unit > 0:
