@@ -164,6 +164,9 @@ Electrical alpha below the window
 Nodesets of the bias block
    The transistor decks point the bias block's nodes at their levels, and the model top has no bias block, so ngspice stopped on the nodeset. The model runs take ``model/nodesets.spice`` in place of the bench's nodesets, and ``model/extract.py`` inlines the bench decks with that and the model top substituted.
 
+Block sweeps slow at ff_cold
+   The extraction's DC sweeps needed gmin stepping at every point at ff_cold and took two minutes, because the bias block's PMOS cascode reference starts badly there, as in the whole circuit. ``model/ota_block.spice`` carries the same nodesets on the bias nodes as the transistor benches, and the deck now runs in about 4 s.
+
 Logic bench
 -----------
 
