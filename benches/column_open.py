@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Writes the tops derived from cells/birch_column.spice: model/birch_column.spice, with the Verilog-A model in place
 of the OTA, bias and DAC, and benches/column_open.spice and model/column_open.spice, with the OTA's inputs and CMFB
-sense opened for loop-gain probes. The model has no CMFB sense, so its sense ports stay unconnected inside."""
+sense opened for loop-gain probes. benches/column_open.spice also opens the sense of the input common-mode loop. The
+model has no CMFB sense and no input common-mode loop, so those ports stay unconnected inside."""
 
 import pathlib
 import re
@@ -12,29 +13,36 @@ TOP = ROOT / "cells" / "birch_column.spice"
 OUT = ROOT / "benches" / "column_open.spice"
 MODEL_TOP = ROOT / "model" / "birch_column.spice"
 MODEL_OUT = ROOT / "model" / "column_open.spice"
-OTA_LINE = re.compile(r"(?m)^xota vdd vss inp inn oa_p oa_n oa_p oa_n vcm vbn cm_return ota$")
+OTA_LINE = re.compile(r"(?m)^xota vdd vss inp inn oa_p oa_n oa_p oa_n vcm vbn vbs ota$")
 MODEL_OTA_LINE = re.compile(r"(?m)^nota vdd vss inp inn oa_p oa_n vcm birch_ota$")
 BIAS_LINE = re.compile(r"(?m)^xbias vdd vss ibias vbn iref_dac bias\n")
 DAC_LINE = re.compile(r"(?m)^xdac vdd vss iref_dac inp inn cal_i cal_ib trim0_i trim1_i trim2_i trim3_i trim4_i trim5_i "
-                      r"trim0_ib trim1_ib trim2_ib trim3_ib trim4_ib trim5_ib cm_return dac$")
+                      r"trim0_ib trim1_ib trim2_ib trim3_ib trim4_ib trim5_ib dac$")
+ICM_LINE = re.compile(r"(?m)^xicm vdd vss inp inn inp inn vcm vbn icmfb$")
+ICM_OPENED = "xicm vdd vss inp inn icm_p icm_n vcm vbn icmfb"
 VBN_LOAD_LINE = re.compile(r"(?m)^cw_vbn vbn vss \S+\n")
 SUBCKT_LINE = re.compile(r"(?m)^\.subckt birch_column (.*)$")
 
 
-def render(text, ota_line=OTA_LINE, opened="xota vdd vss gate_p gate_n oa_p oa_n sense_p sense_n vcm vbn cm_return ota",
-           source=TOP):
+def render(text, ota_line=OTA_LINE, opened="xota vdd vss gate_p gate_n oa_p oa_n sense_p sense_n vcm vbn vbs ota",
+           source=TOP, icm=True):
     if len(ota_line.findall(text)) != 1 or len(SUBCKT_LINE.findall(text)) != 1:
         raise ValueError(f"{source}: expected one OTA line wired to inp, inn and oa_p, oa_n, and one '.subckt birch_column'")
-    text = SUBCKT_LINE.sub(lambda match: f".subckt column_open {match[1]} gate_p gate_n sense_p sense_n oa_p oa_n", text)
+    if icm and len(ICM_LINE.findall(text)) != 1:
+        raise ValueError(f"{source}: expected one icmfb line sensing inp and inn")
+    text = SUBCKT_LINE.sub(lambda match: f".subckt column_open {match[1]} gate_p gate_n sense_p sense_n oa_p oa_n icm_p icm_n", text)
+    if icm:
+        text = ICM_LINE.sub(ICM_OPENED, text)
     return generated(source, ota_line.sub(opened, text))
 
 
 def render_model_top(text):
     """The top with the fitted cards birch_ota and birch_trim in place of the OTA, the bias block and the DAC."""
-    for pattern in (OTA_LINE, BIAS_LINE, DAC_LINE, VBN_LOAD_LINE):
+    for pattern in (OTA_LINE, BIAS_LINE, DAC_LINE, VBN_LOAD_LINE, ICM_LINE):
         if len(pattern.findall(text)) != 1:
             raise ValueError(f"{TOP}: expected one line matching {pattern.pattern}")
     text = BIAS_LINE.sub("", text)
+    text = ICM_LINE.sub("* The model benches run without column common-mode current, so the input loop is left out.", text)
     text = VBN_LOAD_LINE.sub("", text)
     text = OTA_LINE.sub(
         "* The fitted cards birch_ota and birch_trim come from model/extract.py at the corner of the run.\n"
@@ -51,7 +59,7 @@ def generated(source, text):
 
 
 def render_model(text):
-    return render(text, MODEL_OTA_LINE, "nota vdd vss gate_p gate_n oa_p oa_n vcm birch_ota", MODEL_TOP)
+    return render(text, MODEL_OTA_LINE, "nota vdd vss gate_p gate_n oa_p oa_n vcm birch_ota", MODEL_TOP, icm=False)
 
 
 def main():

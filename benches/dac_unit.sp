@@ -7,10 +7,7 @@ ib bias_sup ibias 10u
 
 xbias vdd 0 ibias vbn iref_dac bias
 xdac vdd 0 iref_dac inp inn cal_i cal_ib trim0_i trim1_i trim2_i trim3_i trim4_i trim5_i
-+ trim0_ib trim1_ib trim2_ib trim3_ib trim4_ib trim5_ib cm_return dac
-
-* The common-mode return sinks from the CMFB replica node, near 0.8 V.
-vcm_return cm_return 0 0.8
++ trim0_ib trim1_ib trim2_ib trim3_ib trim4_ib trim5_ib dac
 cw_vbn vbn 0 20f
 
 * INPUT RETURN
@@ -84,7 +81,8 @@ end
 * The two codes are 126 units of I_d apart.
 let i_unit_na = (sink - $sink_0) / 126 * 1e9
 let gate_v = v(iref_dac)
-let cm_return_na = -i(vcm_return) * 1e9
-print i_unit_na gate_v cm_return_na
+* The standing sink at the inputs, which the input common-mode loop supplies in the whole circuit
+let standing_na = (i(vret_p) + i(vret_n)) * 1e9
+print i_unit_na gate_v standing_na
 .endc
 .end

@@ -1,11 +1,11 @@
-* stability: loop gains of the differential loop and the CMFB loop by Tian's probe
+* stability: loop gains of the differential loop, the CMFB loop and the input common-mode loop by Tian's probe
 .include benches/column_open.spice
 .include benches/column.spice
 .include benches/supplies.spice
 .include benches/normal_mode.spice
 .include benches/nodesets.spice
 
-xdut vdd 0 inp inn outp outn vcm ibias cal equalize strobe trim0 trim1 trim2 trim3 trim4 trim5 comp gate_p gate_n sense_p sense_n oa_p oa_n column_open
+xdut vdd 0 inp inn outp outn vcm ibias cal equalize strobe trim0 trim1 trim2 trim3 trim4 trim5 comp gate_p gate_n sense_p sense_n oa_p oa_n icm_p icm_n column_open
 xcol inp inn 0 column_load
 cl_p outp 0 1p
 cl_n outn 0 1p
@@ -22,11 +22,17 @@ vpc_n sense_n oa_n dc 0 ac 0
 ipc_p 0 sense_p dc 0 ac 0
 ipc_n 0 sense_n dc 0 ac 0
 
+* COMMON-MODE PROBE AT THE INPUT LOOP'S SENSE
+vpi_p icm_p inp dc 0 ac 0
+vpi_n icm_n inn dc 0 ac 0
+ipi_p 0 icm_p dc 0 ac 0
+ipi_n 0 icm_n dc 0 ac 0
+
 * Each loop is run twice, with voltage and then current injection, in antiphase for the
 * differential loop and in phase for the common-mode loop. The p half gives the loop gain.
 .control
 set num_threads=1
-save gate_p sense_p vpd_p#branch vpc_p#branch
+save gate_p sense_p icm_p vpd_p#branch vpc_p#branch vpi_p#branch
 
 alter vpd_p ac=1
 alter vpd_n ac=-1
@@ -47,16 +53,31 @@ alter vpc_n ac=0
 alter ipc_p ac=1
 alter ipc_n ac=1
 ac dec 40 1k 1g
+alter ipc_p ac=0
+alter ipc_n ac=0
+
+alter vpi_p ac=1
+alter vpi_n ac=1
+ac dec 40 1k 1g
+alter vpi_p ac=0
+alter vpi_n ac=0
+alter ipi_p ac=1
+alter ipi_n ac=1
+ac dec 40 1k 1g
 
 let dm_den = 2*(ac1.i(vpd_p)*ac2.v(gate_p) - ac1.v(gate_p)*ac2.i(vpd_p)) + ac1.v(gate_p) + ac2.i(vpd_p)
 let cm_den = 2*(ac3.i(vpc_p)*ac4.v(sense_p) - ac3.v(sense_p)*ac4.i(vpc_p)) + ac3.v(sense_p) + ac4.i(vpc_p)
-setplot ac4
-let t_dm = -1/(1 - 1/ac4.dm_den)
-let t_cm = -1/(1 - 1/ac4.cm_den)
+let icm_den = 2*(ac5.i(vpi_p)*ac6.v(icm_p) - ac5.v(icm_p)*ac6.i(vpi_p)) + ac5.v(icm_p) + ac6.i(vpi_p)
+setplot ac6
+let t_dm = -1/(1 - 1/ac6.dm_den)
+let t_cm = -1/(1 - 1/ac6.cm_den)
+let t_icm = -1/(1 - 1/ac6.icm_den)
 let dm_db = db(t_dm)
 let cm_db = db(t_cm)
 let dm_deg = cph(t_dm)*180/pi
 let cm_deg = cph(t_cm)*180/pi
+let icm_db = db(t_icm)
+let icm_deg = cph(t_icm)*180/pi
 set wr_singlescale
 set wr_vecnames
 wrdata loop_gain.txt dm_db dm_deg
@@ -66,9 +87,14 @@ meas ac f_dm when dm_db=0 fall=1
 meas ac f_cm when cm_db=0 fall=1
 meas ac ph_dm find dm_deg at=f_dm
 meas ac ph_cm find cm_deg at=f_cm
+meas ac icm_dc_db find icm_db at=1k
+meas ac f_icm when icm_db=0 fall=1
+meas ac ph_icm find icm_deg at=f_icm
 let pm_main_deg = 180 + ph_dm
 let pm_cmfb_deg = 180 + ph_cm
 let crossover_main_mhz = f_dm/1e6
 let crossover_cmfb_mhz = f_cm/1e6
-print pm_main_deg pm_cmfb_deg crossover_main_mhz crossover_cmfb_mhz
+let pm_input_cm_deg = 180 + ph_icm
+let crossover_input_cm_mhz = f_icm/1e6
+print pm_main_deg pm_cmfb_deg crossover_main_mhz crossover_cmfb_mhz pm_input_cm_deg crossover_input_cm_mhz
 .endc

@@ -1,10 +1,11 @@
 .subckt birch_column vdd vss inp inn outp outn vcm ibias cal equalize strobe trim0 trim1 trim2 trim3 trim4 trim5 comp
 * CORE
 xbias vdd vss ibias vbn iref_dac bias
-xota vdd vss inp inn oa_p oa_n oa_p oa_n vcm vbn cm_return ota
+xota vdd vss inp inn oa_p oa_n oa_p oa_n vcm vbn vbs ota
+xicm vdd vss inp inn inp inn vcm vbn icmfb
 xfbp inp outn vss feedback $ current into inp pulls outn down
 xfbn inn outp vss feedback
-xdac vdd vss iref_dac inp inn cal_i cal_ib trim0_i trim1_i trim2_i trim3_i trim4_i trim5_i trim0_ib trim1_ib trim2_ib trim3_ib trim4_ib trim5_ib cm_return dac
+xdac vdd vss iref_dac inp inn cal_i cal_ib trim0_i trim1_i trim2_i trim3_i trim4_i trim5_i trim0_ib trim1_ib trim2_ib trim3_ib trim4_ib trim5_ib dac
 xcomp vdd vss oa_p oa_n strobe_i comp comparator
 
 * GATES

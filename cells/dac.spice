@@ -1,4 +1,4 @@
-.subckt dac vdd vss iref inp inn cal cal_b trim0 trim1 trim2 trim3 trim4 trim5 trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b cm
+.subckt dac vdd vss iref inp inn cal cal_b trim0 trim1 trim2 trim3 trim4 trim5 trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b
 
 * UNIT SINKS
 * Every unit is W=1 L=20 (20 um2) and runs near 10 nA in moderate inversion (gm/Id about 21 /V).
@@ -204,25 +204,5 @@ XP5 inp trim5_b sink5 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.36 nf=1 ad=0.97
 XUC sink_cal iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 XNC inp cal sink_cal vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small injection
 XPC vdd cal_b sink_cal vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches the inp switch
-
-* COMMON-MODE RETURN
-* The units sink 63 I_u from the inputs outside calibration, which the OTA outputs supply through Rf.
-* Sixteen units, a quarter of that, are taken from the CMFB replica, so the output sinks carry 63 I_u less.
-XCM_1 cm iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sixteen units for the replica ratio of 1/4
-XCM_2 cm iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XCM_3 cm iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XCM_4 cm iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XCM_5 cm iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XCM_6 cm iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XCM_7 cm iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XCM_8 cm iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XCM_9 cm iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XCM_10 cm iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XCM_11 cm iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XCM_12 cm iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XCM_13 cm iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XCM_14 cm iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XCM_15 cm iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XCM_16 cm iref vss vss sky130_fd_pr__nfet_01v8 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
 .ends dac

@@ -103,9 +103,7 @@ XM12_4 cs sense_n vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 p
 * follow the sources at every corner. XRL_1 and XRL_2 raise the replica drain by about 0.14 V, to the output
 * level, because the mirror units lose 1 % of current for each 0.08 V of extra drain voltage. The replica's
 * PMOS units set most of the output common mode under mismatch, 4.6 mV for each 1 % of current with lvt
-* sensors, so the replica is half scale rather than a quarter. The DAC
-* returns a quarter of its common-mode sink current into vbs, which the outputs must supply
-* through Rf in normal operation.
+* sensors, so the replica is half scale rather than a quarter. vbs is a port only for probing.
 XM15_1 rep d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ four units, half of XM5
 XM15_2 rep d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
 XM15_3 rep d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit

@@ -5,8 +5,8 @@ vbias_sup bias_sup 0 {vdd}
 ib bias_sup ibias 10u
 
 xbias vdd 0 ibias vbn iref_dac bias
-xdac vdd 0 iref_dac vip vin 0 vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd cm_return dac
-xota vdd 0 vip vin oa_p oa_n oa_p oa_n vcm vbn cm_return ota
+xdac vdd 0 iref_dac vip vin 0 vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd vdd dac
+xota vdd 0 vip vin oa_p oa_n oa_p oa_n vcm vbn vbs ota
 cw_vbn vbn 0 20f
 
 * Without these the DC sweeps at ff_cold needed gmin stepping at every point and took two minutes.

@@ -17,8 +17,16 @@ def test_committed_netlist_is_fresh():
 
 def test_opens_the_ota_inputs_and_sense():
     text = column_open.render((ROOT / "cells" / "birch_column.spice").read_text())
-    assert "xota vdd vss gate_p gate_n oa_p oa_n sense_p sense_n vcm vbn cm_return ota" in text
-    assert ".subckt column_open " in text and text.split(".subckt column_open ", 1)[1].split("\n", 1)[0].endswith("gate_p gate_n sense_p sense_n oa_p oa_n")
+    assert "xota vdd vss gate_p gate_n oa_p oa_n sense_p sense_n vcm vbn vbs ota" in text
+    assert "xicm vdd vss inp inn icm_p icm_n vcm vbn icmfb" in text
+    assert ".subckt column_open " in text and text.split(".subckt column_open ", 1)[1].split("\n", 1)[0].endswith(
+        "gate_p gate_n sense_p sense_n oa_p oa_n icm_p icm_n")
+
+
+def test_top_without_the_icmfb_line_fails():
+    top = (ROOT / "cells" / "birch_column.spice").read_text().replace("xicm ", "xother ")
+    with pytest.raises(ValueError):
+        column_open.render(top)
 
 
 def test_top_without_the_ota_line_fails():
@@ -44,7 +52,7 @@ def test_model_top_replaces_the_ota_bias_and_dac():
     assert "nota vdd vss inp inn oa_p oa_n vcm birch_ota" in text
     assert "ntrim vdd vss inp inn cal_i trim0_i trim1_i trim2_i trim3_i trim4_i trim5_i birch_trim" in text
     assert "rbias ibias vss 55k" in text
-    for gone in ("xota ", "xbias ", "xdac ", "cw_vbn "):
+    for gone in ("xota ", "xbias ", "xdac ", "cw_vbn ", "xicm "):
         assert gone not in text
     assert "xcomp vdd vss oa_p oa_n strobe_i comp comparator" in text
 

@@ -221,7 +221,7 @@ def test_expand_puts_the_model_top_in_place_of_the_transistors():
 
 def test_expand_keeps_the_transistor_top_without_replacement():
     text = "\n".join(extract.expand(ROOT / "benches" / "thd.sp", {}, set()))
-    assert "xota vdd vss inp inn oa_p oa_n oa_p oa_n vcm vbn cm_return ota" in text
+    assert "xota vdd vss inp inn oa_p oa_n oa_p oa_n vcm vbn vbs ota" in text
     assert "$ROOT" not in "\n".join(extract.expand(ROOT / "benches" / "calibration.sp", {}, set()))
 
 
