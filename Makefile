@@ -9,6 +9,7 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_hot_lv_rc_high,ff_cold_rc_high,ss_hot_rc_low,ss_cold_rc_low
 CORNERS := tt,ss_hot,ss_cold,ff_cold
 CROSSING_BENCHES := open_loop common_mode stability bandwidth power_up dac_unit calibration
+THD_CROSSING := ff_hot_lv_rc_high
 JOBS ?= 4
 DIRECTED_OFFSETS_NA := -325,-315,-165,-155,-5,5,155,165,315,325
 RUNS ?= build/signoff/birch_column/spec
@@ -101,13 +102,16 @@ power-up-cal-low: all
 	done > build/power_up_corners.txt; status=$$?; cat build/power_up_corners.txt; exit $$status
 
 # Each block's shortest bench at the crossings of the specification's ranges, once with the drawn
-# core and once more on the schematic for the loops.
+# core and once more on the schematic for the loops. The THD mismatch samples run at the crossing
+# with the least THD margin, as the row thd_mismatch runs them at ss_hot in CI.
 crossings: all
 	status=0; for bench in $(CROSSING_BENCHES); do \
 		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out build/crossings/$$bench || status=1; \
 	done > build/crossings.txt; \
 	signoff sim $(CROSSINGS) stability bandwidth common_mode --schematic --corner $(CORNERS),$(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
 		--out build/crossings/schematic >> build/crossings.txt || status=1; \
+	signoff sim $(CROSSINGS) thd --corner $(THD_CROSSING) --samples 5 -j $(JOBS) \
+		--out build/crossings/thd_mismatch >> build/crossings.txt || status=1; \
 	cat build/crossings.txt; exit $$status
 
 # Cf at -15 % and +15 % (plate length 14.4 um and 19.6 um against 17 um), each in a copy of the tree.

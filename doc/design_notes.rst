@@ -291,6 +291,40 @@ Every run below was made on the committed circuit of this landing, with the draw
 
    On the schematic the main-loop margin is at least 60 degrees at the four corners (63.6 at ff_cold) and at every crossing (61.1 at ss_hot_rc_low, 61.7 at ff_hot_lv). The bandwidth on the schematic is 6.45 MHz at ss_hot and 6.29 MHz at ff_hot_lv_rc_high. The drawn core costs 3.1 to 3.5 degrees of margin and adds 2 % to 4 % of bandwidth. The calibration at the crossings runs with nominal devices, so it ends at the reset code with the circuit's own 10 nA.
 
+   The THD mismatch samples of the row thd_mismatch run in ``make crossings`` at ff_hot_lv_rc_high, where THD has the least margin of all corners and crossings. CI runs the same samples at ss_hot, whose worst is −70.8 dBc. The figures below are from one run of ``signoff sim benches/crossings.toml thd --corner ff_hot_lv_rc_high --samples 5 -j 2`` on this landing, with the drawn core. Every sample meets −60 dBc, the worst with 3.2 dB to spare, and none meets the −66 dBc stretch row. The differential output swing is 0.757 V peak to peak. HD3 sets the THD in every sample, although mismatch lifts HD2 by up to 27 dB.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - sample
+        - THD (dBc)
+        - HD2 (dBc)
+        - HD3 (dBc)
+      * - nominal
+        - −63.91
+        - −104.86
+        - −63.92
+      * - 1
+        - −63.89
+        - −88.93
+        - −63.91
+      * - 2
+        - −64.58
+        - −106.24
+        - −64.59
+      * - 3
+        - −63.24
+        - −85.36
+        - −63.27
+      * - 4
+        - −63.79
+        - −80.41
+        - −63.89
+      * - 5
+        - −64.67
+        - −77.55
+        - −64.91
+
 ``make cf-sweep``
    Stability and bandwidth with the drawn core and Cf at −15.2 % (plate length 14.4 um) and +15.2 % (19.6 um), in copies of the tree.
 

@@ -108,7 +108,7 @@ Runs outside CI, each recorded in `doc/design_notes.rst`:
 | `make cal-directed` | calibration at tt, ss_hot and ff_cold with a DC column current standing in for an offset beside the bit-1, bit-2 and bit-3 thresholds and at the major carry, and the read-back of each injected offset |
 | `make power-up-cal-low` | both power-up benches at every corner |
 | `make blocks` | the comparator and DAC unit benches, the DAC over 10 mismatch seeds |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, with the drawn core, and the loops on the schematic |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, with the drawn core, the loops on the schematic, and the THD mismatch samples at ff_hot_lv_rc_high |
 | `make cf-sweep` | stability and bandwidth with Cf at −15 % and +15 % at the four corners |
 | `make alpha-samples` | the PPF ratio of each half of the load over 10 mismatch samples at every corner and crossing, on the schematic |
 | `make gm-window` | gm_eff of the fitted model from 0.1 to 4 times its value at every corner, for the window of bandwidth and phase margin that the row model_transconductance holds |
