@@ -8,6 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,ff_hot_lv_rc_high,ff_cold_rc_high,ss_hot_rc_low,ss_cold_rc_low
 CORNERS := tt,ss_hot,ss_cold,ff_cold
+# The comparator's fastest and slowest corners, and the overdrives of its fastest and slowest decisions.
+STROBE_CORNERS := ff_cold,ss_cold
+STROBE_INPUTS_MV := 1,800
 CROSSING_BENCHES := open_loop common_mode stability bandwidth power_up dac_unit calibration
 THD_CROSSING := ff_hot_lv_rc_high
 JOBS ?= 4
@@ -21,7 +24,7 @@ RECORD_SAMPLES := 10
 OFFSET_SIGMA_NA ?=
 
 .PHONY: all rtl osdi netlists gds layout-png main test pytest signoff blocks cal-directed power-up-cal-low crossings cf-sweep alpha-samples \
-	flow plots gm-window ppf-gain records records-linearity records-spectrum records-calibration clean
+	flow strobe-comp plots gm-window ppf-gain records records-linearity records-spectrum records-calibration clean
 
 all: rtl osdi netlists gds
 
@@ -41,6 +44,13 @@ rtl: build/sar_cal.vvp build/sar_reset.vvp
 flow:
 	bash flow/sar_flow.sh
 
+# The flow's input delay on comp comes from these runs through flow/comp_delay.sdc, which is committed.
+# Only the model is built first, because make all refuses a stale comp_delay.sdc.
+strobe-comp: osdi
+	signoff sim $(CROSSINGS) strobe_comp --corner $(STROBE_CORNERS) --samples 0 -j 2 --at input_mv=$(STROBE_INPUTS_MV) \
+		--out build/strobe_comp > build/strobe_comp.txt; status=$$?; cat build/strobe_comp.txt; [ $$status -eq 0 ]
+	$(PYTHON) flow/comp_delay.py build/strobe_comp.txt --corners $(STROBE_CORNERS) --inputs $(STROBE_INPUTS_MV)
+
 # MODEL
 build/model/birch_column.osdi: model/birch_column.va
 	mkdir -p build/model
@@ -56,9 +66,10 @@ gds:
 layout-png: gds
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/ota.gds doc/ota_layout.png
 
-# GENERATED BENCH NETLIST
+# GENERATED FILES
 netlists:
 	$(PYTHON) benches/column_open.py --check
+	$(PYTHON) flow/comp_delay.py --check
 
 # MAIN JOB
 # Closed-loop triangle at typical, its transimpedance, and a plot of the transfer.

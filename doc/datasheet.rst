@@ -324,7 +324,7 @@ The gm_eff window is the narrowest range over the four corners in which the mode
 Logic
 -----
 
-sar_cal passes a reset test in Icarus with no unknown output, 25 cases of its own testbench, and the logic bench around the model. The kit's OpenROAD flow scripts place and route it on sky130hd with the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, −40 C) Liberty corners and a 5 % derate, in the bench sar_flow of the signoff run.
+sar_cal passes a reset test in Icarus with no unknown output, 25 cases of its own testbench, and the logic bench around the model. The kit's OpenROAD flow scripts place and route it on sky130hd with the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, −40 C) Liberty corners and a 5 % derate, in the bench sar_flow of the signoff run. comp is timed with a minimum input delay of 0.352 ns, the comparator's fastest delay from the strobe pin (ff_cold, schematic). The hold figure comes from ``signoff sim signoff/birch_column.toml sar_flow --corner tt`` with that delay.
 
 .. list-table::
    :header-rows: 1
@@ -334,7 +334,7 @@ sar_cal passes a reset test in Icarus with no unknown output, 25 cases of its ow
    * - worst setup slack over both corners (ns)
      - 76.38
    * - worst hold slack over both corners (ns)
-     - 0.123
+     - 0.167
    * - violations after detailed routing
      - 0
    * - design area (um²)

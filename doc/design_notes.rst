@@ -178,9 +178,9 @@ Off by one code after the large trim steps
 Logic flow
 ----------
 
-The calibration logic goes from RTL to GDS through the kit's OpenROAD flow scripts on sky130hd in the bench sar_flow (``flow/sar_flow.sh``), so every signoff run places and routes it again. The flow reads ``rtl/sar_cal.sv`` through Yosys's slang front end and builds into build/flow. Timing uses two Liberty corners, ss at 1.60 V and 100 C and ff at 1.95 V and −40 C, which lie outside the column's supply and temperature range on both sides. The constraints in ``flow/constraint.sdc`` give clk a 100 ns period with 0.2 ns of setup and 0.05 ns of hold uncertainty, derate every delay by 0.95 early and 1.05 late, and put 20 ns of input and output delay on the other ports, with a minimum of zero. Hold repair works to a margin of 0.1 ns. A hook after the final report (``flow/corner_slack.tcl``) writes the worst path of each group at each corner, and ``flow/flow_figures.py`` takes the worst corner from it and counts the violations in the detailed router's report.
+The calibration logic goes from RTL to GDS through the kit's OpenROAD flow scripts on sky130hd in the bench sar_flow (``flow/sar_flow.sh``), so every signoff run places and routes it again. The flow reads ``rtl/sar_cal.sv`` through Yosys's slang front end and builds into build/flow. Timing uses two Liberty corners, ss at 1.60 V and 100 C and ff at 1.95 V and −40 C, which lie outside the column's supply and temperature range on both sides. The constraints in ``flow/constraint.sdc`` give clk a 100 ns period with 0.2 ns of setup and 0.05 ns of hold uncertainty, derate every delay by 0.95 early and 1.05 late, and put 20 ns of input and output delay on the other ports, with a minimum of zero. comp takes its input delay from the comparator instead (see Input delay on comp below). Hold repair works to a margin of 0.1 ns. A hook after the final report (``flow/corner_slack.tcl``) writes, at each corner and for setup and hold, the worst path of each group, the worst path from comp and the worst register-to-register path. ``flow/flow_figures.py`` takes the worst of all paths over both corners for the rows, gives the comp and register-to-register paths of each corner beside them, and counts the violations in the detailed router's report.
 
-The signoff run of the datasheet, with the 48-cycle schedule, gave the figures below from ``6_corner_slack.rpt``. The routed block has 28 flip-flops and 4 hold buffers on a die of 69.9 um × 69.9 um, at 38 % utilization (1645 um² of cells). One run takes 70 s to 80 s of wall time on two cores (NUM_CORES = 2), and two runs gave identical databases at every step. The first flow run, on the 44-cycle RTL with a 2-bit phase counter, gave 76.53 ns and 0.165 ns with 27 flip-flops.
+The figures below come from ``signoff sim signoff/birch_column.toml sar_flow --corner tt`` on the committed RTL with the 48-cycle schedule, and ``make flow`` gave the same. The routed block has 28 flip-flops and 4 hold buffers on a die of 69.9 um × 69.9 um, at 38 % utilization (1645 um² of cells). One run took 91 s of wall time on two cores (NUM_CORES = 2). Earlier, two runs gave identical databases at every step. The first flow run, on the 44-cycle RTL with a 2-bit phase counter, gave 76.53 ns and 0.165 ns with 27 flip-flops.
 
 .. list-table::
    :header-rows: 1
@@ -197,16 +197,70 @@ The signoff run of the datasheet, with the 48-cycle schedule, gave the figures b
      - 78.53
    * - hold slack (ns)
      - ≥ 0
-     - 0.123
-     - 0.524
-     - 0.123
+     - 0.167
+     - 0.656
+     - 0.167
+   * - setup slack from comp (ns)
+     - reported
+     -
+     - 78.66
+     - 79.50
+   * - hold slack from comp (ns)
+     - reported
+     -
+     - 0.876
+     - 0.475
+   * - setup slack, register to register (ns)
+     - reported
+     -
+     - 95.09
+     - 98.41
+   * - hold slack, register to register (ns)
+     - reported
+     -
+     - 0.656
+     - 0.167
    * - route violations
      - 0
      - 0
      -
      -
 
-The worst setup path is the recovery check of rst_n at the phase register, because rst_n is timed as an input with 20 ns of external delay. The worst hold path is the second stage of the cal_en synchronizer at the fast corner, which has no logic between its two flip-flops.
+The worst setup path is the recovery check of rst_n at count[1], because rst_n is timed as an input with 20 ns of external delay. The worst hold path is the second stage of the cal_en synchronizer at the fast corner, which has no logic between its two flip-flops.
+
+Input delay on comp
+   comp changes only after a strobe, which the logic raises one clock edge before it samples comp. Its earliest change therefore follows that edge by at least the comparator's own delay from the strobe pin. The bench strobe_comp (``benches/strobe_comp.sp``, in benches/crossings.toml) drives the strobe pin with 0.1 ns edges through the top's two kit inverters into the comparator's schematic. Each input comes through 10 kΩ into 1 pF, as in the comparator's unit bench, and comp carries 12.2 fF (the flow's input buffer and about 100 um of metal 2). The bench takes the delay from strobe to comp at vdd/2 for a rising and a falling decision, and fails if a decision is wrong or comp moves before the strobe. ``make strobe-comp`` runs it at ff_cold and ss_cold with 1 mV and 800 mV of differential input, and ``flow/comp_delay.py`` writes the fastest and the slowest delay to ``flow/comp_delay.sdc``, which ``flow/constraint.sdc`` sources. The generated file carries the SHA-256 of the comparator and the deck, and make all (through make netlists) refuses it once either has changed.
+
+   The minimum input delay on comp is the fastest delay. It leaves out the clock tree and the strobe flip-flop's clock-to-Q, so it is a lower bound. The maximum keeps the 20 ns budget of the other inputs, and takes the slowest delay only if that is ever longer. Mismatch is left out. An offset close to the input would lengthen the slowest decision, which only the 20 ns budget has to cover. The delays below are from the schematic, in the run of ``make strobe-comp`` on this landing.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - input (mV)
+        - comp rising (ns)
+        - comp falling (ns)
+      * - ff_cold
+        - 1
+        - 0.560
+        - 0.620
+      * - ff_cold
+        - 800
+        - 0.352
+        - 0.413
+      * - ss_cold
+        - 1
+        - 1.049
+        - 1.157
+      * - ss_cold
+        - 800
+        - 0.601
+        - 0.708
+
+   The constraints therefore hold 0.352 ns as the minimum and 20 ns as the maximum. A separate signoff sim run of the same deck at tt, ss_hot, ss_cold_hv and ff_hot_lv put every delay between these, from 0.442 ns (ff_hot_lv, 800 mV) to 1.057 ns (ss_hot, 1 mV). The deck holds no resistor or capacitor of the kit, so the res and cap corners do not move it. At ff_cold the fastest decision takes 0.387 ns at 100 mV and 0.361 ns at 400 mV, so an input larger than 800 mV would shorten it little.
+
+Hold of comp timed from zero
+   comp had the zero minimum input delay of the other inputs, so the worst hold path of the flow was comp at the fast corner (0.123 ns, and 0.524 ns at the slow corner), a figure that said nothing about the comparator. With the measured minimum the same path has 0.475 ns at the fast corner, and the cal_en synchronizer is the worst hold path. The earlier figures come from a run of the flow on the constraints before the change.
 
 No slack for each corner
    report_worst_slack in the OpenROAD on the machine has no -corner option (STA-0562), and the flow's own final report gives one worst slack over both corners together. The hook therefore runs report_checks with -scenes once for each corner.

@@ -25,3 +25,13 @@ set_input_delay -max [expr {$clock_period * $io_fraction}] -clock clk $inputs
 set_input_delay -min 0 -clock clk $inputs
 set_output_delay -max [expr {$clock_period * $io_fraction}] -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]
+
+# COMP
+# comp changes only after a strobe, which the logic raises one edge before it samples comp. The
+# minimum is the comparator's fastest delay from the strobe pin. It leaves out the clock tree and
+# clock-to-Q ahead of that pin, so it is a lower bound. The maximum keeps the other inputs' budget
+# unless the comparator's slowest delay is longer.
+# The flow copies this file before reading it, so the generated delays are found through SDC_FILE.
+source [file join [file dirname $::env(SDC_FILE)] comp_delay.sdc]
+set_input_delay -max [expr {max($clock_period * $io_fraction, $comp_delay_max)}] -clock clk [get_ports comp]
+set_input_delay -min $comp_delay_min -clock clk [get_ports comp]

@@ -7,8 +7,12 @@ UNITS_LINE = re.compile(r"^\s*time\s+(\S+)\s*$", re.MULTILINE)
 PATH_TYPE = re.compile(r"^Path Type:\s*(max|min)\s*$", re.MULTILINE)
 CORNER = re.compile(r"^Corner:\s*(\S+)\s*$", re.MULTILINE)
 SLACK = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+slack \((MET|VIOLATED)\)\s*$", re.MULTILINE)
+ENDS = re.compile(r"\A[ \t]*(\S+)\s*(\([^()]*\))?[ \t]*\nEndpoint:[ \t]*(\S+)\s*(\([^()]*\))?[ \t]*\n")
+REGISTER = re.compile(r"\(\w+ edge-triggered flip-flop clocked by \S+\)")
+INPUT_PORT = re.compile(r"\(input port clocked by \S+\)")
 VIOLATION = re.compile(r"^violation type:\s*\S")
 SLACK_STEP_NS = 1e-4  # last printed digit
+SETUP_HOLD = {"max": "setup", "min": "hold"}
 
 
 class ReportError(Exception):
@@ -28,11 +32,14 @@ def path_slacks(text):
 
     paths = []
     for block in blocks:
+        ends = ENDS.match(block)
         path_type = PATH_TYPE.findall(block)
         corner = CORNER.findall(block)
         slack = SLACK.findall(block)
-        if len(path_type) != 1 or len(corner) != 1 or len(slack) != 1:
-            raise ReportError(f"a path without exactly one path type, corner and slack:\nStartpoint:{block[:300]}")
+        if not ends or len(path_type) != 1 or len(corner) != 1 or len(slack) != 1:
+            raise ReportError(
+                f"a path without its endpoint or exactly one path type, corner and slack:\nStartpoint:{block[:300]}"
+            )
 
         value, state = float(slack[0][0]), slack[0][1]
         if (state == "MET" and value < 0) or (state == "VIOLATED" and value > 0):
@@ -41,26 +48,47 @@ def path_slacks(text):
         # A violation printed as -0.0000 is kept below zero, so that it can never read as met.
         if state == "VIOLATED":
             value = min(value, -SLACK_STEP_NS)
-        paths.append((corner[0], path_type[0], value))
+
+        start, start_kind, _, end_kind = ends.groups()
+        if REGISTER.fullmatch(start_kind or "") and REGISTER.fullmatch(end_kind or ""):
+            source = "register"
+        elif INPUT_PORT.fullmatch(start_kind or ""):
+            source = start
+        else:
+            source = None
+        paths.append({"corner": corner[0], "type": path_type[0], "slack": value, "source": source})
     return paths
 
 
-def worst_slacks(text, corners):
-    paths = path_slacks(text)
+def worst_slacks(text, corners, inputs=()):
     worst = {}
-    for corner, path_type, value in paths:
-        if corner not in corners:
-            raise ReportError(f"a path at corner {corner}, which is not one of {', '.join(corners)}")
-        key = (corner, path_type)
-        worst[key] = min(value, worst.get(key, value))
+    for path in path_slacks(text):
+        if path["corner"] not in corners:
+            raise ReportError(f"a path at corner {path['corner']}, which is not one of {', '.join(corners)}")
+        for source in (None, path["source"]):
+            key = (source, path["corner"], path["type"])
+            worst[key] = min(path["slack"], worst.get(key, path["slack"]))
 
-    missing = [f"{path_type} at {corner}" for corner in corners for path_type in ("max", "min") if (corner, path_type) not in worst]
+    sources = [None, *inputs, "register"]
+    missing = [
+        f"{source + ' ' if source else ''}{path_type} at {corner}"
+        for source in sources
+        for corner in corners
+        for path_type in SETUP_HOLD
+        if (source, corner, path_type) not in worst
+    ]
     if missing:
         raise ReportError(f"no {', '.join(missing)} paths")
-    return {
-        "setup_slack_ns": min(worst[(corner, "max")] for corner in corners),
-        "hold_slack_ns": min(worst[(corner, "min")] for corner in corners),
+
+    figures = {
+        f"{check}_slack_ns": min(worst[(None, corner, path_type)] for corner in corners)
+        for path_type, check in SETUP_HOLD.items()
     }
+    for source in sources[1:]:
+        for corner in corners:
+            for path_type, check in SETUP_HOLD.items():
+                figures[f"{source}_{check}_slack_{corner}_ns"] = worst[(source, corner, path_type)]
+    return figures
 
 
 # ROUTING
@@ -90,21 +118,21 @@ def main(argv=None):
     parser.add_argument("--timing", required=True, help="report_checks output for max and min paths at each corner")
     parser.add_argument("--drc", required=True, help="the detailed router's violation report")
     parser.add_argument("--corners", required=True, help="comma-separated corners that must all be present")
+    parser.add_argument("--inputs", default="", help="comma-separated input ports whose worst paths are given at each corner")
     args = parser.parse_args(argv)
     corners = [corner for corner in args.corners.split(",") if corner]
     if not corners:
         parser.error("--corners names no corner")
 
     try:
-        figures = worst_slacks(read(args.timing), corners)
+        figures = worst_slacks(read(args.timing), corners, [port for port in args.inputs.split(",") if port])
         figures["route_violations"] = route_violations(read(args.drc))
     except ReportError as error:
         print(f"flow_figures.py: {error}", file=sys.stderr)
         return 1
 
-    print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
-    print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
-    print(f"route_violations = {figures['route_violations']}")
+    for name, value in figures.items():
+        print(f"{name} = {value}" if name == "route_violations" else f"{name} = {value:.4f}")
     return 0
 
 

@@ -30,5 +30,5 @@ fi
 echo "sar_flow.sh: flow finished in $((SECONDS - start)) s" >&2
 
 # FIGURES
-python3 "$root/flow/flow_figures.py" --corners slow,fast \
+python3 "$root/flow/flow_figures.py" --corners slow,fast --inputs comp \
   --timing "$reports/6_corner_slack.rpt" --drc "$reports/5_route_drc.rpt"

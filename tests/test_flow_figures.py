@@ -15,11 +15,16 @@ UNITS = " time 1ns\n capacitance 1pF\n resistance 1kohm\n"
 
 # HELPERS
 
-def path_block(corner, path_type, slack, state=None):
+FLOP = "(rising edge-triggered flip-flop clocked by clk)"
+INPUT = "(input port clocked by clk)"
+
+
+def path_block(corner, path_type, slack, state=None, start=f"count[0]$_DFF_PN0_ {FLOP}",
+               end=f"count[1]$_DFF_PN0_ {FLOP}"):
     state = state or ("MET" if slack >= 0 else "VIOLATED")
     return (
-        "Startpoint: count[0]$_DFF_PN0_ (rising edge-triggered flip-flop clocked by clk)\n"
-        "Endpoint: count[1]$_DFF_PN0_ (rising edge-triggered flip-flop clocked by clk)\n"
+        f"Startpoint: {start}\n"
+        f"Endpoint: {end}\n"
         "Path Group: clk\n"
         f"Path Type: {path_type}\n"
         f"Corner: {corner}\n\n"
@@ -44,20 +49,42 @@ def all_paths(slow_setup, slow_hold, fast_setup, fast_hold):
 CLEAN = all_paths(40.0, 0.3, 70.0, 0.1)
 
 
-def run_figures(timing, drc):
-    return run_script("flow/flow_figures.py", "--corners", "slow,fast", "--timing", timing, "--drc", drc)
+def comp_block(corner, path_type, slack, **options):
+    return path_block(corner, path_type, slack, start=f"comp {INPUT}", end=f"trim[4]$_DFFE_PN0P_ {FLOP}", **options)
+
+
+def run_figures(timing, drc, *extra):
+    return run_script("flow/flow_figures.py", "--corners", "slow,fast", "--timing", timing, "--drc", drc, *extra)
 
 
 # KNOWN ANSWERS
 
 def test_recorded_reports():
-    result = run_figures(CASES / "corner_slack.rpt", CASES / "route_drc.rpt")
+    result = run_figures(CASES / "corner_slack.rpt", CASES / "route_drc.rpt", "--inputs", "comp")
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines() == [
-        "setup_slack_ns = 12.2876",
-        "hold_slack_ns = 0.1450",
+        "setup_slack_ns = 76.3814",
+        "hold_slack_ns = 0.1670",
+        "comp_setup_slack_slow_ns = 78.6646",
+        "comp_hold_slack_slow_ns = 0.8764",
+        "comp_setup_slack_fast_ns = 79.4956",
+        "comp_hold_slack_fast_ns = 0.4749",
+        "register_setup_slack_slow_ns = 95.0903",
+        "register_hold_slack_slow_ns = 0.6559",
+        "register_setup_slack_fast_ns = 98.4135",
+        "register_hold_slack_fast_ns = 0.1670",
         "route_violations = 3",
     ]
+
+
+def test_recorded_wrapped_flop_names():
+    paths = flow_figures.path_slacks((CASES / "corner_slack.rpt").read_text())
+    sources = [path["source"] for path in paths]
+    assert len(sources) == 16
+    assert sources.count("register") == 6
+    assert sources.count("comp") == 4
+    assert sources.count("rst_n") == 4
+    assert sources.count(None) == 2
 
 
 def test_worst_group_within_a_corner():
@@ -69,10 +96,50 @@ def test_worst_group_within_a_corner():
         path_block("fast", "max", 80.0),
         path_block("fast", "min", 2.0),
     )
-    assert flow_figures.worst_slacks(text, ["slow", "fast"]) == {
-        "setup_slack_ns": pytest.approx(12.2876),
-        "hold_slack_ns": pytest.approx(0.9865),
+    figures = flow_figures.worst_slacks(text, ["slow", "fast"])
+    assert figures["setup_slack_ns"] == pytest.approx(12.2876)
+    assert figures["hold_slack_ns"] == pytest.approx(0.9865)
+    assert figures["register_setup_slack_slow_ns"] == pytest.approx(12.2876)
+    assert figures["register_hold_slack_fast_ns"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["slow_first", "fast_first"])
+def test_each_source_at_each_corner(reverse):
+    blocks = [
+        path_block("slow", "max", 30.0, start=f"rst_n {INPUT}", end="count[1]$_DFF_PN0_ (recovery check against rising-edge clock clk)"),
+        path_block("slow", "max", 90.0),
+        path_block("slow", "max", 95.0),
+        comp_block("slow", "max", 60.0),
+        path_block("slow", "min", 0.9),
+        comp_block("slow", "min", 0.4),
+        path_block("fast", "max", 97.0),
+        comp_block("fast", "max", 80.0),
+        path_block("fast", "min", 0.2),
+        path_block("fast", "min", 0.6),
+        comp_block("fast", "min", 0.3),
+        comp_block("fast", "min", 0.5),
+    ]
+    text = timing_report(*(blocks[::-1] if reverse else blocks))
+    figures = flow_figures.worst_slacks(text, ["slow", "fast"], ["comp"])
+    assert figures == {
+        "setup_slack_ns": pytest.approx(30.0),
+        "hold_slack_ns": pytest.approx(0.2),
+        "comp_setup_slack_slow_ns": pytest.approx(60.0),
+        "comp_hold_slack_slow_ns": pytest.approx(0.4),
+        "comp_setup_slack_fast_ns": pytest.approx(80.0),
+        "comp_hold_slack_fast_ns": pytest.approx(0.3),
+        "register_setup_slack_slow_ns": pytest.approx(90.0),
+        "register_hold_slack_slow_ns": pytest.approx(0.9),
+        "register_setup_slack_fast_ns": pytest.approx(97.0),
+        "register_hold_slack_fast_ns": pytest.approx(0.2),
     }
+
+
+def test_wrapped_descriptions():
+    start = f"bit_mask[3]$_DFFE_PN0P_\n            {FLOP}"
+    end = f"cal$_DFF_PN1_\n          {FLOP}"
+    text = timing_report(*CLEAN, path_block("slow", "max", 12.5, start=start, end=end))
+    assert flow_figures.worst_slacks(text, ["slow", "fast"])["register_setup_slack_slow_ns"] == pytest.approx(12.5)
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["slow_first", "fast_first"])
@@ -118,6 +185,8 @@ def test_route_violations_counted():
         timing_report(*CLEAN, path_block("fast", "max", 0.4, state="VIOLATED")),
         timing_report(),
         "No paths found.\n",
+        timing_report(*CLEAN[:3], path_block("fast", "min", 0.1, start=f"cal_en {INPUT}")),
+        timing_report(*CLEAN, units=UNITS + "Startpoint: count[0]$_DFF_PN0_\nPath Type: max\nCorner: slow\n 1.0000   slack (MET)\n"),
     ],
     ids=[
         "ps",
@@ -129,11 +198,23 @@ def test_route_violations_counted():
         "positive_violated",
         "no_paths",
         "no_paths_found",
+        "no_fast_register_hold",
+        "no_endpoint",
     ],
 )
 def test_broken_timing_report_fails(text):
     with pytest.raises(flow_figures.ReportError):
         flow_figures.worst_slacks(text, ["slow", "fast"])
+
+
+@pytest.mark.parametrize("missing", [("slow", "max"), ("fast", "min")], ids=["slow_setup", "fast_hold"])
+def test_missing_input_paths_fail(missing):
+    blocks = [comp_block(corner, path_type, 1.0) for corner in ("slow", "fast") for path_type in ("max", "min")
+              if (corner, path_type) != missing]
+    text = timing_report(*CLEAN, *blocks)
+    assert flow_figures.worst_slacks(text, ["slow", "fast"])
+    with pytest.raises(flow_figures.ReportError, match="comp"):
+        flow_figures.worst_slacks(text, ["slow", "fast"], ["comp"])
 
 
 def test_cut_timing_report_fails(tmp_path):

@@ -66,14 +66,14 @@ The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives these results wit
 | logic reset, unknown outputs | 0 | 0 | | | |
 | logic bench around the model, failures of 28 cases | 0 | 0 | | | |
 | logic setup slack, worst of slow and fast (ns) | ≥ 0 | 76.38 | | | |
-| logic hold slack, worst of slow and fast (ns) | ≥ 0 | 0.123 | | | |
+| logic hold slack, worst of slow and fast (ns) | ≥ 0 | 0.167 | | | |
 | logic route violations | 0 | 0 | | | |
 | model THD against the transistors (dB) | ≤ 3 at tt | 1.27 / 1.18 | 5.40 / 5.40 | 1.76 / 1.23 | 1.55 / 1.49 |
 | model fit: α = gm7/gm3 | 0.55 to 0.65 (own row) | 0.600 / 0.600 | 0.600 / 0.600 | 0.600 / 0.600 | 0.600 / 0.600 |
 | model fit: I_u (nA) | 9.82 to 10.84 (own row) | 10.33 | 10.27 | 10.25 | 10.41 |
 | model fit: gm_eff (uS) | 200 to 1790 (own row) | 638.7 / 638.7 | 549.0 / 549.0 | 735.2 / 735.2 | 788.4 / 788.4 |
 
-The DAC unit, the logic levels, the logic bench and the logic's flow do not involve the OTA's layout, so each has one figure. The model's THD agreement is held at tt only. At ss_hot the model reads 5.4 dB low, which the datasheet explains. The flow's figures are the worse of its own slow and fast Liberty corners (`doc/design_notes.rst`, Logic flow). The mismatch samples draw differently on the schematic and on the extracted core, whose fingers are separate devices, so the sampled rows differ between the two columns by more than the others.
+The DAC unit, the logic levels, the logic bench and the logic's flow do not involve the OTA's layout, so each has one figure. The flow's hold slack comes from `signoff sim signoff/birch_column.toml sar_flow --corner tt`, run after comp took its minimum input delay from the comparator's measured delay. The model's THD agreement is held at tt only. At ss_hot the model reads 5.4 dB low, which the datasheet explains. The flow's figures are the worse of its own slow and fast Liberty corners (`doc/design_notes.rst`, Logic flow). The mismatch samples draw differently on the schematic and on the extracted core, whose fingers are separate devices, so the sampled rows differ between the two columns by more than the others.
 
 The drawn core has its own configuration, `signoff/ota.toml`, with zero DRC errors in Magic and KLayout, an LVS match and the OTA's gain alone on the extracted netlist (`signoff run signoff/ota.toml`):
 
@@ -96,7 +96,7 @@ Required tools: `signoff` (the project's sign-off command, installed on the mach
 ```
 make main     # closed-loop triangle at tt: prints the transimpedance, writes build/transfer_tt.png
 make test     # pytest, then the pending list and signoff run, whole, on every configuration in signoff/
-make flow     # the logic's OpenROAD flow alone, into build/flow: prints setup and hold slack and route violations
+make flow     # the logic's OpenROAD flow alone, into build/flow: prints setup and hold slack, the comp and register paths of each corner, and route violations
 ```
 
 `bash .ci/run` installs make, time and the Python packages and then runs `make test`. A whole CI run, from a clean clone with an empty HOME, took 6 min 36 s of wall time on 8 cores, against a target of 30 minutes, and passed 186 tests with both configurations at SIGNOFF PASS. Most of it is the whole-circuit configuration, whose fault check runs every bench once more on a clean copy before it plants the faults.
@@ -109,6 +109,7 @@ Runs outside CI, each recorded in `doc/design_notes.rst`:
 | `make power-up-cal-low` | both power-up benches at every corner |
 | `make blocks` | the comparator and DAC unit benches, the DAC over 10 mismatch seeds |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, with the drawn core, the loops on the schematic, and the THD mismatch samples at ff_hot_lv_rc_high |
+| `make strobe-comp` | the comparator's strobe-to-comp delay at ff_cold and ss_cold, written to `flow/comp_delay.sdc` for the flow's input delay on comp |
 | `make cf-sweep` | stability and bandwidth with Cf at −15 % and +15 % at the four corners |
 | `make alpha-samples` | the PPF ratio of each half of the load over 10 mismatch samples at every corner and crossing, on the schematic |
 | `make gm-window` | gm_eff of the fitted model from 0.1 to 4 times its value at every corner, for the window of bandwidth and phase margin that the row model_transconductance holds |
