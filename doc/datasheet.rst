@@ -343,7 +343,7 @@ sar_cal passes a reset test in Icarus with no unknown output, 25 cases of its ow
 Layout
 ------
 
-The OTA core measures 73.3 um × 62.9 um (4610 um²). The input pair is a common centroid with dummies at both ends, and the PPF diodes and cross-coupled devices are interdigitated about one centroid with the output mirrors. Magic extracts 35.6 fF on d1, 35.2 fF on d2, 29.2 fF on oa_p and 28.9 fF on oa_n. ``signoff run signoff/ota.toml`` finds no DRC error in Magic or KLayout and an LVS match.
+The OTA core measures 75.1 um × 86.8 um (6515 um²). The input pair is a cross-coupled quad with dummies on its own diffusion, the sensors and sinks are two rows each, mirrored about the centre line, and the PPF diodes and cross-coupled devices are interdigitated about one centroid with the output mirrors. Every matched net is drawn as the mirror image of its partner, and guard rings close the NMOS rows and the n-well. Magic extracts 41.9 fF on d1, 41.7 fF on d2, 30.3 fF on oa_p and 30.0 fF on oa_n. ``signoff run signoff/ota.toml`` finds no DRC error in Magic or KLayout and an LVS match.
 
 .. image:: ota_layout.png
 

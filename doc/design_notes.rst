@@ -36,6 +36,146 @@ DC load on the outputs
 Replica drain below the outputs
    With unit devices alone the error ran from −12.6 mV (ss_cold_hv) to −33.4 mV (ff_hot_lv_rc_high), and with the DAC return added it still ran from −3.6 mV to −14.7 mV at the same crossings (schematic). The replica's PMOS drained into vbs, 0.06 V to 0.15 V below the outputs, and so carried up to 1 % more current than the mirror it copies. Two res_high_po halves of 8 kΩ (XRL_1, XRL_2) now lift the replica drain by about 0.15 V. With the drawn core the error is 1.7 mV at tt and lies between −3.2 mV (ff_hot_lv) and +6.2 mV (ss_hot) over the four corners and the crossings. The output common mode follows vcm at 0.85 V/V (ff_hot_lv) to 0.92 V/V (ss_cold_hv), against 0.82 V/V to 0.86 V/V without the lift. vbs, and the replica drain with it, falls as vcm rises, which we take to be the cause. A servo amplifier on the replica would take the remaining error out. We did not build one, since the error is inside its own row's 10 mV.
 
+Drawn core
+----------
+
+``layout/ota.py`` draws the OTA with its CMFB, replica and start-up guard from ``cells/ota.spice`` in ten rows of unit fingers, NMOS below PMOS. From the bottom up they are the tail, two rows each of sensors, input pair, sinks and loads, and the pull-up. The second row of each pair of rows is made from the first by exchanging every matched device and net for its partner (XM1 for XM2, d1 for d2 and so on). For the sensors and sinks it is also mirrored about the centre line, so the two rows together are symmetric. For the input pair and the loads it keeps the order, so the two rows form a cross-coupled quad. The script checks that every device of a matched group is centred on one point.
+
+- The input pair is two rows, XM1 XM1 XM2 XM2 and XM2 XM2 XM1 XM1, each on one island that ends on tail with a dummy at each end.
+- Every sensor, sink and load island ends in a dummy of its neighbour's size. A dummy has every terminal on the island's end node and its gate tied to its outer source/drain on metal 1.
+- The matched nets take mirrored trunks. d1 and vip are innermost on the left against d2 and vin on the right, then a vss trunk, then oa_p and sense_p against oa_n and sense_n, then vdd. Both supplies have a trunk on each side over the whole core, and every other net's tracks reach as far left as right.
+- Where both nets of a pair reach both halves of a row, each net runs on the lower track on its own trunk's half and on the upper one on the other half. The two cross at the centre line, one of them on metal 3. A pair whose stubs lie on opposite halves shares one track.
+- A substrate ring (p+ tap to vss) closes the NMOS rows, and an n-tap ring to vdd runs inside the edge of the n-well.
+
+The core measures 75.1 um × 86.8 um (6515 um²), against 73.3 um × 62.9 um before. ``signoff run signoff/ota.toml`` finds no DRC error in Magic or KLayout and an LVS match.
+
+Sensor row of two thresholds
+   The CMFB sensors XM11, XM12 and XM13 became standard-Vt units of W = 1 um, while the start-up sensors XMG3 and XMG4 in their row stayed lvt, and the script stopped because a row was one threshold. Each island now has its own threshold, with 0.8 um to an island of the other. XMG3 and XMG4 moved to the ends of the sink rows, next to the outputs they sense, which keeps the outputs' trunks off the lower rows.
+
+Input pair ended on XM1
+   The input pair's dummies stood on islands of their own, so XM1 held both ends of the pair's island and saw a shorter length of diffusion than XM2, an offset that extraction does not show. The pair is now the quad above, with its dummies on its own diffusion, and each device holds one island end in each row, on opposite sides. A finger-level ABBA (d1 XM1 tail XM2 d2 XM2 tail XM1 d1) ends every island on a drain. The LVS setup drops only dummies whose terminals are all on one net, so the dummies beside d1 and d2 had to take their gates on those nodes too. We drew it that way once, and the dummies' gate capacitance on the PPF nodes cost 2.2 degrees of main-loop margin at tt (60.1 against 62.2 degrees). Dummies with their gates on vss beside d1 and d2 would need to be devices of the netlist.
+
+Islands without end dummies
+   The sensor and sink islands ended on a live finger, while the loads already had a dummy at each end. Every island of the three now has one at both ends. The sensor and load islands end on their rail, so their dummies are tied to vss and vdd. The sink islands end on cs and csr, and their dummies sit on those nodes for the same LVS reason. The CMFB margin at tt is 110.4 degrees against 110.6 on the schematic.
+
+Trunks paired the nets but not their neighbours
+   The side channels gave each matched net the same place as its partner but not the same neighbours, and the tracks of the other nets ran to one side only. vip coupled 5.1 fF to tail against 2.0 fF for vin, and sense_p 3.6 fF to sg against 0.3 fF for sense_n. With the mirrored trunks, crossing tracks and symmetric rows above, no coupling of a matched net differs from its mirror image on the partner by more than 0.28 fF (table below).
+
+No guard ring
+   The rows had their own taps but nothing closed the NMOS area or the n-well. The two rings above now do.
+
+The table gives Magic's wiring capacitance of each matched net in the extracted layout, without the devices' own capacitance, read by ``python3 layout/caps.py build/signoff/ota/netlists/ota.spice``. Before is ``signoff run signoff/ota.toml`` on commit 0873a7a with that commit's netlist, in a scratch worktree, and after is the same run on this landing. The mirror difference is the largest difference between a coupling of the first net of the pair and the mirror image of that coupling on the second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - to vss, before / after (fF)
+     - to vdd, before / after (fF)
+     - total, before / after (fF)
+     - largest couplings before (fF)
+     - largest couplings after (fF)
+   * - vip
+     - 4.27 / 7.54
+     - 0.65 / 0.00
+     - 13.53 / 17.37
+     - tail 5.12, d1 1.81, vin 1.33
+     - tail 6.30, d1 2.08, vin 1.11
+   * - vin
+     - 4.27 / 7.52
+     - 2.18 / 0.00
+     - 12.33 / 17.30
+     - d2 1.98, tail 1.96, vip 1.33
+     - tail 6.35, d2 2.01, vip 1.11
+   * - d1
+     - 5.27 / 7.59
+     - 13.94 / 14.35
+     - 35.60 / 41.87
+     - d2 7.49, oa_p 4.43, vip 1.81
+     - d2 8.88, rep 2.66, tail 2.61
+   * - d2
+     - 4.66 / 7.46
+     - 14.97 / 14.33
+     - 35.19 / 41.71
+     - d1 7.49, oa_n 3.87, vin 1.98
+     - d1 8.88, tail 2.71, rep 2.69
+   * - oa_p
+     - 6.52 / 7.11
+     - 5.46 / 5.95
+     - 29.23 / 30.26
+     - vbs 4.47, d1 4.43, oa_n 3.01
+     - vbs 4.79, oa_n 3.68, cs 3.22
+   * - oa_n
+     - 5.44 / 6.82
+     - 5.06 / 5.93
+     - 28.92 / 30.04
+     - cs 4.12, d2 3.87, vbs 3.57
+     - vbs 4.81, oa_p 3.68, cs 3.33
+   * - sense_p
+     - 3.87 / 4.04
+     - 0.00 / 0.47
+     - 11.40 / 15.98
+     - sg 3.63, sense_n 2.11, cs 1.28
+     - csr 5.37, vcm 3.41, sense_n 1.75
+   * - sense_n
+     - 3.40 / 3.89
+     - 0.00 / 0.47
+     - 11.45 / 15.87
+     - vcm 3.42, sense_p 2.11, cs 1.88
+     - csr 5.44, vcm 3.43, sense_p 1.75
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - largest mirror difference before (fF)
+     - after (fF)
+   * - vip / vin
+     - +3.16 (tail)
+     - +0.07 (d1)
+   * - d1 / d2
+     - −1.03 (vdd)
+     - +0.13 (vss)
+   * - oa_p / oa_n
+     - −2.74 (rep)
+     - +0.28 (vss)
+   * - sense_p / sense_n
+     - +3.33 (sg)
+     - +0.16 (vss)
+
+The PPF nodes carry 6.3 fF (d1) and 6.5 fF (d2) more wiring than before, on a core a third taller. The drawn core costs 3.7 degrees of main-loop margin at tt, against 3.1 to 3.5 degrees for the earlier core on the earlier netlist. The figures below come from the whole circuit with this extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - figure
+     - extracted
+     - schematic
+   * - ``signoff sim signoff/birch_column.toml stability --corner tt``
+     - PM main / CMFB (deg)
+     - 62.2 / 110.4
+     - 66.0 / 110.6
+   * - same, ``--corner ff_cold``
+     - PM main (deg)
+     - 59.0
+     - 62.9
+   * - ``signoff sim benches/crossings.toml stability --samples 0``
+     - PM main at ff_hot_lv / ss_hot_rc_low (deg)
+     - 57.3 / 56.6
+     - 61.0 / 60.4
+   * - ``signoff sim signoff/birch_column.toml thd --corner ss_hot``
+     - THD, nominal / worst of 5 mismatch samples (dBc)
+     - −72.8 / −70.6
+     - −72.8 / −70.8
+   * - ``signoff sim signoff/birch_column.toml common_mode --corner tt --samples 10 -j 2``
+     - output common-mode error, nominal / worst of 10 samples (mV)
+     - 4.9 / 20.9
+     - 4.9 / 18.1
+
+Output common mode under mismatch at its limit
+   With the drawn core the row output_common_mode_mismatch reads 20.9 mV at sample 10 and misses its 20 mV. On the schematic the same ten seeds give 18.1 mV. The nominal error is 4.9 mV on both, and the signed error has a sample sigma of 11.4 mV (extracted) and 12.5 mV (schematic). A normal spread with that mean and sigma puts the worst of ten draws above 20 mV in about two sets of three, on either netlist. The extracted core draws differently because its fingers and dummies are devices of their own, in Magic's order. The row holds no margin with this CMFB, and more sensor and replica area would be the fix, which is not made here.
+
 Comparator
 ----------
 

@@ -79,9 +79,9 @@ The drawn core has its own configuration, `signoff/ota.toml`, with zero DRC erro
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| OTA gain alone (dB), schematic / extracted | ≥ 40 | 43.9 / 43.9 | 43.1 / 43.1 | 44.0 / 44.0 | 44.8 / 44.8 |
+| OTA gain alone (dB), schematic / extracted | ≥ 40 | 44.0 / 44.0 | 43.2 / 43.2 | 44.0 / 44.0 | 44.8 / 44.8 |
 
-The core is 73.3 um × 62.9 um (4610 um²). Magic extracts 35.6 fF on d1, 35.2 fF on d2, 29.2 fF on oa_p and 28.9 fF on oa_n. `doc/ota_layout.png` shows it.
+The core is 75.1 um × 86.8 um (6515 um²), with a substrate ring round the NMOS rows and an n-tap ring in the n-well. Its matched nets are drawn as mirror images of each other (Design notes, Drawn core). Magic extracts 41.9 fF on d1, 41.7 fF on d2, 30.3 fF on oa_p and 30.0 fF on oa_n. `doc/ota_layout.png` shows it.
 
 ![OTA core](doc/ota_layout.png)
 
@@ -126,7 +126,7 @@ The crossing corners are in `benches/crossings.toml`, which includes the configu
 | folder | contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE; `birch_column.spice` is the top, included by the benches |
-| layout/ | `ota.py`, which draws the OTA core into build/gds/ota.gds, and `plot.py`, which draws doc/ota_layout.png |
+| layout/ | `ota.py`, which draws the OTA core into build/gds/ota.gds, `plot.py`, which draws doc/ota_layout.png, and `caps.py`, which lists the wiring capacitance of the matched nets in an extracted core |
 | rtl/ | `sar_cal.sv` |
 | model/ | the Verilog-A model, the model's top (generated from `cells/birch_column.spice` by `benches/column_open.py`), its fitting script `extract.py` with the block decks, the logic bench `sar_bench.py`, and the scripts of the runs on the model |
 | flow/ | the OpenROAD flow of the logic: `sar_flow.sh`, its `config.mk`, `constraint.sdc` and report hook, and `flow_figures.py`, which reads the figures from the reports |
