@@ -3,7 +3,8 @@
 // OTA
 // A transconductor with a cubic term drives the PPF diode nodes, whose conductance is the diode's
 // gm less the cross-coupled share, and the mirrors copy that node to outputs with their own
-// resistance and capacitance. The common mode sits at vcm, as the CMFB loop holds it.
+// resistance and capacitance. The transconductance falls with the square of the output swing. The
+// common mode sits at vcm, as the CMFB loop holds it.
 module birch_column_ota(vdd, vss, vip, vin, oap, oan, vcm);
   inout vdd, vss, vip, vin, oap, oan, vcm;
   electrical vdd, vss, vip, vin, oap, oan, vcm;
@@ -20,13 +21,14 @@ module birch_column_ota(vdd, vss, vip, vin, oap, oan, vcm);
   parameter real c_node = 140e-15 from (0:inf);      // diode-node capacitance, differential mode
   parameter real r_out = 250e3 from (0:inf);         // differential output resistance
   parameter real k3_out = 0;                         // cubic term of the output conductance, 1/V^2
+  parameter real k_od = 0;                           // fall of gm_eff with the output swing, 1/V^2
   parameter real c_out = 80e-15 from [0:inf);        // capacitance on each output
   parameter real g_cm = 1e-3 from (0:inf);           // common-mode conductance to vcm
   parameter real v_edge = 0.2 from (0:inf);          // output swing limit from each rail
   parameter real v_knee = 0.02 from (0:inf);
   parameter real g_edge = 1e-3 from (0:inf);
 
-  real v_id, v_lim, slope, drive, g_ppf, v_od, v_oc, i_od, edge_p, edge_n;
+  real v_id, v_lim, slope, drive, g_ppf, v_od, v_oc, gm_od, i_od, edge_p, edge_n;
 
   analog begin
     // INPUT STAGE
@@ -51,7 +53,8 @@ module birch_column_ota(vdd, vss, vip, vin, oap, oan, vcm);
     // OUTPUTS
     v_od = V(oap, oan);
     v_oc = 0.5 * (V(oap, vss) + V(oan, vss));
-    i_od = gm_eff * V(ppf) - (v_od + k3_out * v_od * v_od * v_od) / r_out;
+    gm_od = gm_eff * (1 - k_od * v_od * v_od);        // transconductance at the present swing
+    i_od = gm_od * V(ppf) - (v_od + k3_out * v_od * v_od * v_od) / r_out;
     I(oap, vss) <+ -0.5 * i_od + g_cm * (v_oc - V(vcm, vss)) + c_out * ddt(V(oap, vss));
     I(oan, vss) <+ 0.5 * i_od + g_cm * (v_oc - V(vcm, vss)) + c_out * ddt(V(oan, vss));
 

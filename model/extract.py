@@ -17,7 +17,7 @@ from meas import thd
 from meas.waveform import WaveformError, read_wrdata
 from model import fit
 
-V_FIT = 0.03          # input range of the cubic fit, well beyond the 1 MHz test's few mV
+V_FIT = 0.02          # input range of the cubic fit, just over the 19 mV peak at the OTA input in the THD test at ss_hot
 C_AT = 1e6            # frequency of the capacitance readings
 PPF_BAND = (3e6, 30e6)
 THD_FREQ = 1e6
@@ -180,6 +180,8 @@ def extract(folder):
     params = fit.transconductance(v_id, i_od, V_FIT)
     v_od, i_out = table(folder / "dc_output.txt", ["i_od"])
     params.update(fit.output_conductance(v_od, i_out))
+    v_id, i_od, v_od = table(folder / "dc_grid.txt", ["i_od", "v_od"])
+    params.update(fit.output_swing(v_id, v_od, i_od, -params["vos"], V_FIT))
 
     freq, gm_re, gm_im, yin_re, yin_im = table(folder / "ac_input.txt", ["gm_re", "gm_im", "yin_re", "yin_im"])
     f_ppf = fit.single_pole(freq, gm_re + 1j * gm_im, *PPF_BAND)
@@ -209,7 +211,8 @@ def extract(folder):
 
 
 def model_card(params, i_unit):
-    order = ["gm_eff", "k3", "v_fit", "vos", "c_in", "gm_diode", "alpha", "g_node", "c_node", "r_out", "k3_out", "c_out"]
+    order = ["gm_eff", "k3", "v_fit", "vos", "c_in", "gm_diode", "alpha", "g_node", "c_node", "r_out", "k3_out", "k_od",
+             "c_out"]
     ota = " ".join(f"{name}={params[name]:.6e}" for name in order)
     return (f"* Fitted by model/extract.py at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}\n"
             f".model birch_ota birch_column_ota {ota}\n"
@@ -252,6 +255,7 @@ def main(argv=None):
             "model_f_ppf_mhz": f_ppf / 1e6,
             "model_r_out_kohm": params["r_out"] / 1e3,
             "model_k3_out_per_v2": params["k3_out"],
+            "model_k_od_per_v2": params["k_od"],
             "model_c_out_ff": params["c_out"] * 1e15,
             "model_c_in_ff": params["c_in"] * 1e15,
             "model_i_unit_na": i_unit * 1e9,

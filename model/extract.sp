@@ -7,7 +7,7 @@ set wr_singlescale
 set wr_vecnames
 
 * TRANSCONDUCTANCE AND OUTPUT CONDUCTANCE
-save vmp#branch vmn#branch vmip#branch xota.d1 xota.d2
+save vmp#branch vmn#branch vmip#branch xota.d1 xota.d2 vo
 dc vd -0.06 0.06 0.001
 let i_od = i(vmp) - i(vmn)
 wrdata dc_input.txt i_od
@@ -15,6 +15,14 @@ alter vd dc = 0
 dc vo -0.4 0.4 0.02
 let i_od = i(vmp) - i(vmn)
 wrdata dc_output.txt i_od
+
+* TRANSCONDUCTANCE OVER THE OUTPUT SWING
+dc vd -0.03 0.03 0.001 vo -0.4 0.4 0.05
+let i_od = i(vmp) - i(vmn)
+let v_od = v(vo)
+wrdata dc_grid.txt i_od v_od
+alter vd dc = 0
+alter vo dc = 0
 
 * PPF DEVICES AT THE OPERATING POINT
 op

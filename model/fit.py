@@ -57,6 +57,40 @@ def output_conductance(v_od, i_od):
     return {"r_out": -1 / linear, "k3_out": cubic / linear}
 
 
+def output_swing(v_id, v_od, i_od, v_zero, v_fit):
+    """k_od of gm_eff (1 - k_od v_od^2), from a grid of i_od over the input and output voltages.
+
+    Every output level is fitted about the offset found at zero output (v_zero). A level's own zero crossing
+    moves with the current through r_out, and the cubic would tilt the slope read there."""
+    v_id = np.asarray(v_id, dtype=float)
+    v_od = np.asarray(v_od, dtype=float)
+    i_od = np.asarray(i_od, dtype=float)
+    if not (v_id.shape == v_od.shape == i_od.shape) or v_id.ndim != 1:
+        raise FitError("the grid's columns differ in length")
+    if not (np.all(np.isfinite(v_id)) and np.all(np.isfinite(v_od)) and np.all(np.isfinite(i_od))):
+        raise FitError("the grid holds a value that is not a number")
+
+    # SLOPE AT EACH OUTPUT LEVEL
+    levels = np.unique(np.round(v_od, 9))
+    if len(levels) < 5:
+        raise FitError(f"{len(levels)} output levels in the grid, 5 needed")
+    slopes = []
+    for level in levels:
+        row = np.abs(v_od - level) < 5e-10
+        x, y = _checked(v_id[row] - v_zero, i_od[row], 7)
+        inside = np.abs(x) <= v_fit * (1 + 1e-9)
+        if np.count_nonzero(inside) < 7:
+            raise FitError(f"fewer than 7 points within {v_fit:g} V of the offset at {level:g} V out")
+        slopes.append(np.polyfit(x[inside], y[inside], 3)[2])
+
+    # GM_EFF AGAINST THE OUTPUT SWING
+    # The odd term takes up any asymmetry of the grid, and the model keeps the even one only.
+    square, odd, centre = np.polyfit(levels, slopes, 2)
+    if not centre > 0:
+        raise FitError(f"the transconductance {centre:g} S at zero output is not positive")
+    return {"k_od": -square / centre}
+
+
 def capacitance(freq, admittance, at):
     """Capacitance from the imaginary part of an admittance at the listed frequency nearest to 'at'."""
     freq = np.asarray(freq, dtype=float)

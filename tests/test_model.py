@@ -61,6 +61,42 @@ def test_output_conductance_of_a_known_resistance():
         fit.output_conductance(v, v / r)
 
 
+def swing_grid(k_od, levels=17, vos=1.5e-3, tilt=0.0):
+    v_in, v_out = np.meshgrid(np.linspace(-0.03, 0.03, 61), np.linspace(-0.4, 0.4, levels))
+    v_in, v_out = v_in.ravel(), v_out.ravel()
+    gm = 640e-6 * (1 - k_od * v_out ** 2 + tilt * v_out)
+    drive = (v_in + vos) - 12.0 * (v_in + vos) ** 3
+    return v_in, v_out, gm * drive - (v_out + 0.06 * v_out ** 3) / 250e3
+
+
+def test_output_swing_of_a_known_fall():
+    v_in, v_out, i_out = swing_grid(0.025)
+    k_od = fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02)["k_od"]
+    assert k_od == pytest.approx(0.025, rel=1e-3)
+
+
+def test_output_swing_keeps_the_sign_and_ignores_a_tilt():
+    v_in, v_out, i_out = swing_grid(-0.05, tilt=0.01)
+    k_od = fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02)["k_od"]
+    assert k_od == pytest.approx(-0.05, rel=1e-3)
+
+
+def test_output_swing_refuses_a_thin_or_garbled_grid():
+    v_in, v_out, i_out = swing_grid(0.025, levels=4)
+    with pytest.raises(fit.FitError, match="output levels"):
+        fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02)
+    v_in, v_out, i_out = swing_grid(0.025)
+    i_out[100] = np.nan
+    with pytest.raises(fit.FitError, match="not a number"):
+        fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02)
+    with pytest.raises(fit.FitError, match="differ in length"):
+        fit.output_swing(v_in, v_out[:-1], i_out, -1.5e-3, 0.02)
+    with pytest.raises(fit.FitError, match="fewer than 7 points"):
+        fit.output_swing(v_in, v_out, np.nan_to_num(i_out), -1.5e-3, 0.002)
+    with pytest.raises(fit.FitError, match="not positive"):
+        fit.output_swing(v_in, v_out, -np.nan_to_num(i_out), -1.5e-3, 0.02)
+
+
 # AC FITS
 
 def test_capacitance_at_a_frequency():
