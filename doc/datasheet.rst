@@ -98,7 +98,7 @@ Each cell gives the schematic figure, the figure with the extracted OTA core, an
 
 - Schematic: ``signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit model --schematic --samples 0`` at the four corners, with the calibration samples at tt and the THD samples at ss_hot run separately.
 - Extracted: ``signoff run signoff/birch_column.toml``.
-- Model: the Verilog-A model fitted at the corner on the extracted core. THD comes from the model bench of the signoff run, bandwidth and phase margin from ``make gm-window`` (the runs at the fitted gm_eff), the DC gain is gm_eff · r_out of the fit, and the transimpedance and INL at tt from ``make records-linearity`` (the bench's triangle).
+- Model: the Verilog-A model fitted at the corner on the extracted core. THD comes from the model bench, ``signoff sim signoff/birch_column.toml model --corner C`` at each corner, bandwidth and phase margin from ``make gm-window`` (the runs at the fitted gm_eff), the DC gain is gm_eff · r_out of the fit, and the transimpedance and INL at tt from ``make records-linearity`` (the bench's triangle).
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,7 @@ Each cell gives the schematic figure, the figure with the extracted OTA core, an
      - 33.66 / 33.66
    * - transfer INL (% of 0.8 V)
      - ≤ 0.25
-     - 0.103 / 0.103 / 0.102
+     - 0.103 / 0.103 / 0.103
      - 0.162 / 0.163
      - 0.126 / 0.127
      - 0.066 / 0.067
@@ -129,10 +129,10 @@ Each cell gives the schematic figure, the figure with the extracted OTA core, an
      - 44.8 / 44.8 / 44.8
    * - THD, 1 MHz, 16 uA pp (dBc)
      - ≤ −60 (stretch −66)
-     - −78.8 / −78.7 / −79.9
-     - −71.8 / −71.8 / −77.2
-     - −83.5 / −81.9 / −83.1
-     - −86.5 / −86.2 / −84.7
+     - −78.8 / −78.7 / −77.8
+     - −71.8 / −71.8 / −72.0
+     - −83.5 / −81.9 / −81.8
+     - −86.5 / −86.2 / −84.1
    * - THD over 5 mismatch samples, worst (dBc)
      - ≤ −60
      -
@@ -196,7 +196,7 @@ Each cell gives the schematic figure, the figure with the extracted OTA core, an
 
 The noise rows are held at tt and ss_hot and the supply row at tt, so the signoff run has no figure elsewhere. The noise at ss_cold and ff_cold comes from the schematic run. The supply current at ss_hot, ss_cold and ff_cold comes from ``signoff sim signoff/birch_column.toml supply`` with the extracted core, after the bench was changed to start the comparator's latch off its saddle (see the design notes).
 
-The model's THD agrees with the transistors' within 1.2 dB at tt (the row model_thd_agreement, at most 3 dB), 1.2 dB at ss_cold and 1.5 dB at ff_cold. At ss_hot it reads 5.4 dB low. The model holds its output common mode at vcm, while the transistors' common mode carries a 2 MHz ripple of 1.13 mV from the CMFB sensors in that run. We have not shown that the ripple is the cause, so the model's THD at ss_hot should not be used as an estimate.
+The model's THD agrees with the transistors' within 0.89 dB at tt, 0.25 dB at ss_hot, 0.12 dB at ss_cold and 2.08 dB at ff_cold (the rows model_thd_agreement at tt and model_thd_corners at every corner, at most 3 dB). The model gives the higher THD except at ss_hot, where it is 0.25 dB below the transistors.
 
 Calibration
 -----------
@@ -283,21 +283,21 @@ PPF gain enhancement
 Model
 -----
 
-``model/birch_column.va`` contains two modules, compiled with OpenVAF. The OTA is a transconductor with a cubic input term, a PPF node whose conductance is gm_diode (1 − α) + g_node, an output resistance with its own cubic term, output and input capacitances, an input offset and a common-mode output held at vcm. The trim DAC sinks (2 · code − 63) · I_u, or (2 · code − 64) · I_u during calibration. The model replaces the OTA and the DAC in a copy of the top, and the kit's Rf, Cf, gates, comparator and logic buffers stay in place.
+``model/birch_column.va`` contains two modules, compiled with OpenVAF. The OTA is a transconductor with a cubic input term and a transconductance that falls with the square of the output swing, a PPF node whose conductance is gm_diode (1 − α) + g_node, an output resistance with its own cubic term, output and input capacitances, an input offset and a common-mode output held at vcm. The trim DAC sinks (2 · code − 63) · I_u, or (2 · code − 64) · I_u during calibration. The model replaces the OTA and the DAC in a copy of the top, and the kit's Rf, Cf, gates, comparator and logic buffers stay in place.
 
 .. list-table::
    :header-rows: 1
 
-   * - fitted figure (extracted core, signoff run)
+   * - fitted figure (extracted core, ``signoff sim signoff/birch_column.toml model --corner C``)
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
    * - gm_eff (uS), row window 200 to 1790
-     - 638.7
-     - 549.0
-     - 735.2
-     - 788.4
+     - 638.5
+     - 548.9
+     - 735.1
+     - 788.0
    * - α = gm7/gm3, row window 0.55 to 0.65
      - 0.600
      - 0.600
@@ -353,7 +353,7 @@ Limits of the estimates
 - Noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The calibration's kT/C and comparator noise are not simulated.
 - The kit's res_high_po model has no voltage coefficient, so the simulated THD leaves out the resistor's own nonlinearity.
 - Only the OTA core is drawn. The other blocks and the wiring between blocks carry estimated capacitances.
-- The model is fitted with its outputs held at vcm, and its input cubic over ±30 mV. Its common mode is ideal, its output swing limit (0.2 V from each rail) is not fitted, and its THD is checked against the transistors at every corner but held to 3 dB at tt only.
+- The model's input cubic is fitted over ±20 mV and its fall of gm_eff with the output swing over ±0.4 V, which cover the THD bench's swing. Its common mode is ideal, and its output swing limit (0.2 V from each rail) is not fitted.
 - The mismatch figures come from 10 samples at tt and 5 at ss_hot. Ten samples give a sigma only to about ±24 %.
 
 Plots

@@ -81,7 +81,14 @@ Reset from time zero
 Model
 -----
 
-The Verilog-A model (``model/birch_column.va``) replaces the OTA and the trim DAC in a copy of the top (``model/birch_column.spice``), so it drives the kit's Rf, Cf, gates and comparator exactly as the transistors do. The OTA is a transconductor. A cubic input stage drives the PPF node, whose conductance is gm_diode (1 − α) + g_node, and the outputs carry gm_eff times that node with r_out, a cubic term of the output conductance and c_out. ``model/extract.py`` fits it at the corner of each run from block runs of the same netlist: a DC sweep of the input and of the output with the outputs held at vcm, AC of the input, output and diode-node admittances, the gm of the PPF devices found by their connections, and the DAC unit bench. The figures below come from the model bench of ``signoff run signoff/birch_column.toml`` with the extracted core, and the bandwidth and margin of the model from ``make gm-window`` (the runs at the fitted gm_eff).
+The Verilog-A model (``model/birch_column.va``) replaces the OTA and the trim DAC in a copy of the top (``model/birch_column.spice``), so it drives the kit's Rf, Cf, gates and comparator exactly as the transistors do. The OTA is a transconductor. A cubic input stage drives the PPF node, whose conductance is gm_diode (1 − α) + g_node, and the outputs carry gm_eff (1 − k_od v_od²) times that node with r_out, a cubic term of the output conductance and c_out. ``model/extract.py`` fits it at the corner of each run from block runs of the same netlist:
+
+- a DC sweep of the input with the outputs held at vcm, for gm_eff, the offset and the input cubic over ±20 mV,
+- a DC sweep of the output with the inputs at vcm, for r_out and its cubic term,
+- a grid of input (±30 mV) and output (±0.4 V in 17 levels) holds, for k_od from the slope at each output level,
+- AC of the input, output and diode-node admittances, the gm of the PPF devices found by their connections, and the DAC unit bench.
+
+The fit range of ±20 mV is just over the OTA input's largest peak in the THD bench, 19.0 mV at ss_hot (15.7 mV at tt, 14.2 mV at ss_cold, 12.3 mV at ff_cold, read on the model in the THD deck of the runs below with a measure of v(inp) − v(inn) added). The figures below come from ``signoff sim signoff/birch_column.toml model --corner C`` for C in tt, ss_hot, ss_cold and ff_cold, with the drawn OTA core (signoff's default, its extracted netlist) and the other blocks from their schematics. The bandwidth and margin of the model come from ``make gm-window`` (the runs at the fitted gm_eff).
 
 .. list-table::
    :header-rows: 1
@@ -92,15 +99,20 @@ The Verilog-A model (``model/birch_column.va``) replaces the OTA and the trim DA
      - ss_cold
      - ff_cold
    * - gm_eff (uS)
-     - 638.7
-     - 549.0
-     - 735.2
-     - 788.4
-   * - cubic term k3 (1/V²)
-     - −12.27
-     - −10.30
-     - −11.05
-     - −15.49
+     - 638.5
+     - 548.9
+     - 735.1
+     - 788.0
+   * - cubic term k3 (1/V²), over ±20 mV
+     - −11.28
+     - −9.61
+     - −10.18
+     - −13.90
+   * - fall with the output swing k_od (1/V²)
+     - 0.0117
+     - 0.0243
+     - 0.0131
+     - 0.0060
    * - α = gm7/gm3
      - 0.600
      - 0.600
@@ -132,10 +144,15 @@ The Verilog-A model (``model/birch_column.va``) replaces the OTA and the trim DA
      - 10.25
      - 10.41
    * - THD, transistors / model (dBc)
-     - −78.74 / −79.92
-     - −71.79 / −77.19
-     - −81.88 / −83.11
-     - −86.22 / −84.73
+     - −78.74 / −77.85
+     - −71.79 / −72.04
+     - −81.88 / −81.76
+     - −86.22 / −84.14
+   * - THD difference (dB), at most 3
+     - 0.89
+     - 0.25
+     - 0.12
+     - 2.08
    * - bandwidth, transistors / model (MHz)
      - 8.89 / 8.90
      - 6.64 / 6.66
@@ -147,16 +164,20 @@ The Verilog-A model (``model/birch_column.va``) replaces the OTA and the trim DA
      - 67.4 / 67.2
      - 60.2 / 59.9
 
+The row model_thd_corners holds the THD difference to 3 dB at every corner, beside the locked row model_thd_agreement at tt. The model gives the higher THD at tt, ss_cold and ff_cold, and 0.25 dB less than the transistors at ss_hot. The widest difference is at ff_cold, where the transistors carry 2.1 dB less HD3 than the model. The fit range is not the cause there, because a cubic fitted over the 12.3 mV peak of that corner gives −84.46 dBc in place of −84.14 dBc.
+
 α is exactly 0.600 at every corner, because at zero input the diode and cross-coupled units share their gate, source and drain voltages, so their gm ratio is their count ratio. Only mismatch and a slip in the unit count move it.
 
 Diode-node pole above the loop's
    The diode node alone (G_d 63.8 uS, C_d 141.5 fF) puts the PPF pole at 71.7 MHz, but the phase of gm_eff falls as if the pole were at 63 MHz, because the output mirrors add their own delay. The model's node capacitance is therefore fitted to gm_eff's phase from 3 MHz to 30 MHz. With it the model's loop gives 63.1 degrees and 8.89 MHz at tt, where the transistors give 63.4 degrees and 8.89 MHz.
 
 Where the third harmonic comes from
-   With the output cubic set to zero the model's THD at tt is −81.4 dBc, and with the input cubic set to zero it is −90.2 dBc. The input stage sets HD3, and the output conductance adds about 1.5 dB. Both terms stay in the model.
+   In the model's THD deck of the tt run above, with one term of the fitted card set to zero, the THD is −83.8 dBc without the input cubic, −80.5 dBc without k_od and −79.3 dBc without the output cubic, against −77.85 dBc with all three. The input stage sets HD3, the fall of gm_eff with the output swing adds about 2.7 dB and the output conductance about 1.4 dB. All three terms stay in the model.
 
 Model THD 5.4 dB low at ss_hot
-   The agreement row is held at tt, where the model is 1.2 dB off. At ss_cold and ff_cold it is 1.2 dB and 1.5 dB off, but at ss_hot the model gives −77.2 dBc against −71.8 dBc. Two candidate terms were checked on the schematic at ss_hot. The gm_eff falls by only 0.31 % with the outputs held 0.36 V apart, and a fifth-order fit of the output conductance changes its cubic term by 19 %, too little to close 5.4 dB. The transistors' output common mode, which the model holds at vcm, carries 1.13 mV at 2 MHz in the THD run at ss_hot, from the CMFB sensors' square law. We have not shown that this ripple accounts for the missing HD3, and the model keeps its ideal common mode. The datasheet gives the model's THD at ss_hot with this caveat.
+   The first fit gave −77.2 dBc at ss_hot against −71.8 dBc on the transistors, while tt, ss_cold and ff_cold were within 1.5 dB. The gap was all HD3. The fit was separable, with gm_eff read only with the outputs held at vcm, so its fall with the output swing was missing. That fall is small (0.39 % at 0.4 V at ss_hot, k_od = 0.0243/V²), but at the bench's 0.37 V output peak it is as large as the input cubic's k3 v² at the 19 mV input peak, and the two add. The cubic was also fitted over ±30 mV, where a fifth-order part makes k3 about 7 % larger than over the bench's swing.
+
+   The model now carries gm_eff (1 − k_od v_od²), with k_od fitted from a grid of input and output holds, and the cubic is fitted over ±20 mV. In the model's THD deck of the ss_hot run above, k_od with the old ±30 mV cubic gives −71.83 dBc, and the ±20 mV cubic moves it to −72.04 dBc, so k_od closes the gap. The model's common mode stays ideal, so the transistors' 1.13 mV common-mode ripple at 2 MHz is not needed to explain it.
 
 Electrical alpha below the window
    α from the diode node's differential and common-mode conductances is (G_c − G_d)/(G_c + G_d) = 0.559 at tt, because the output conductance on the node (8.6 uS) adds to both. The fitted α is the ratio of the devices' gm, as the loads were sized, and g_node is kept as a parameter of its own.
@@ -376,19 +397,19 @@ Every run below was made on the committed circuit of this landing, with the draw
         - 5 MHz reached at (uS)
         - 55 degrees reached at (uS)
       * - tt
-        - 638.7
+        - 638.5
         - 145.8
         - 1989
       * - ss_hot
-        - 549.0
+        - 548.9
         - 196.9
         - 1796
       * - ss_cold
-        - 735.2
+        - 735.1
         - 187.0
         - 2241
       * - ff_cold
-        - 788.4
+        - 788.0
         - 117.0
         - 2106
 
@@ -437,7 +458,7 @@ Every run below was made on the committed circuit of this landing, with the draw
 Records on the model
 --------------------
 
-The runs below take too long for CI with the transistor OTA and run on the Verilog-A model in its place. Each bench of ``benches/records.toml`` first fits the model at tt in its own run, with model/extract.py on the extracted OTA core (the ``ota`` cell carries its layout key, and the bench's netlist holds the drawn core), and then runs one long deck on ``model/birch_column.spice``. The comparator, the gates, the feedback network and the logic buffers stay in transistors there, and the logic runs in Icarus. Every figure in this section comes from that model, fitted at tt (gm_eff = 638.7 uS, I_u = 10.33 nA), and not from the transistors.
+The runs below take too long for CI with the transistor OTA and run on the Verilog-A model in its place. Each bench of ``benches/records.toml`` first fits the model at tt in its own run, with model/extract.py on the extracted OTA core (the ``ota`` cell carries its layout key, and the bench's netlist holds the drawn core), and then runs one long deck on ``model/birch_column.spice``. The comparator, the gates, the feedback network and the logic buffers stay in transistors there, and the logic runs in Icarus. Every figure in this section comes from that model, fitted at tt (gm_eff = 638.5 uS, I_u = 10.33 nA), and not from the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -447,13 +468,13 @@ The runs below take too long for CI with the transistor OTA and run on the Veril
      - wall time
    * - ``make records-linearity``
      - ``signoff sim benches/records.toml linearity --corner tt -j 1 --out build/records/linearity``
-     - 21 s
+     - 49 s
    * - ``make records-spectrum``
      - ``signoff sim benches/records.toml spectrum --corner tt -j 1 --out build/records/spectrum``
-     - 39 s
+     - 78 s
    * - ``make records-calibration``
      - ``signoff sim signoff/birch_column.toml calibration --corner tt --samples 10 -j 2 --out build/records/mismatch``, then ``signoff sim benches/records.toml calibration_offsets --corner tt --at offset_sigma_na=39.1753 -j 1 --out build/records/calibration``
-     - 113 s, then 332 s
+     - 113 s, then 423 s
 
 Each target writes its output and wall time to ``build/records_*.txt``, and the calibration record writes its cases to ``build/records_calibration_cases.csv`` as well. ``make records`` runs all three. No run failed.
 
@@ -467,13 +488,13 @@ Each target writes its output and wall time to ``build/records_*.txt``, and the 
         - DC sweep
         - triangle
       * - transimpedance (kΩ)
-        - 40.121
-        - 40.121
+        - 40.119
+        - 40.118
       * - INL (% of 0.8 V)
-        - 0.0053, largest at +10 uA
-        - 0.102
+        - 0.0068, largest at +10 uA
+        - 0.103
 
-   The transistors give 40.11 kΩ and 0.103 % in the transfer row. With the same card the static INL is about 19 times smaller than the triangle's. Most of the row's INL is therefore the triangle's dynamic error, not the static curve. The model's own nonlinearity is its two fitted cubic terms, and the static figure is only as good as those fits.
+   The transistors give 40.11 kΩ and 0.103 % in the transfer row. With the same card the static INL is about 15 times smaller than the triangle's. Most of the row's INL is therefore the triangle's dynamic error, not the static curve. The model's own nonlinearity is its two fitted cubic terms and the fall of gm_eff with the output swing, and the static figure is only as good as those fits.
 
 ``make records-spectrum``
    The stimulus of ``benches/thd.sp`` (1 MHz, 16 uA peak to peak of I_d) runs for 68 us at the bench's 1 ns step, and meas/thd.py measures the last 64 periods. The noise floor is the median power of the FFT bins between DC and the ninth harmonic, with the harmonic bins left out, per bin and against the fundamental.
@@ -485,19 +506,19 @@ Each target writes its output and wall time to ``build/records_*.txt``, and the 
         - HD2 (dBc)
         - HD3 (dBc)
         - noise floor (dBc per bin)
-      * - −79.93
-        - −124.42
-        - −79.93
+      * - −77.85
+        - −122.37
+        - −77.86
         - −172.3
 
-   The ``model`` bench gives −79.92 dBc over 4 periods with the same fit and −78.74 dBc on the transistors. The longer record moves the model's figure by less than 0.01 dB. The floor lies 92 dB under HD3, which keeps the simulator's and the resampling's own errors well out of the THD. The fitted nonlinearity is odd, and HD2 is 44 dB under HD3.
+   The ``model`` bench gives −77.85 dBc over 4 periods with the same fit and −78.74 dBc on the transistors. The longer record moves the model's figure by less than 0.01 dB. The floor lies 94 dB under HD3, which keeps the simulator's and the resampling's own errors well out of the THD. The fitted nonlinearity is odd, and HD2 is 44 dB under HD3.
 
 ``make records-calibration``
    The offsets come from a normal distribution whose sigma is 39.18 nA, the sample sigma of offset_before_signed_na over the 10 mismatch samples of the calibration bench at tt with the drawn core (−37.7 nA to +84.5 nA). The target runs those samples first, and setting OFFSET_SIGMA_NA skips them. Note that ten samples give the sigma only to about ±24 %. 200 offsets are drawn with seed 1 (−106.2 nA to +112.5 nA), and each is calibrated by ``benches/calibration.sp`` on the model in its own ngspice run, two at a time, with the deck's ``offset_na`` as the DC column current.
 
    The ideal code for an offset I of I_d is the code c from 0 to 63 with the smallest |I + (2c − 63) I_u|, which follows the trim polarity in model/birch_column.va (a set bit sinks its units from inn). We checked the sign by hand on the first draw. An offset of 13.54 nA leaves 3.21 nA at code 31, against 17.45 nA at code 30 and 23.87 nA at code 32, and the run ended at code 31 with 3.209 nA. Every run that ended at its ideal code left the residual that the rule gives, within 0.5 pA.
 
-   The run below is with the 48-cycle schedule (``make records-calibration OFFSET_SIGMA_NA=39.1753``, 347 s).
+   The run below is with the 48-cycle schedule (``make records-calibration OFFSET_SIGMA_NA=39.1753``, 423 s).
 
    .. list-table::
       :header-rows: 1

@@ -68,12 +68,12 @@ The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives these results wit
 | logic setup slack, worst of slow and fast (ns) | ≥ 0 | 76.38 | | | |
 | logic hold slack, worst of slow and fast (ns) | ≥ 0 | 0.123 | | | |
 | logic route violations | 0 | 0 | | | |
-| model THD against the transistors (dB) | ≤ 3 at tt | 1.27 / 1.18 | 5.40 / 5.40 | 1.76 / 1.23 | 1.55 / 1.49 |
+| model THD against the transistors (dB) | ≤ 3 (own row at every corner) | 0.84 / 0.89 | 0.34 / 0.25 | 0.06 / 0.12 | 2.16 / 2.08 |
 | model fit: α = gm7/gm3 | 0.55 to 0.65 (own row) | 0.600 / 0.600 | 0.600 / 0.600 | 0.600 / 0.600 | 0.600 / 0.600 |
 | model fit: I_u (nA) | 9.82 to 10.84 (own row) | 10.33 | 10.27 | 10.25 | 10.41 |
-| model fit: gm_eff (uS) | 200 to 1790 (own row) | 638.7 / 638.7 | 549.0 / 549.0 | 735.2 / 735.2 | 788.4 / 788.4 |
+| model fit: gm_eff (uS) | 200 to 1790 (own row) | 638.5 / 638.5 | 548.9 / 548.9 | 735.1 / 735.1 | 788.0 / 788.0 |
 
-The DAC unit, the logic levels, the logic bench and the logic's flow do not involve the OTA's layout, so each has one figure. The model's THD agreement is held at tt only. At ss_hot the model reads 5.4 dB low, which the datasheet explains. The flow's figures are the worse of its own slow and fast Liberty corners (`doc/design_notes.rst`, Logic flow). The mismatch samples draw differently on the schematic and on the extracted core, whose fingers are separate devices, so the sampled rows differ between the two columns by more than the others.
+The DAC unit, the logic levels, the logic bench and the logic's flow do not involve the OTA's layout, so each has one figure. The model's THD and gm_eff rows come from `signoff sim signoff/birch_column.toml model` at the four corners, with and without `--schematic`. The flow's figures are the worse of its own slow and fast Liberty corners (`doc/design_notes.rst`, Logic flow). The mismatch samples draw differently on the schematic and on the extracted core, whose fingers are separate devices, so the sampled rows differ between the two columns by more than the others.
 
 The drawn core has its own configuration, `signoff/ota.toml`, with zero DRC errors in Magic and KLayout, an LVS match and the OTA's gain alone on the extracted netlist (`signoff run signoff/ota.toml`):
 
