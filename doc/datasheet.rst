@@ -359,7 +359,7 @@ Limits of the estimates
 Plots
 -----
 
-The plots are drawn by ``make plots`` (``meas/plot_datasheet.py``) from the run folders of the last ``signoff run signoff/birch_column.toml``, with the extracted core.
+The plots are drawn by ``make plots RUNS="build/plots_tt/spec build/plots_corners/spec"`` (``meas/plot_datasheet.py``) from the run folders of ``signoff sim signoff/birch_column.toml transfer thd calibration model --corner tt --samples 0 --out build/plots_tt`` and ``signoff sim signoff/birch_column.toml bandwidth stability --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/plots_corners``, with the extracted core. Their figures are those of the tables above.
 
 .. image:: plots/transfer.png
 
