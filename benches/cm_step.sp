@@ -49,5 +49,6 @@ let settle_us = max(settle_up_us, settle_down_us)
 let input_min_v = $lowest
 let final_up_mv = final_up * 1e3
 let final_down_mv = final_down * 1e3
-print input_min_v settle_up_us settle_down_us settle_us final_up_mv final_down_mv
+let final_error_mv = max(abs(final_up_mv), abs(final_down_mv))
+print input_min_v settle_up_us settle_down_us settle_us final_up_mv final_down_mv final_error_mv
 .endc

@@ -90,11 +90,18 @@ meas ac ph_cm find cm_deg at=f_cm
 meas ac icm_dc_db find icm_db at=1k
 meas ac f_icm when icm_db=0 fall=1
 meas ac ph_icm find icm_deg at=f_icm
-let pm_main_deg = 180 + ph_dm
-let pm_cmfb_deg = 180 + ph_cm
+
+* POSITIVE FEEDBACK
+* A loop whose phase starts near 180 degrees feeds back positively, and the DC operating point sits on an
+* unstable balance that .op finds all the same. Its margin is printed 360 degrees down, so it reads negative.
+meas ac ph_dm_dc find dm_deg at=1k
+meas ac ph_cm_dc find cm_deg at=1k
+meas ac ph_icm_dc find icm_deg at=1k
+let pm_main_deg = 180 + ph_dm - 360 * (abs(ph_dm_dc) gt 90)
+let pm_cmfb_deg = 180 + ph_cm - 360 * (abs(ph_cm_dc) gt 90)
 let crossover_main_mhz = f_dm/1e6
 let crossover_cmfb_mhz = f_cm/1e6
-let pm_input_cm_deg = 180 + ph_icm
+let pm_input_cm_deg = 180 + ph_icm - 360 * (abs(ph_icm_dc) gt 90)
 let crossover_input_cm_mhz = f_icm/1e6
 print pm_main_deg pm_cmfb_deg crossover_main_mhz crossover_cmfb_mhz pm_input_cm_deg crossover_input_cm_mhz
 .endc

@@ -19,31 +19,40 @@ XLX x x vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58
 XLG g x vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror into the gate line
 
 * PROPORTIONAL-INTEGRAL NETWORK
-* The amplifier's current into Rz sets the proportional gain, and Ci integrates. The zero sits near 0.6 MHz,
-* below the common-mode pole of the inputs, and the gate line's own pole with Rz stays above 5 MHz.
+* The amplifier's current into Rz sets the proportional gain, and Ci integrates. The zero sits near 0.8 MHz,
+* at the common-mode pole of the inputs. The gate line carries about 0.15 pF, so its pole with Rz is near 8 MHz.
 XRZ g pi vss sky130_fd_pr__res_high_po w=0.69 l=261 $ 120 kOhm
 XCI pi vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, zero near 0.8 MHz; a MOS cap would lose its inversion at the ends of the gate range
 
 * WIND-UP CLAMP
 * Once the sources are off, XCH holds the gate line a threshold above vcm, so a return of the current
 * finds the line near its working range. Below, the amplifier's own swing bounds the line, where the
-* degeneration limits each source to about 40 uA.
+* degeneration limits the source current.
 XCH vss vcm g vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ upper clamp
 
 * CURRENT PATHS
-* Each input gets a degenerated PMOS source from the one gate line and a fixed sink off the bias line. The
-* sources carry 5 uA to 20 uA over the range. Degeneration of about 0.3 V at the top of the range makes
-* the poly resistors set the match and holds the loop gain within 1.5 times over the range.
-XRSP vdd s_p vss sky130_fd_pr__res_high_po w=6.6 l=166 $ 8 kOhm, 1100 um2 for 0.11 % match
-XRSN vdd s_n vss sky130_fd_pr__res_high_po w=6.6 l=166 $ matched to XRSP
-XSP inp g s_p vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ source into inp, small gate for the line pole
-XSN inn g s_n vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to XSP
-XKP_1 inp vbn kp vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sink of 10 uA, two tail units in series
-XKP_2 kp vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
-XKP_3 inp vbn kp vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ second string
-XKP_4 kp vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
-XKN_1 inn vbn kn vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to XKP
-XKN_2 kn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
-XKN_3 inn vbn kn vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
-XKN_4 kn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+* One PMOS source and one sink meet at the drive node, and two matched poly resistors carry the difference
+* into the inputs, so only the resistors' match sets how the current splits (0.09 % sigma between paths).
+* The sink is a 20 uA floor that keeps the source between 10 uA and 40 uA over the range. The drive node
+* reaches 1.28 V at ss_hot with 10 uA out, so the degeneration stops at 0.1 V to leave the source
+* in saturation. The 60 kOhm between the inputs raises the noise gain of the OTA's offset and noise.
+XRS vdd s vss sky130_fd_pr__res_high_po w=5.73 l=36 $ 2 kOhm, 0.1 V at the top of the range
+XS_1 drive g s vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two units, small gate for the line pole
+XS_2 drive g s vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit
+XK_1 drive vbn k1 vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ floor of 20 uA, four strings of two tail units
+XK_2 k1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XK_3 drive vbn k2 vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XK_4 k2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XK_5 drive vbn k3 vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XK_6 k3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XK_7 drive vbn k4 vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XK_8 k4 vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XRP_1 drive rp1 vss sky130_fd_pr__res_high_po w=5.73 l=135 $ 30 kOhm in four segments, 3090 um2 a path
+XRP_2 rp1 rp2 vss sky130_fd_pr__res_high_po w=5.73 l=135 $ segment
+XRP_3 rp2 rp3 vss sky130_fd_pr__res_high_po w=5.73 l=135 $ segment
+XRP_4 rp3 inp vss sky130_fd_pr__res_high_po w=5.73 l=135 $ segment
+XRN_1 drive rn1 vss sky130_fd_pr__res_high_po w=5.73 l=135 $ matched to XRP
+XRN_2 rn1 rn2 vss sky130_fd_pr__res_high_po w=5.73 l=135 $ segment
+XRN_3 rn2 rn3 vss sky130_fd_pr__res_high_po w=5.73 l=135 $ segment
+XRN_4 rn3 inn vss sky130_fd_pr__res_high_po w=5.73 l=135 $ segment
 .ends
