@@ -15,8 +15,8 @@ XA2 x sense_n sa2 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 p
 XB2 g vcm sb2 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XA1
 XRA2 sa2 tail2 vss sky130_fd_pr__res_high_po w=0.35 l=280 $ matched to XRA1
 XRB2 sb2 tail2 vss sky130_fd_pr__res_high_po w=0.35 l=280 $ matched to XRA1
-XLX x x vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode of the sense side
-XLG g x vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror into the gate line
+XLX x x vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the sense side, Vdsat near 0.25 V
+XLG g x vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror into the gate line, saturated up to 1.3 V at 1.71 V
 
 * PROPORTIONAL-INTEGRAL NETWORK
 * The amplifier's current into Rz sets the proportional gain, and Ci integrates. The zero sits near 0.8 MHz,
@@ -25,10 +25,12 @@ XRZ g pi vss sky130_fd_pr__res_high_po w=0.69 l=261 $ 120 kOhm
 XCI pi vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, zero near 0.8 MHz; a MOS cap would lose its inversion at the ends of the gate range
 
 * WIND-UP CLAMP
-* Once the sources are off, XCH holds the gate line a threshold above vcm, so a return of the current
-* finds the line near its working range. Below, the amplifier's own swing bounds the line, where the
-* degeneration limits the source current.
-XCH vss vcm g vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ upper clamp
+* A small copy of the source compares its current with a fixed sink. Once the source falls below about 3 uA,
+* under the 10 uA floor of the range, the copy loses to the sink, cn falls and XCH holds the gate line there.
+* The clamp follows the source's own threshold, where a clamp to vcm leaked into the working range at ff, 85 C.
+XCC cn g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of one 12th of the source, 0.8 uA at the floor of the range
+XCR cn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.2 uA off the bias line
+XCH vss cn g vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clamp, off while cn sits near vdd
 
 * CURRENT PATHS
 * One PMOS source and one sink meet at the drive node, and two matched poly resistors carry the difference
