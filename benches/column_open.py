@@ -2,7 +2,9 @@
 """Writes the tops derived from cells/birch_column.spice: model/birch_column.spice, with the Verilog-A model in place
 of the OTA, bias and DAC, and benches/column_open.spice and model/column_open.spice, with the OTA's inputs and CMFB
 sense opened for loop-gain probes. benches/column_open.spice also opens the sense of the input common-mode loop. The
-model has no CMFB sense and no input common-mode loop, so those ports stay unconnected inside."""
+model has no CMFB sense and no input common-mode loop, so those ports stay unconnected inside. The model top keeps the
+input loop's two poly paths, copied from cells/icmfb.spice, because their resistance between the inputs sets the noise
+gain that the differential signal sees."""
 
 import pathlib
 import re
@@ -13,6 +15,7 @@ TOP = ROOT / "cells" / "birch_column.spice"
 OUT = ROOT / "benches" / "column_open.spice"
 MODEL_TOP = ROOT / "model" / "birch_column.spice"
 MODEL_OUT = ROOT / "model" / "column_open.spice"
+ICMFB = ROOT / "cells" / "icmfb.spice"
 OTA_LINE = re.compile(r"(?m)^xota vdd vss inp inn oa_p oa_n oa_p oa_n vcm vbn vbs ota$")
 MODEL_OTA_LINE = re.compile(r"(?m)^nota vdd vss inp inn oa_p oa_n vcm birch_ota$")
 BIAS_LINE = re.compile(r"(?m)^xbias vdd vss ibias vbn iref_dac bias\n")
@@ -20,6 +23,7 @@ DAC_LINE = re.compile(r"(?m)^xdac vdd vss iref_dac inp inn cal_i cal_ib trim0_i 
                       r"trim0_ib trim1_ib trim2_ib trim3_ib trim4_ib trim5_ib dac$")
 ICM_LINE = re.compile(r"(?m)^xicm vdd vss inp inn inp inn vcm vbn icmfb$")
 ICM_OPENED = "xicm vdd vss inp inn icm_p icm_n vcm vbn icmfb"
+PATH_LINE = re.compile(r"(?m)^(XR[PN]_\d+) (\S+) (\S+) vss (sky130_fd_pr__res_high_po w=\S+ l=\S+)")
 VBN_LOAD_LINE = re.compile(r"(?m)^cw_vbn vbn vss \S+\n")
 SUBCKT_LINE = re.compile(r"(?m)^\.subckt birch_column (.*)$")
 
@@ -36,13 +40,25 @@ def render(text, ota_line=OTA_LINE, opened="xota vdd vss gate_p gate_n oa_p oa_n
     return generated(source, ota_line.sub(opened, text))
 
 
-def render_model_top(text):
+def icm_paths(icmfb):
+    """The icmfb's poly paths from its drive node to inp and inn, with the inner nodes renamed for the top."""
+    paths = PATH_LINE.findall(icmfb)
+    ends = {node for _, a, b, _ in paths for node in (a, b)}
+    if not paths or not {"inp", "inn", "drive"} <= ends:
+        raise ValueError(f"{ICMFB}: expected XRP_ and XRN_ poly paths from drive to inp and inn")
+    node = lambda name: name if name in ("inp", "inn") else f"icm_{name}"
+    return "\n".join(f"xicm_{name[1:].lower()} {node(a)} {node(b)} vss {device}" for name, a, b, device in paths)
+
+
+def render_model_top(text, icmfb=None):
     """The top with the fitted cards birch_ota and birch_trim in place of the OTA, the bias block and the DAC."""
     for pattern in (OTA_LINE, BIAS_LINE, DAC_LINE, VBN_LOAD_LINE, ICM_LINE):
         if len(pattern.findall(text)) != 1:
             raise ValueError(f"{TOP}: expected one line matching {pattern.pattern}")
+    paths = icm_paths(ICMFB.read_text() if icmfb is None else icmfb)
     text = BIAS_LINE.sub("", text)
-    text = ICM_LINE.sub("* The model benches run without column common-mode current, so the input loop is left out.", text)
+    text = ICM_LINE.sub(lambda _: "* The model benches run without column common-mode current, so the input loop's control is left out.\n"
+                        "* Its two poly paths stay, with the drive node left to float.\n" + paths, text)
     text = VBN_LOAD_LINE.sub("", text)
     text = OTA_LINE.sub(
         "* The fitted cards birch_ota and birch_trim come from model/extract.py at the corner of the run.\n"

@@ -61,3 +61,17 @@ def test_model_top_without_the_dac_line_fails():
     top = (ROOT / "cells" / "birch_column.spice").read_text().replace("xdac ", "xother ")
     with pytest.raises(ValueError):
         column_open.render_model_top(top)
+
+
+def test_model_top_keeps_the_icmfb_paths():
+    text = column_open.render_model_top((ROOT / "cells" / "birch_column.spice").read_text())
+    assert "xicm_rp_4 icm_rp3 inp vss sky130_fd_pr__res_high_po" in text
+    assert "xicm_rn_4 icm_rn3 inn vss sky130_fd_pr__res_high_po" in text
+    assert text.count("icm_drive ") == 2
+
+
+def test_icmfb_without_paths_fails():
+    top = (ROOT / "cells" / "birch_column.spice").read_text()
+    icmfb = (ROOT / "cells" / "icmfb.spice").read_text().replace("XRP_", "XQP_").replace("XRN_", "XQN_")
+    with pytest.raises(ValueError):
+        column_open.render_model_top(top, icmfb)
