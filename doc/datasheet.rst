@@ -19,7 +19,7 @@ Block diagram
            +-- vin  +-------+
     inn ---+   (mirror image: Rf and Cf from inn to outp, run gate to oa_p, cal gate to vcm)
            +-- dac: 6 binary NMOS sinks steered to inp or inn <-- trim[5:0]
-               common-mode return (16 I_u) --> ota replica (vbs)
+           +-- icmfb: senses (inp + inn)/2 against vcm, feeds both inputs through matched 30 kΩ paths
     bias <-- ibias          sar_cal: clk, rst_n, cal_en, comp --> cal, equalize, strobe, trim[5:0], cal_done
 
 The output pins sit on the resistor side of the run gates, so the gates are inside the loop and their on-resistance leaves the transfer. V_od = V(outp) − V(outn) = +R_t · I_d, where I_d is the current into inp minus the current into inn.
@@ -38,7 +38,7 @@ Ports
      - 1.71 V to 1.89 V
    * - inp, inn
      - analog in
-     - column current, held at vcm by the loop
+     - column current, held at vcm by the loops; common-mode current from 10 uA drawn out of each pin to 5 uA pushed into each
    * - outp, outn
      - analog out
      - V_od around vcm, at vcm while calibrating

@@ -432,7 +432,7 @@ Final report stopped by the hook
 Runs outside CI
 ---------------
 
-Every run below was made on the committed circuit of this landing, with the drawn core unless it says schematic.
+The runs below were made before the input common-mode loop took its resistor paths and before the CMFB was resized for matching, with the drawn core unless they say schematic. They were not repeated on the present circuit, except where a section says so.
 
 ``make crossings``
    The shortest bench of each block at the six crossings in benches/crossings.toml: ss at −40 C and 1.89 V (ss_cold_hv), ff at 85 C and 1.71 V with res and cap low (ff_hot_lv) and high (ff_hot_lv_rc_high), ff at −40 C and 1.89 V with res and cap high (ff_cold_rc_high), and ss at 85 C (ss_hot_rc_low) and −40 C (ss_cold_rc_low), both 1.71 V with res and cap low. Every row that these benches feed is met.

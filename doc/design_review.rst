@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and read only the requirements, the locked limits and the plan. A second reading of the plan later added cases S1 to S3. The landed circuit was then run at corners, crossings and mismatch draws that CI did not use (L1 to L8), and the plan for the drawn core and the model was read once more (F1 to F5). The logic bench around the model later found a fault in the calibration schedule (M1). Each row gives the failing case, its severity, what we changed, and the test or run that now covers it.
+The plan was reviewed before design work by reviewers who had no part in it and read only the requirements, the locked limits and the plan. A second reading of the plan later added cases S1 to S3. The landed circuit was then run at corners, crossings and mismatch draws that CI did not use (L1 to L8), and the plan for the drawn core and the model was read once more (F1 to F5). The logic bench around the model later found a fault in the calibration schedule (M1). The landing of the drawn core, the model and the logic flow was run on cases outside CI and read (L9 to L14), and the plan beyond the specification was read before its design (C1 to C4). Each row gives the failing case, its severity, what we changed, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,53 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - The trials of bits 4, 3, 2 and 1 last 7, 6, 5 and 4 cycles, and the integration two cycles with the strobe in the second. Calibration takes 48 cycles (4.83 us of the 5 us limit).
      - Row logic_bench (28 cases beside every bit's threshold), row calibration_time, and ``make cal-directed``.
+   * - L9
+     - A common-mode column current has no path but Rf. With 2.5 uA drawn out of each input the inputs fall to 0.33 V and THD is −7 dBc at tt, and with 5 uA pushed into each the output common mode rises 150 mV.
+     - serious
+     - The leaf icmfb senses the input common mode against vcm and drives one source and a 20 uA sink floor at a drive node, from which two matched 30 kΩ poly paths feed the inputs. It holds the range from 10 uA drawn out of each input to 5 uA pushed into each.
+     - Rows input_common_mode, column_cm_output_common_mode, column_cm_thd, column_cm_bandwidth, column_cm_phase_margin_main, column_cm_phase_margin_cmfb, phase_margin_input_cm, column_cm_noise and the three column_cm_step rows at the ends of the range. Planted fault icmfb_sense_swapped.
+   * - L10
+     - Over 10 mismatch samples at tt the output common mode lay between −29.5 mV and +34.2 mV from vcm, and the start-up figure reached 34.6 mV. The nominal rows could not see it.
+     - serious
+     - L10_FIX
+     - Row output_common_mode_mismatch (10 samples at tt, at most 20 mV) on the extracted core, beside the nominal row output_common_mode.
+   * - L11
+     - The least THD margin lies at ff, 85 C, 1.71 V with res and cap high (−63.9 dBc), not at ss_hot, so the reason given by thd_mismatch was wrong.
+     - moderate
+     - The THD mismatch samples also run at that crossing, and the row's reason says so.
+     - Row thd_mismatch at ss_hot, and ``make crossings`` (5 samples at ff_hot_lv_rc_high, outside CI).
+   * - L12
+     - The model's THD read 5.4 dB low at ss_hot, because gm_eff had no dependence on the output swing.
+     - moderate
+     - The model carries gm_eff (1 − k_od v_od²), fitted from a grid of input and output holds, and its cubic is fitted over the THD bench's own input swing.
+     - Row model_thd_corners at every corner, beside the locked row model_thd_agreement at tt.
+   * - L13
+     - The drawn pair held both island-edge fingers on XM1, the sensor, sink and load islands had no end dummies, the trunks paired the matched nets but not their neighbours (vip 5.1 fF to tail against 2.0 fF for vin), and there was no guard ring.
+     - moderate
+     - Dummies on the pair's own diffusion, a finger-level common centroid of the pair, end dummies on every island, mirrored neighbours in the trunks, and guard rings around the NMOS rows and the n-well.
+     - signoff/ota.toml (DRC, LVS, OTA gain on the extracted core), the coupling table of the design notes from ``layout/caps.py``, and tests/test_layout_caps.py.
+   * - L14
+     - The flow timed comp with zero minimum input delay, cells/ota.spice.orig was a stale committed copy, and a part without mismatch calibrates to 10.2 nA because the DAC makes only odd multiples of I_u.
+     - minor
+     - comp takes its minimum input delay from the comparator's measured strobe-to-comp delay, and the flow reports one register-to-register path per corner. The stale copy is gone and .gitignore holds *.orig and *.rej. The 10.2 nA floor is a property of the DAC and is left, with 30 nA of the row to spare.
+     - Row sar_flow's hold slack, ``make netlists`` (refuses a stale flow/comp_delay.sdc), tests/test_comp_delay.py, and row offset_after_calibration.
+   * - C1
+     - A pure integrator slow enough for 55 degrees lets a 10 uA step of I_cm drop the inputs to 0.21 V before it answers.
+     - serious
+     - icmfb is proportional-integral, with its zero near 0.8 MHz at the inputs' common-mode pole, a crossover of 1.2 MHz to 3.1 MHz over corners and range, a clamp on the gate line, and a gate-line pole near 8 MHz.
+     - Rows column_cm_step_headroom, column_cm_step_settling and column_cm_step_level, and phase_margin_input_cm.
+   * - C2
+     - Two PMOS sources of W=20 L=4 match to 0.61 %, so a change of I_cm after calibration breaks the offset row.
+     - serious
+     - One driven node feeds both inputs through matched res_high_po paths of 3090 um² each (0.09 % sigma between paths by the kit's coefficient). Separate degenerated sources were tried first and read 72.5 nA.
+     - Row column_cm_offset_after_calibration (10 samples at tt, calibrated at zero and read at 10 uA out and 5 uA in).
+   * - C3
+     - With the new loop in place, the DAC's 16 common-mode return units would push the output common mode 11.4 mV off at ss_hot.
+     - moderate
+     - The return units are removed, and the dac_unit bench returns each input through Rf to its own source.
+     - Rows output_common_mode, column_cm_output_common_mode and dac_unit_current at every corner.
+   * - C4
+     - A path without a floor spreads the loop gain 6 times over the range, and the sources lack headroom at ss_cold.
+     - moderate
+     - A 20 uA sink floor at the drive node keeps the source between 10 uA and 40 uA, with 0.1 V of degeneration at the top. The 40 kΩ paths of a first cut put the source in triode at ss_hot with 10 uA out, and the paths are now 30 kΩ.
+     - Row phase_margin_input_cm at every corner and both ends of the range.

@@ -16,7 +16,7 @@ inp ---+--/\/\/\/----+-- outn (pin) --[tg run]-- oa_n
        +-- vin  +-------+
 inn ---+   (mirror image: Rf and Cf from inn to outp, run gate to oa_p, cal gate to vcm)
        +-- dac: 6 binary NMOS sinks steered to inp or inn <-- trim[5:0]
-           common-mode return (16 I_u) --> ota replica (vbs)
+       +-- icmfb: senses (inp + inn)/2 against vcm, feeds both inputs through matched 30 kΩ paths
 bias <-- ibias          sar_cal: clk, rst_n, cal_en, comp --> cal, equalize, strobe, trim[5:0], cal_done
 ```
 
@@ -27,7 +27,7 @@ The output pins sit on the resistor side of the run gates, so the gates are insi
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.71 V to 1.89 V |
-| inp, inn | analog in | column current, held at vcm by the loop |
+| inp, inn | analog in | column current, held at vcm by the loops; common-mode current from 10 uA drawn out of each pin to 5 uA pushed into each |
 | outp, outn | analog out | V_od around vcm, 1 pF on each; at vcm while calibrating |
 | vcm | analog in | 0.9 V, CMFB reference and calibration return of Rf |
 | ibias | analog in | 10 uA into the pin |
