@@ -15,35 +15,46 @@ XA2 x sense_n sa2 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 p
 XB2 g vcm sb2 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XA1
 XRA2 sa2 tail2 vss sky130_fd_pr__res_high_po w=0.35 l=280 $ matched to XRA1
 XRB2 sb2 tail2 vss sky130_fd_pr__res_high_po w=0.35 l=280 $ matched to XRA1
-XLX x x vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode of the sense side
-XLG g x vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror into the gate line
+XLX x x vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the sense side, Vdsat near 0.25 V
+XLG g x vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror into the gate line, saturated up to 1.3 V at 1.71 V
 
 * PROPORTIONAL-INTEGRAL NETWORK
-* The amplifier's current into Rz sets the proportional gain, and Ci integrates. The zero sits near 0.6 MHz,
-* below the common-mode pole of the inputs, and the gate line's own pole with Rz stays above 5 MHz.
+* The amplifier's current into Rz sets the proportional gain, and Ci integrates. The zero sits near 0.8 MHz,
+* at the common-mode pole of the inputs. The gate line carries about 0.15 pF, so its pole with Rz is near 8 MHz.
 XRZ g pi vss sky130_fd_pr__res_high_po w=0.69 l=261 $ 120 kOhm
 XCI pi vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, zero near 0.8 MHz; a MOS cap would lose its inversion at the ends of the gate range
 
 * WIND-UP CLAMP
-* Once the sources are off, XCH holds the gate line a threshold above vcm, so a return of the current
-* finds the line near its working range. Below, the amplifier's own swing bounds the line, where the
-* degeneration limits each source to about 40 uA.
-XCH vss vcm g vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ upper clamp
+* A small copy of the source compares its current with a fixed sink. Once the source falls below about 3 uA,
+* under the 10 uA floor of the range, the copy loses to the sink, cn falls and XCH holds the gate line there.
+* The clamp follows the source's own threshold, where a clamp to vcm leaked into the working range at ff, 85 C.
+XCC cn g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of one 12th of the source, 0.8 uA at the floor of the range
+XCR cn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.2 uA off the bias line
+XCH vss cn g vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clamp, off while cn sits near vdd
 
 * CURRENT PATHS
-* Each input gets a degenerated PMOS source from the one gate line and a fixed sink off the bias line. The
-* sources carry 5 uA to 20 uA over the range. Degeneration of about 0.3 V at the top of the range makes
-* the poly resistors set the match and holds the loop gain within 1.5 times over the range.
-XRSP vdd s_p vss sky130_fd_pr__res_high_po w=6.6 l=166 $ 8 kOhm, 1100 um2 for 0.11 % match
-XRSN vdd s_n vss sky130_fd_pr__res_high_po w=6.6 l=166 $ matched to XRSP
-XSP inp g s_p vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ source into inp, small gate for the line pole
-XSN inn g s_n vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to XSP
-XKP_1 inp vbn kp vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sink of 10 uA, two tail units in series
-XKP_2 kp vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
-XKP_3 inp vbn kp vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ second string
-XKP_4 kp vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
-XKN_1 inn vbn kn vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to XKP
-XKN_2 kn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
-XKN_3 inn vbn kn vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
-XKN_4 kn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+* One PMOS source and one sink meet at the drive node, and two matched poly resistors carry the difference
+* into the inputs, so only the resistors' match sets how the current splits (0.09 % sigma between paths).
+* The sink is a 20 uA floor that keeps the source between 10 uA and 40 uA over the range. The drive node
+* reaches 1.28 V at ss_hot with 10 uA out, so the degeneration stops at 0.1 V to leave the source
+* in saturation. The 60 kOhm between the inputs raises the noise gain of the OTA's offset and noise.
+XRS vdd s vss sky130_fd_pr__res_high_po w=5.73 l=36 $ 2 kOhm, 0.1 V at the top of the range
+XS_1 drive g s vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two units, small gate for the line pole
+XS_2 drive g s vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ unit
+XK_1 drive vbn k1 vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ floor of 20 uA, four strings of two tail units
+XK_2 k1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XK_3 drive vbn k2 vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XK_4 k2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XK_5 drive vbn k3 vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XK_6 k3 vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XK_7 drive vbn k4 vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XK_8 k4 vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ unit
+XRP_1 drive rp1 vss sky130_fd_pr__res_high_po w=5.73 l=135 $ 30 kOhm in four segments, 3090 um2 a path
+XRP_2 rp1 rp2 vss sky130_fd_pr__res_high_po w=5.73 l=135 $ segment
+XRP_3 rp2 rp3 vss sky130_fd_pr__res_high_po w=5.73 l=135 $ segment
+XRP_4 rp3 inp vss sky130_fd_pr__res_high_po w=5.73 l=135 $ segment
+XRN_1 drive rn1 vss sky130_fd_pr__res_high_po w=5.73 l=135 $ matched to XRP
+XRN_2 rn1 rn2 vss sky130_fd_pr__res_high_po w=5.73 l=135 $ segment
+XRN_3 rn2 rn3 vss sky130_fd_pr__res_high_po w=5.73 l=135 $ segment
+XRN_4 rn3 inn vss sky130_fd_pr__res_high_po w=5.73 l=135 $ segment
 .ends
