@@ -3,7 +3,7 @@
 .include benches/column.spice
 .include benches/supplies.spice
 
-xdut vdd 0 inp inn outp outn vcm ibias cal equalize strobe trim0 trim1 trim2 trim3 trim4 trim5 comp inp inn oa_p oa_n oa_p oa_n column_open
+xdut vdd 0 inp inn outp outn vcm ibias cal equalize strobe trim0 trim1 trim2 trim3 trim4 trim5 comp inp inn oa_p oa_n oa_p oa_n inp inn column_open
 xcol inp inn 0 column_load
 cl_p outp 0 1p
 cl_n outn 0 1p

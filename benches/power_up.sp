@@ -24,7 +24,8 @@ rvcm vcm_s vcm 100
 ib bias_sup ibias pwl(0 0 10u 10u)
 
 * RUN B, CAL HELD LOW
-* The inputs have no path to vcm but Rf here, so only the start-up guard can leave the all-zero state.
+* The inputs have no path to vcm but Rf and the input common-mode loop here. That loop's source pulls them
+* up during the ramp, so the OTA's start-up guard is held on the OTA alone (signoff/ota.toml, ota_start_up).
 xdut_b vdd 0 inp_b inn_b outp_b outn_b vcm_b ibias_b cal_b equalize_b strobe_b trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b comp_b birch_column
 xcol_b inp_b inn_b 0 column_load
 cl_pb outp_b 0 1p

@@ -5,7 +5,7 @@
 .include benches/normal_mode.spice
 .include benches/nodesets.spice
 
-xdut vdd 0 inp inn outp outn vcm ibias cal equalize strobe trim0 trim1 trim2 trim3 trim4 trim5 comp gate_p gate_n oa_p oa_n oa_p oa_n column_open
+xdut vdd 0 inp inn outp outn vcm ibias cal equalize strobe trim0 trim1 trim2 trim3 trim4 trim5 comp gate_p gate_n oa_p oa_n oa_p oa_n inp inn column_open
 xcol inp inn 0 column_load
 cl_p outp 0 1p
 cl_n outn 0 1p
