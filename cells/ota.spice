@@ -89,32 +89,40 @@ XM10_5 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4
 XM10_6 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 XM10_7 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 XM10_8 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-XM11_1 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard Vt, triode near 0.1 V; the lower overdrive halves the CM error of a current mismatch
-XM11_2 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XM11_3 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XM11_4 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XM12_1 cs sense_n vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XM11
-XM12_2 cs sense_n vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XM12_3 cs sense_n vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XM12_4 cs sense_n vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM11_1 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard Vt, triode near 0.16 V; L = 2 halves the sensors' k, which doubles their drain voltage and cuts the CM error of a current mismatch by a fifth
+XM11_2 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM11_3 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM11_4 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM12_1 cs sense_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XM11
+XM12_2 cs sense_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM12_3 cs sense_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM12_4 cs sense_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
 * CMFB REPLICA AT VCM
-* Four mirror units from each diode node feed a half-scale copy of the sinks and sensors, so the sinks
-* follow the sources at every corner. XRL_1 and XRL_2 raise the replica drain by about 0.14 V, to the output
-* level, because the mirror units lose 1 % of current for each 0.08 V of extra drain voltage. The replica's
-* PMOS units set most of the output common mode under mismatch, 4.6 mV for each 1 % of current with lvt
-* sensors, so the replica is half scale rather than a quarter. vbs is a port only for probing.
-XM15_1 rep d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ four units, half of XM5
-XM15_2 rep d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-XM15_3 rep d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-XM15_4 rep d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-XM16_1 rep d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ four units, half of XM6
-XM16_2 rep d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-XM16_3 rep d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-XM16_4 rep d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
-XRL_1 rep rep_mid vss sky130_fd_pr__res_high_po w=1.38 l=16 $ 4 kOhm, two straight halves of 0.14 V at 18 uA
-XRL_2 rep_mid vbs vss sky130_fd_pr__res_high_po w=1.38 l=16 $ second half
-XM9R_1 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of XM9 and XM10
+* Eight mirror units from each diode node feed a full-scale copy of the sinks and sensors, so the sinks
+* follow the sources at every corner. The mirror units lose 1 % of current for each 0.08 V of extra drain
+* voltage, so the replica drain must sit at the output level. With sensors of L = 2 the sensor node sits
+* near 0.16 V and vbs lands within a few mV of the outputs, so the replica drains straight into vbs and the
+* lift resistors XRL_1 and XRL_2 left. The PMOS mirror units set 95 % of the output common mode under
+* mismatch, about 0.6 mV for each mV of one group's threshold; the full-scale replica and the longer
+* sensors bring the sigma of the schematic estimate from 9.2 mV to 5.9 mV. vbs is a port only for probing.
+XM15_1 vbs d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ eight units, full scale of XM5; the four of a half-scale replica gave 60 % of the CM sigma
+XM15_2 vbs d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM15_3 vbs d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM15_4 vbs d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM15_5 vbs d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM15_6 vbs d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM15_7 vbs d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM15_8 vbs d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM16_1 vbs d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ eight units, full scale of XM6
+XM16_2 vbs d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM16_3 vbs d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM16_4 vbs d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM16_5 vbs d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM16_6 vbs d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM16_7 vbs d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM16_8 vbs d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
+XM9R_1 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sixteen units, full scale of XM9 and XM10
 XM9R_2 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 XM9R_3 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 XM9R_4 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
@@ -122,10 +130,22 @@ XM9R_5 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4
 XM9R_6 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 XM9R_7 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 XM9R_8 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-XM13_1 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of XM11 and XM12
-XM13_2 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XM13_3 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XM13_4 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM9R_9 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM9R_10 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM9R_11 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM9R_12 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM9R_13 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM9R_14 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM9R_15 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM9R_16 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
+XM13_1 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units, full scale of XM11 and XM12
+XM13_2 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM13_3 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM13_4 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM13_5 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM13_6 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM13_7 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM13_8 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
 * START-UP GUARD
 * While both outputs sit below about 0.45 V the sense node floats high and pulls the diode nodes down,

@@ -107,8 +107,9 @@ CENTROID_TOLERANCE = 0.005
 
 # POLY RESISTORS
 # Straight p+ poly resistors standing side by side right of the trunks, listed from the trunks outward.
-# The end with a trunk is at the bottom. Top ends on a common net are strapped on metal 1.
-RESISTORS = ["XRL_2", "XRL_1"]
+# The end with a trunk is at the bottom. Top ends on a common net are strapped on metal 1. The replica's
+# lift resistors XRL_1 and XRL_2 left with the longer sensors, so the list is empty.
+RESISTORS = []
 RES_HEAD = 2.16          # poly past the body at each end: the contact slot and 0.08 um around it
 RES_SLOT = 0.19          # licon slot width, 2.0 um long
 RES_GAP = 0.80
@@ -120,10 +121,10 @@ RES_MARGIN = 1.50        # from the outer trunk
 # its partner's neighbours. vss keeps the PPF nodes and the inputs off the outputs. The tracks of the other
 # nets reach as far to one side as to the other, so they cross both sides' matched trunks alike.
 LEFT_TRUNKS = ["d1", "vip", "vss", "oa_p", "sense_p", "vdd", "tail", "csr", "sg", "vbn"]
-RIGHT_TRUNKS = ["d2", "vin", "vss", "oa_n", "sense_n", "vdd", "vbs", "rep", "cs", "vcm"]
+RIGHT_TRUNKS = ["d2", "vin", "vss", "oa_n", "sense_n", "vdd", "vbs", "cs", "vcm"]
 SUPPLIES = {"vdd", "vss"}
 QUIET_NEIGHBOURS = {"d1", "d2", "oa_p", "oa_n"}
-TRACK_ORDER = ["d1", "d2", "vbs", "rep", "tail", "oa_p", "oa_n", "cs", "csr", "sg", "sg_mid", "vip",
+TRACK_ORDER = ["d1", "d2", "vbs", "tail", "oa_p", "oa_n", "cs", "csr", "sg", "sg_mid", "vip",
                "vin", "sense_p", "sense_n", "vcm", "vbn"]
 MIRROR_SWAP = {"d1": "d2", "d2": "d1", "oa_p": "oa_n", "oa_n": "oa_p", "vip": "vin", "vin": "vip",
                "sense_p": "sense_n", "sense_n": "sense_p"}
@@ -595,6 +596,39 @@ def plan_stack(nets, swap, stubs):
     return levels, crossings
 
 
+def draw_resistors(drawing, resistors, trunk_x, trunk_nets, track):
+    """The RESISTORS side by side right of the right trunks, each bottom end on its trunk's track."""
+    x = max(x + (SUPPLY_TRUNK if net in SUPPLIES else TRUNK) / 2 for net in RIGHT_TRUNKS for x in trunk_x[net]) \
+        + RES_MARGIN
+    y = 0.0
+    tops = {}
+    outline = []
+    for index, name in enumerate(RESISTORS):
+        resistor = resistors[name]
+        width, length = resistor["w"], resistor["l"]
+        ends = [net for net in resistor["ends"] if net in trunk_nets]
+        if len(ends) != 1:
+            sys.exit(f"ota.py: {name} needs exactly one end on a trunk, not {ends}")
+        bottom_net = ends[0]
+        top_net = next(net for net in resistor["ends"] if net != bottom_net)
+        poly_top, (bottom, top) = draw_resistor(drawing, x, y, width, length)
+        via_y = y + 0.08 + (index + 0.5) * (RES_HEAD - 0.16) / len(RESISTORS)
+        drawing.via(x + width / 2, via_y)
+        track(bottom_net, via_y, [x + width / 2], extend=False)
+        tops.setdefault(top_net, []).append(top)
+        outline.append((x, y, x + width, poly_top))
+        x += width + RES_GAP
+    for net, heads in tops.items():
+        if len(heads) < 2:
+            sys.exit(f"ota.py: the top end {net} of a resistor joins nothing")
+        drawing.box(MET1, min(h[0] for h in heads), min(h[1] for h in heads),
+                    max(h[2] for h in heads), max(h[3] for h in heads))
+    x0, y0 = min(b[0] for b in outline), min(b[1] for b in outline)
+    x1, y1 = max(b[2] for b in outline), max(b[3] for b in outline)
+    drawing.box(PSDM, x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+    drawing.box(RPM, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+
+
 def main():
     ports, devices, resistors = read_netlist(NETLIST)
     partner = partners(devices)
@@ -829,36 +863,9 @@ def main():
                         well_edge, top + RING / 2 + WELL_ENCLOSURE)
 
     # POLY RESISTORS
-    region[0] = None
-    x = max(x + (SUPPLY_TRUNK if net in SUPPLIES else TRUNK) / 2 for net in RIGHT_TRUNKS for x in trunk_x[net]) \
-        + RES_MARGIN
-    y = 0.0
-    tops = {}
-    outline = []
-    for index, name in enumerate(RESISTORS):
-        resistor = resistors[name]
-        width, length = resistor["w"], resistor["l"]
-        ends = [net for net in resistor["ends"] if net in trunk_nets]
-        if len(ends) != 1:
-            sys.exit(f"ota.py: {name} needs exactly one end on a trunk, not {ends}")
-        bottom_net = ends[0]
-        top_net = next(net for net in resistor["ends"] if net != bottom_net)
-        poly_top, (bottom, top) = draw_resistor(drawing, x, y, width, length)
-        via_y = y + 0.08 + (index + 0.5) * (RES_HEAD - 0.16) / len(RESISTORS)
-        drawing.via(x + width / 2, via_y)
-        track(bottom_net, via_y, [x + width / 2], extend=False)
-        tops.setdefault(top_net, []).append(top)
-        outline.append((x, y, x + width, poly_top))
-        x += width + RES_GAP
-    for net, heads in tops.items():
-        if len(heads) < 2:
-            sys.exit(f"ota.py: the top end {net} of a resistor joins nothing")
-        drawing.box(MET1, min(h[0] for h in heads), min(h[1] for h in heads),
-                    max(h[2] for h in heads), max(h[3] for h in heads))
-    x0, y0 = min(b[0] for b in outline), min(b[1] for b in outline)
-    x1, y1 = max(b[2] for b in outline), max(b[3] for b in outline)
-    drawing.box(PSDM, x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
-    drawing.box(RPM, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    if RESISTORS:
+        region[0] = None
+        draw_resistors(drawing, resistors, trunk_x, trunk_nets, track)
 
     # TRUNKS AND PORT LABELS
     # The trunks of a matched pair run over the same height, and the supplies' over the whole core.
