@@ -89,7 +89,7 @@ XM10_5 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4
 XM10_6 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 XM10_7 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 XM10_8 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-XM11_1 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard Vt, triode near 0.16 V; L = 2 halves the sensors' k, which doubles their drain voltage and cuts the CM error of a current mismatch by a fifth
+XM11_1 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard Vt, triode near 0.16 V, long to lift the sensor node and cut the CM error of a current mismatch
 XM11_2 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 XM11_3 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 XM11_4 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
@@ -101,12 +101,10 @@ XM12_4 cs sense_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 p
 * CMFB REPLICA AT VCM
 * Eight mirror units from each diode node feed a full-scale copy of the sinks and sensors, so the sinks
 * follow the sources at every corner. The mirror units lose 1 % of current for each 0.08 V of extra drain
-* voltage, so the replica drain must sit at the output level. With sensors of L = 2 the sensor node sits
-* near 0.16 V and vbs lands within a few mV of the outputs, so the replica drains straight into vbs and the
-* lift resistors XRL_1 and XRL_2 left. The PMOS mirror units set 95 % of the output common mode under
-* mismatch, about 0.6 mV for each mV of one group's threshold; the full-scale replica and the longer
-* sensors bring the sigma of the schematic estimate from 9.2 mV to 5.9 mV. vbs is a port only for probing.
-XM15_1 vbs d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ eight units, full scale of XM5; the four of a half-scale replica gave 60 % of the CM sigma
+* voltage, and the long sensors put vbs within a few mV of the outputs, which lets the replica PMOS drain
+* straight into vbs. The PMOS mirror units set most of the output common mode under mismatch, about 0.6 mV
+* for each mV of one group's threshold shift. vbs is a port only for probing.
+XM15_1 vbs d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ eight units, full scale of XM5 for matching
 XM15_2 vbs d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
 XM15_3 vbs d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
 XM15_4 vbs d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit

@@ -28,8 +28,6 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 LVTN = (125, 44)
-POLY_RES = (66, 13)      # marker of the resistor body
-RPM = (86, 20)
 
 # RULES AND PITCHES (um)
 CONTACT = 0.17
@@ -64,7 +62,6 @@ DEVICE_TYPES = {
     "sky130_fd_pr__pfet_01v8": ("p", False),
     "sky130_fd_pr__pfet_01v8_lvt": ("p", True),
 }
-RESISTOR_TYPES = {"sky130_fd_pr__res_high_po"}
 UNIT_NAME = re.compile(r"(.+)_([0-9]+)$")
 
 # PLACEMENT
@@ -105,16 +102,6 @@ COMMON_CENTROID = [
 ]
 CENTROID_TOLERANCE = 0.005
 
-# POLY RESISTORS
-# Straight p+ poly resistors standing side by side right of the trunks, listed from the trunks outward.
-# The end with a trunk is at the bottom. Top ends on a common net are strapped on metal 1. The replica's
-# lift resistors XRL_1 and XRL_2 left with the longer sensors, so the list is empty.
-RESISTORS = []
-RES_HEAD = 2.16          # poly past the body at each end: the contact slot and 0.08 um around it
-RES_SLOT = 0.19          # licon slot width, 2.0 um long
-RES_GAP = 0.80
-RES_MARGIN = 1.50        # from the outer trunk
-
 # TRUNKS
 # Side channel of every net that leaves its row, innermost first. The matched nets take the same places on
 # opposite sides, and a supply has a trunk on both sides over the whole height, so every matched trunk has
@@ -146,7 +133,6 @@ def read_netlist(path):
             lines.append(line.strip())
     ports = None
     instances = {}
-    resistors = {}
     inside = False
     for line in lines:
         words = line.split()
@@ -157,13 +143,6 @@ def read_netlist(path):
             inside = False
         elif inside and words[0][0] in "Xx":
             name = words[0]
-            if len(words) > 4 and words[4] in RESISTOR_TYPES:
-                params = parameters(name, words[5:])
-                if words[3] != "vss":
-                    sys.exit(f"ota.py: the body of {name} is {words[3]}, but resistors sit on the vss substrate")
-                resistors[name] = {"ends": (words[1], words[2]), "body": words[3],
-                                   "w": params["w"], "l": params["l"]}
-                continue
             model = words[5] if len(words) > 5 else None
             if model not in DEVICE_TYPES:
                 sys.exit(f"ota.py: {name} has model {model}, which the script cannot draw")
@@ -177,7 +156,7 @@ def read_netlist(path):
             }
     if ports is None:
         sys.exit(f"ota.py: no subcircuit {CELL} in {path}")
-    return ports, merge_units(instances), resistors
+    return ports, merge_units(instances)
 
 
 def parameters(name, words):
@@ -252,13 +231,13 @@ def placed_slots(spec, partner):
     return slots
 
 
-def check_placement(devices, resistors, partner):
-    placed = set(RESISTORS)
+def check_placement(devices, partner):
+    placed = set()
     for spec in ROWS:
         for slot in placed_slots(spec, partner):
             placed.update(slot)
-    missing = sorted(set(devices) - placed) + sorted(set(resistors) - placed)
-    unknown = sorted(placed - set(devices) - set(resistors))
+    missing = sorted(set(devices) - placed)
+    unknown = sorted(placed - set(devices))
     if missing or unknown:
         sys.exit(f"ota.py: devices without a place: {missing}; placed names not in the netlist: {unknown}")
 
@@ -506,31 +485,6 @@ def check_centroids(centres):
         print(f"ota.py: {' '.join(group)} centred at ({x0:.3f}, {y0:.3f})")
 
 
-def draw_resistor(drawing, x, y, width, length):
-    """Poly, marker and contact heads of a straight res_high_po; returns its top and the metal 1 of both heads."""
-    # The kit's l runs from slot to slot, and Magic measures the body between the heads and adds 0.16 um.
-    top = y + length - 0.16 + 2 * RES_HEAD
-    drawing.box(POLY, x, y, x + width, top)
-    drawing.box(POLY_RES, x, y + RES_HEAD - 0.08, x + width, top - RES_HEAD + 0.08)
-    drawing.box(NPC, x - 0.095, y - 0.095, x + width + 0.095, top + 0.095)
-    heads = []
-    for y0 in (y, top - RES_HEAD):
-        xc = x + width / 2
-        drawing.box(LICON, xc - RES_SLOT / 2, y0 + 0.08, xc + RES_SLOT / 2, y0 + RES_HEAD - 0.08)
-        drawing.box(LI, x, y0, x + width, y0 + RES_HEAD)
-        count = int((RES_HEAD - 0.12 - CONTACT) / MCON_PITCH + 1e-9) + 1
-        span = CONTACT + (count - 1) * MCON_PITCH
-        start = y0 + (RES_HEAD - span) / 2
-        for i in range(count):
-            drawing.square(MCON, xc, start + CONTACT / 2 + i * MCON_PITCH, CONTACT)
-        head = (x + 0.05, start - 0.06, x + width - 0.05, start + span + 0.06)
-        drawing.box(MET1, *head)
-        heads.append(head)
-    return top, heads
-
-
-
-
 def draw_ring(drawing, x, y0, y1, polarity):
     """Tap ring on the centre lines x = -x, x and y = y0, y1, with li and metal 1 over contacts all round."""
     implant = PSDM if polarity == "p" else NSDM
@@ -596,43 +550,10 @@ def plan_stack(nets, swap, stubs):
     return levels, crossings
 
 
-def draw_resistors(drawing, resistors, trunk_x, trunk_nets, track):
-    """The RESISTORS side by side right of the right trunks, each bottom end on its trunk's track."""
-    x = max(x + (SUPPLY_TRUNK if net in SUPPLIES else TRUNK) / 2 for net in RIGHT_TRUNKS for x in trunk_x[net]) \
-        + RES_MARGIN
-    y = 0.0
-    tops = {}
-    outline = []
-    for index, name in enumerate(RESISTORS):
-        resistor = resistors[name]
-        width, length = resistor["w"], resistor["l"]
-        ends = [net for net in resistor["ends"] if net in trunk_nets]
-        if len(ends) != 1:
-            sys.exit(f"ota.py: {name} needs exactly one end on a trunk, not {ends}")
-        bottom_net = ends[0]
-        top_net = next(net for net in resistor["ends"] if net != bottom_net)
-        poly_top, (bottom, top) = draw_resistor(drawing, x, y, width, length)
-        via_y = y + 0.08 + (index + 0.5) * (RES_HEAD - 0.16) / len(RESISTORS)
-        drawing.via(x + width / 2, via_y)
-        track(bottom_net, via_y, [x + width / 2], extend=False)
-        tops.setdefault(top_net, []).append(top)
-        outline.append((x, y, x + width, poly_top))
-        x += width + RES_GAP
-    for net, heads in tops.items():
-        if len(heads) < 2:
-            sys.exit(f"ota.py: the top end {net} of a resistor joins nothing")
-        drawing.box(MET1, min(h[0] for h in heads), min(h[1] for h in heads),
-                    max(h[2] for h in heads), max(h[3] for h in heads))
-    x0, y0 = min(b[0] for b in outline), min(b[1] for b in outline)
-    x1, y1 = max(b[2] for b in outline), max(b[3] for b in outline)
-    drawing.box(PSDM, x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
-    drawing.box(RPM, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
-
-
 def main():
-    ports, devices, resistors = read_netlist(NETLIST)
+    ports, devices = read_netlist(NETLIST)
     partner = partners(devices)
-    check_placement(devices, resistors, partner)
+    check_placement(devices, partner)
     shares = finger_shares(devices, partner)
 
     # ROWS OF FINGERS
@@ -665,8 +586,6 @@ def main():
     for net, places in rows_of.items():
         if len(places) > 1:
             trunk_nets.add(net)
-    for name in RESISTORS:
-        trunk_nets.update(net for net in resistors[name]["ends"] if net in rows_of)
     for net in sorted(trunk_nets - set(LEFT_TRUNKS + RIGHT_TRUNKS)):
         sys.exit(f"ota.py: net {net} needs a trunk but has no side channel")
     for net in FIRST_OF_PAIR:
@@ -692,7 +611,7 @@ def main():
     ring_net = {"n": "vss", "p": "vdd"}
     region = ["n"]
 
-    def track(net, y, xs, extend=True, trunk=True):
+    def track(net, y, xs, trunk=True):
         """A metal 2 track at y joining the stubs at xs, and the net's trunks if it has them."""
         xs = list(xs)
         ends = trunk_x[net] if net in trunk_nets and trunk else []
@@ -701,10 +620,10 @@ def main():
             low, high = trunk_span.get((net, x), (y, y))
             trunk_span[(net, x)] = (min(low, y), max(high, y))
         low, high = min(xs + ends), max(xs + ends)
-        if extend and net in trunk_nets and net not in MIRROR_SWAP:
+        if net in trunk_nets and net not in MIRROR_SWAP:
             high = max(abs(low), abs(high))
             low = -high
-        if net == ring_net.get(region[0]) and extend:
+        if net == ring_net.get(region[0]):
             for x in (-ring_x, ring_x):
                 if low <= x <= high:
                     drawing.via(x, y)
@@ -862,11 +781,6 @@ def main():
             drawing.box(NWELL, -well_edge, bottom - RING / 2 - WELL_ENCLOSURE,
                         well_edge, top + RING / 2 + WELL_ENCLOSURE)
 
-    # POLY RESISTORS
-    if RESISTORS:
-        region[0] = None
-        draw_resistors(drawing, resistors, trunk_x, trunk_nets, track)
-
     # TRUNKS AND PORT LABELS
     # The trunks of a matched pair run over the same height, and the supplies' over the whole core.
     spans = {}
@@ -891,7 +805,7 @@ def main():
     dummies = sum(1 for _, r in rows for gate in r.gates if gate[4] == "DUMMY")
     fingers = sum(len(r.gates) for _, r in rows) - dummies
     print(f"ota.py: {len(devices)} devices, {fingers} fingers and {dummies} dummies in {len(rows)} rows, "
-          f"{len(resistors)} resistors, wrote {os.path.relpath(GDS, ROOT)}")
+          f"wrote {os.path.relpath(GDS, ROOT)}")
 
 
 if __name__ == "__main__":
