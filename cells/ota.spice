@@ -89,21 +89,23 @@ XM10_5 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4
 XM10_6 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 XM10_7 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 XM10_8 oa_n vbs cs vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-XM11_1 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard Vt, triode near 0.16 V, long to lift the sensor node and cut the CM error of a current mismatch
-XM11_2 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XM11_3 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XM11_4 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XM12_1 cs sense_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XM11
-XM12_2 cs sense_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XM12_3 cs sense_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XM12_4 cs sense_n vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM11_1 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard Vt, triode near 0.12 V, L = 1.5 lifts the sensor node and cuts the CM error of a current mismatch
+XM11_2 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM11_3 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM11_4 cs sense_p vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM12_1 cs sense_n vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XM11
+XM12_2 cs sense_n vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM12_3 cs sense_n vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM12_4 cs sense_n vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
 * CMFB REPLICA AT VCM
 * Eight mirror units from each diode node feed a full-scale copy of the sinks and sensors, so the sinks
-* follow the sources at every corner. The mirror units lose 1 % of current for each 0.08 V of extra drain
-* voltage, and the long sensors put vbs within a few mV of the outputs, which lets the replica PMOS drain
-* straight into vbs. The PMOS mirror units set most of the output common mode under mismatch, about 0.6 mV
-* for each mV of one group's threshold shift. vbs is a port only for probing.
+* follow the sources at every corner. The replica PMOS drains straight into vbs, which the longer sensors
+* hold about 0.06 V below the outputs. The mirror units lose 1 % of current for each 0.08 V of extra drain
+* voltage, so this leaves about 1 mV of output common mode at tt. The PMOS mirror units set most of the
+* output common mode under mismatch, about 0.7 mV for each mV of one group's threshold shift. Sensors of
+* L = 2 would cut that to 0.6 mV, but at ss_cold they cost 2 dB of THD and a quarter of the tracking of vcm.
+* vbs is a port only for probing.
 XM15_1 vbs d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ eight units, full scale of XM5 for matching
 XM15_2 vbs d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
 XM15_3 vbs d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.8 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ unit
@@ -136,14 +138,14 @@ XM9R_13 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=
 XM9R_14 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 XM9R_15 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
 XM9R_16 vbs vbs csr vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit
-XM13_1 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units, full scale of XM11 and XM12
-XM13_2 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XM13_3 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XM13_4 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XM13_5 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XM13_6 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XM13_7 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
-XM13_8 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM13_1 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units, full scale of XM11 and XM12
+XM13_2 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM13_3 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM13_4 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM13_5 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM13_6 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM13_7 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
+XM13_8 csr vcm vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit
 
 * START-UP GUARD
 * While both outputs sit below about 0.45 V the sense node floats high and pulls the diode nodes down,
