@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - From an all-zero start the loop has a stable dead state with both outputs at 0 V.
      - serious
      - An analog start-up guard in the OTA pulls the diode nodes down while both outputs are below about 0.45 V. The logic holds the cal gates on while rst_n is low.
-     - Row start_up at all four corners, which runs power-up twice (see S2). Planted fault dead_start_up_guard.
+     - Row start_up at all four corners, which runs power-up twice (see S2). Row ota_start_up on the OTA alone and its planted fault dead_start_up_guard, because the input common-mode loop now starts the column by itself.
    * - R4
      - Transmission gates in regular-Vt devices stop conducting near vcm at ss_cold and make the gain move over the swing.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The start-up row passed with the guard missing, because the cal gates tie the inputs to vcm during reset. With vcm arriving late, the loop closes from 0 V.
      - serious
      - The power-up bench runs a second copy of the circuit with cal held low from the start of the ramp, and out_error_mv is the worse of the two. Without the guard that copy stays at 0 V (out_error_mv = 900 mV at tt and ss_cold).
-     - Row start_up at all four corners. Planted fault dead_start_up_guard.
+     - Row start_up at all four corners. Row ota_start_up on the OTA alone, closed through Rf and Cf, and its planted fault dead_start_up_guard.
    * - S3
      - It was undefined whether cal_en held high through reset starts calibration.
      - moderate
@@ -111,7 +111,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A fault in the drawn core stops being caught once the simulated netlist comes from the GDS.
      - serious
      - The fault dead_start_up_guard patches layout/ota.py as well as cells/ota.spice and redraws the GDS.
-     - The faults check of signoff/birch_column.toml.
+     - The faults check of signoff/ota.toml (row ota_start_up on the extracted core).
    * - F2
      - thd_error_db cannot catch a circuit fault, because the model is fitted to the faulty circuit in the same run.
      - serious
