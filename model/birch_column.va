@@ -4,7 +4,8 @@
 // A transconductor with a cubic term drives the PPF diode nodes, whose conductance is the diode's
 // gm less the cross-coupled share, and the mirrors copy that node to outputs with their own
 // resistance and capacitance. The transconductance falls with the square of the output swing. The
-// common mode sits at vcm, as the CMFB loop holds it.
+// CMFB loop holds the output common mode near vcm through g_cm, and its square-law sensors let it
+// fall with the square of the swing. The output conductance and gm_eff follow the common mode.
 module birch_column_ota(vdd, vss, vip, vin, oap, oan, vcm);
   inout vdd, vss, vip, vin, oap, oan, vcm;
   electrical vdd, vss, vip, vin, oap, oan, vcm;
@@ -22,13 +23,18 @@ module birch_column_ota(vdd, vss, vip, vin, oap, oan, vcm);
   parameter real r_out = 250e3 from (0:inf);         // differential output resistance
   parameter real k3_out = 0;                         // cubic term of the output conductance, 1/V^2
   parameter real k_od = 0;                           // fall of gm_eff with the output swing, 1/V^2
+  parameter real k_gm_cm = 0;                        // rise of gm_eff with the output common mode, 1/V
+  parameter real k_out_cm = 0;                       // rise of the output conductance with the output common mode, 1/V
   parameter real c_out = 80e-15 from [0:inf);        // capacitance on each output
-  parameter real g_cm = 1e-3 from (0:inf);           // common-mode conductance to vcm
+  parameter real g_cm = 70e-6 from (0:inf);          // common-mode conductance of each output
+  parameter real cm_offset = 0;                      // output common mode less vcm at zero swing
+  parameter real k_cm = 0;                           // fall of the output common mode with the swing, 1/V
+  parameter real v_out_fit = 0.4 from (0:inf);       // edge of the fitted output range
   parameter real v_edge = 0.2 from (0:inf);          // output swing limit from each rail
   parameter real v_knee = 0.02 from (0:inf);
   parameter real g_edge = 1e-3 from (0:inf);
 
-  real v_id, v_lim, slope, drive, g_ppf, v_od, v_oc, gm_od, i_od, edge_p, edge_n;
+  real v_id, v_lim, slope, drive, g_ppf, v_od, v_oc, v_cm, v_sense, gm_od, i_od, i_cm, edge_p, edge_n;
 
   analog begin
     // INPUT STAGE
@@ -53,10 +59,15 @@ module birch_column_ota(vdd, vss, vip, vin, oap, oan, vcm);
     // OUTPUTS
     v_od = V(oap, oan);
     v_oc = 0.5 * (V(oap, vss) + V(oan, vss));
-    gm_od = gm_eff * (1 - k_od * v_od * v_od);        // transconductance at the present swing
-    i_od = gm_od * V(ppf) - (v_od + k3_out * v_od * v_od * v_od) / r_out;
-    I(oap, vss) <+ -0.5 * i_od + g_cm * (v_oc - V(vcm, vss)) + c_out * ddt(V(oap, vss));
-    I(oan, vss) <+ 0.5 * i_od + g_cm * (v_oc - V(vcm, vss)) + c_out * ddt(V(oan, vss));
+    v_cm = v_oc - V(vcm, vss);                         // common mode against the level of the fits
+    gm_od = gm_eff * (1 - k_od * v_od * v_od + k_gm_cm * v_cm);
+    i_od = gm_od * V(ppf) - (v_od * (1 + k_out_cm * v_cm) + k3_out * v_od * v_od * v_od) / r_out;
+    // The fall of the common mode is held at its value at the edge of the fitted range, because the
+    // quadratic would pull the common mode down by half a volt when calibration drives the outputs apart.
+    v_sense = min(v_od * v_od, v_out_fit * v_out_fit);
+    i_cm = g_cm * (v_cm - cm_offset + k_cm * v_sense);
+    I(oap, vss) <+ -0.5 * i_od + i_cm + c_out * ddt(V(oap, vss));
+    I(oan, vss) <+ 0.5 * i_od + i_cm + c_out * ddt(V(oan, vss));
 
     // SWING LIMIT
     edge_p = v_knee * (ln(1 + limexp((V(oap, vss) - V(vdd, vss) + v_edge) / v_knee))

@@ -191,6 +191,22 @@ def extract(folder):
     freq, yd_re, yd_im = table(folder / "ac_node.txt", ["yd_re", "yd_im"])
     g_ppf = yd_re[0]
 
+    # OUTPUT COMMON MODE
+    # The sweeps above hold the output common mode at vcm, where the CMFB answers the square of the swing
+    # with its sinks. In the closed loop the common mode moves instead, so the model carries the common
+    # mode with its own conductance and fall, and the output conductance and gm_eff follow it.
+    v_od, i_od, v_cm = table(folder / "dc_cm_output.txt", ["i_od", "v_cm"])
+    params.update(fit.output_conductance_against_common_mode(v_od, v_cm, i_od))
+    v_id, i_od, v_cm = table(folder / "dc_cm_input.txt", ["i_od", "v_cm"])
+    params.update(fit.transconductance_against_common_mode(v_id, v_cm, i_od))
+    v_od, v_cm = table(folder / "dc_common.txt", ["v_cm"])
+    params.update(fit.common_mode(v_od, v_cm))
+    params["v_out_fit"] = float(np.max(np.abs(v_od)))
+    freq, ycm_re, ycm_im = table(folder / "ac_common.txt", ["ycm_re", "ycm_im"])
+    params["g_cm"] = fit.conductance(freq, ycm_re + 1j * ycm_im, C_AT)
+    if not params["g_cm"] > 0:
+        raise RunError(f"the common-mode conductance {params['g_cm']:g} S of each output is not positive")
+
     # The diode node's own capacitance gives a pole 10 % to 20 % above the one seen in gm_eff,
     # because the mirrors add their delay. The model's node capacitance is fitted to gm_eff's phase.
     gm_diode = 0.5 * (gm["gm_diode_d1"] + gm["gm_diode_d2"])
@@ -212,7 +228,7 @@ def extract(folder):
 
 def model_card(params, i_unit):
     order = ["gm_eff", "k3", "v_fit", "vos", "c_in", "gm_diode", "alpha", "g_node", "c_node", "r_out", "k3_out", "k_od",
-             "c_out"]
+             "k_gm_cm", "k_out_cm", "c_out", "g_cm", "cm_offset", "k_cm", "v_out_fit"]
     ota = " ".join(f"{name}={params[name]:.6e}" for name in order)
     return (f"* Fitted by model/extract.py at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}\n"
             f".model birch_ota birch_column_ota {ota}\n"
@@ -257,6 +273,11 @@ def main(argv=None):
             "model_k3_out_per_v2": params["k3_out"],
             "model_k_od_per_v2": params["k_od"],
             "model_c_out_ff": params["c_out"] * 1e15,
+            "model_g_cm_us": params["g_cm"] * 1e6,
+            "model_cm_offset_mv": params["cm_offset"] * 1e3,
+            "model_k_cm_per_v": params["k_cm"],
+            "model_k_out_cm_per_v": params["k_out_cm"],
+            "model_k_gm_cm_per_v": params["k_gm_cm"],
             "model_c_in_ff": params["c_in"] * 1e15,
             "model_i_unit_na": i_unit * 1e9,
         }

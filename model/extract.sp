@@ -7,7 +7,7 @@ set wr_singlescale
 set wr_vecnames
 
 * TRANSCONDUCTANCE AND OUTPUT CONDUCTANCE
-save vmp#branch vmn#branch vmip#branch xota.d1 xota.d2 vo
+save vmp#branch vmn#branch vmip#branch xota.d1 xota.d2 vo mid vcm
 dc vd -0.06 0.06 0.001
 let i_od = i(vmp) - i(vmn)
 wrdata dc_input.txt i_od
@@ -50,4 +50,31 @@ let yd = 1 / (v(xota.d1) - v(xota.d2))
 let yd_re = real(yd)
 let yd_im = imag(yd)
 wrdata ac_node.txt yd_re yd_im
+alter @idp[acmag] = 0
+alter @idn[acmag] = 0
+
+* OUTPUT CONDUCTANCE AND TRANSCONDUCTANCE AGAINST THE OUTPUT COMMON MODE
+dc vo -0.02 0.02 0.005 vch 0.86 0.94 0.01
+let i_od = i(vmp) - i(vmn)
+let v_cm = v(mid) - v(vcm)
+wrdata dc_cm_output.txt i_od v_cm
+dc vd -0.002 0.002 0.0005 vch 0.86 0.94 0.01
+let i_od = i(vmp) - i(vmn)
+let v_cm = v(mid) - v(vcm)
+wrdata dc_cm_input.txt i_od v_cm
+alter vch dc = 0.9
+alter vd dc = 0
+alter vo dc = 0
+
+* OUTPUT COMMON MODE LEFT TO THE CMFB
+alter rch = 1e12
+dc vo -0.4 0.4 0.02
+let v_cm = v(mid) - v(vcm)
+wrdata dc_common.txt v_cm
+alter vo dc = 0
+alter @icm[acmag] = 1
+ac dec 20 1e5 1e9
+let ycm_re = real(0.5 / v(mid))
+let ycm_im = imag(0.5 / v(mid))
+wrdata ac_common.txt ycm_re ycm_im
 .endc

@@ -91,16 +91,81 @@ def output_swing(v_id, v_od, i_od, v_zero, v_fit):
     return {"k_od": -square / centre}
 
 
-def capacitance(freq, admittance, at):
-    """Capacitance from the imaginary part of an admittance at the listed frequency nearest to 'at'."""
+def _nearest(freq, admittance, at):
     freq = np.asarray(freq, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
     if len(freq) == 0 or len(freq) != len(admittance):
         raise FitError("no admittance data")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(admittance))):
+        raise FitError("the admittance data hold a value that is not a number")
     k = int(np.argmin(np.abs(np.log(freq / at))))
     if abs(math.log(freq[k] / at)) > math.log(1.5):
         raise FitError(f"no frequency near {at:g} Hz")
-    return admittance[k].imag / (2 * math.pi * freq[k])
+    return freq[k], admittance[k]
+
+
+# OUTPUT COMMON MODE
+def common_mode(v_od, v_cm):
+    """cm_offset and k_cm of v_cm = cm_offset - k_cm v_od^2, the output common mode less vcm with the CMFB free."""
+    v_od, v_cm = _checked(v_od, v_cm, 7)
+    if not (v_od.min() < 0 < v_od.max()):
+        raise FitError("the output sweep does not cross zero")
+
+    # The odd term takes up any asymmetry, as in output_swing.
+    square, odd, centre = np.polyfit(v_od, v_cm, 2)
+    return {"cm_offset": centre, "k_cm": -square}
+
+
+def _against_level(x, level, response):
+    """Slope of response against x at zero level, and its relative change per volt of level."""
+    x = np.asarray(x, dtype=float)
+    level = np.asarray(level, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if not (x.shape == level.shape == response.shape) or x.ndim != 1:
+        raise FitError("the grid's columns differ in length")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(level)) and np.all(np.isfinite(response))):
+        raise FitError("the grid holds a value that is not a number")
+
+    # Levels are told apart to 1 uV, because the hold's resistor moves each by nanovolts.
+    steps = np.round(level, 6)
+    levels = np.unique(steps)
+    if len(levels) < 3 or not (levels[0] < 0 < levels[-1]):
+        raise FitError(f"{len(levels)} common-mode levels in the grid, 3 about zero needed")
+    slopes = []
+    for value in levels:
+        row = steps == value
+        sweep, current = _checked(x[row], response[row], 3)
+        slopes.append(np.polyfit(sweep, current, 1)[0])
+    square, linear, centre = np.polyfit(levels, slopes, 2)
+    return centre, linear / centre
+
+
+def transconductance_against_common_mode(v_id, v_cm, i_od):
+    """k_gm_cm of gm_eff (1 + k_gm_cm v_cm), from input sweeps at several output common-mode levels."""
+    slope, relative = _against_level(v_id, v_cm, i_od)
+    if not slope > 0:
+        raise FitError(f"the transconductance {slope:g} S at vcm is not positive")
+    return {"k_gm_cm": relative}
+
+
+def output_conductance_against_common_mode(v_od, v_cm, i_od):
+    """k_out_cm of the output conductance (1 + k_out_cm v_cm) / r_out, from output sweeps at several common-mode levels."""
+    slope, relative = _against_level(v_od, v_cm, i_od)
+    if not slope < 0:
+        raise FitError(f"the output conductance {-slope:g} S at vcm is not positive")
+    return {"k_out_cm": relative}
+
+
+# AC READINGS
+def capacitance(freq, admittance, at):
+    """Capacitance from the imaginary part of an admittance at the listed frequency nearest to 'at'."""
+    f, y = _nearest(freq, admittance, at)
+    return y.imag / (2 * math.pi * f)
+
+
+def conductance(freq, admittance, at):
+    """Real part of an admittance at the listed frequency nearest to 'at'."""
+    return _nearest(freq, admittance, at)[1].real
 
 
 def single_pole(freq, response, low, high):

@@ -13,14 +13,19 @@ cw_vbn vbn 0 20f
 .nodeset v(xbias.vbp)={vdd-0.72} v(xbias.pcas)={vdd-0.9} v(iref_dac)=0.55 v(vbn)=0.62
 
 * INPUT AND OUTPUT HOLDS
+* vo sets the output difference about mid. rch holds mid at vch, and the deck raises it to 1e12 to leave
+* the common mode to the OTA's own CMFB.
 vd vd 0 dc 0 ac 0
 vo vo 0 dc 0 ac 0
 bip drive_p 0 v = 0.9 + v(vd) / 2
 bin drive_n 0 v = 0.9 - v(vd) / 2
 vmip drive_p vip 0
 vmin drive_n vin 0
-bop hold_p 0 v = 0.9 + v(vo) / 2
-bon hold_n 0 v = 0.9 - v(vo) / 2
+vch cm_ref 0 dc 0.9
+rch cm_ref mid 1m
+icm 0 mid dc 0 ac 0
+bop hold_p mid v = v(vo) / 2
+bon hold_n mid v = -v(vo) / 2
 vmp oa_p hold_p 0
 vmn oa_n hold_n 0
 
