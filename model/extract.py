@@ -181,7 +181,7 @@ def extract(folder):
     v_od, i_out = table(folder / "dc_output.txt", ["i_od"])
     params.update(fit.output_conductance(v_od, i_out))
     v_id, i_od, v_od = table(folder / "dc_grid.txt", ["i_od", "v_od"])
-    params.update(fit.output_swing(v_id, v_od, i_od, -params["vos"], V_FIT))
+    params.update(fit.output_swing(v_id, v_od, i_od, -params["vos"], V_FIT, params["r_out"]))
 
     freq, gm_re, gm_im, yin_re, yin_im = table(folder / "ac_input.txt", ["gm_re", "gm_im", "yin_re", "yin_im"])
     f_ppf = fit.single_pole(freq, gm_re + 1j * gm_im, *PPF_BAND)
@@ -227,8 +227,8 @@ def extract(folder):
 
 
 def model_card(params, i_unit):
-    order = ["gm_eff", "k3", "v_fit", "vos", "c_in", "gm_diode", "alpha", "g_node", "c_node", "r_out", "k3_out", "k_od",
-             "k_gm_cm", "k_out_cm", "c_out", "g_cm", "cm_offset", "k_cm", "v_out_fit"]
+    order = ["gm_eff", "k3", "v_fit", "vos", "c_in", "gm_diode", "alpha", "g_node", "c_node", "r_out", "k3_out", "k_in",
+             "k_od", "k_gm_cm", "k_out_cm", "c_out", "g_cm", "cm_offset", "k_cm", "v_out_fit"]
     ota = " ".join(f"{name}={params[name]:.6e}" for name in order)
     return (f"* Fitted by model/extract.py at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}\n"
             f".model birch_ota birch_column_ota {ota}\n"
@@ -272,6 +272,7 @@ def main(argv=None):
             "model_r_out_kohm": params["r_out"] / 1e3,
             "model_k3_out_per_v2": params["k3_out"],
             "model_k_od_per_v2": params["k_od"],
+            "model_k_in_per_v2": params["k_in"],
             "model_c_out_ff": params["c_out"] * 1e15,
             "model_g_cm_us": params["g_cm"] * 1e6,
             "model_cm_offset_mv": params["cm_offset"] * 1e3,

@@ -57,8 +57,9 @@ def output_conductance(v_od, i_od):
     return {"r_out": -1 / linear, "k3_out": cubic / linear}
 
 
-def output_swing(v_id, v_od, i_od, v_zero, v_fit):
-    """k_od of gm_eff (1 - k_od v_od^2), from a grid of i_od over the input and output voltages.
+def output_swing(v_id, v_od, i_od, v_zero, v_fit, r_out):
+    """k_od of gm_eff (1 - k_od v_od^2) and k_in of the output conductance (1 - k_in v_id^2) / r_out, from a grid
+    of i_od over the input and output voltages.
 
     Every output level is fitted about the offset found at zero output (v_zero). A level's own zero crossing
     moves with the current through r_out, and the cubic would tilt the slope read there."""
@@ -75,20 +76,28 @@ def output_swing(v_id, v_od, i_od, v_zero, v_fit):
     if len(levels) < 5:
         raise FitError(f"{len(levels)} output levels in the grid, 5 needed")
     slopes = []
+    curvatures = []
     for level in levels:
         row = np.abs(v_od - level) < 5e-10
         x, y = _checked(v_id[row] - v_zero, i_od[row], 7)
         inside = np.abs(x) <= v_fit * (1 + 1e-9)
         if np.count_nonzero(inside) < 7:
             raise FitError(f"fewer than 7 points within {v_fit:g} V of the offset at {level:g} V out")
-        slopes.append(np.polyfit(x[inside], y[inside], 3)[2])
+        cubic, square, linear, constant = np.polyfit(x[inside], y[inside], 3)
+        slopes.append(linear)
+        curvatures.append(square)
 
     # GM_EFF AGAINST THE OUTPUT SWING
     # The odd term takes up any asymmetry of the grid, and the model keeps the even one only.
     square, odd, centre = np.polyfit(levels, slopes, 2)
     if not centre > 0:
         raise FitError(f"the transconductance {centre:g} S at zero output is not positive")
-    return {"k_od": -square / centre}
+
+    # OUTPUT CONDUCTANCE AGAINST THE INPUT
+    # The input's square term grows with the output level as the output conductance falls with the input.
+    # Here the even terms take up the input's own square term.
+    even, cross, level_zero = np.polyfit(levels, curvatures, 2)
+    return {"k_od": -square / centre, "k_in": cross * r_out}
 
 
 def _nearest(freq, admittance, at):
