@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -61,40 +62,114 @@ def test_output_conductance_of_a_known_resistance():
         fit.output_conductance(v, v / r)
 
 
-def swing_grid(k_od, levels=17, vos=1.5e-3, tilt=0.0):
+def swing_grid(k_od, levels=17, vos=1.5e-3, tilt=0.0, k_in=0.0):
     v_in, v_out = np.meshgrid(np.linspace(-0.03, 0.03, 61), np.linspace(-0.4, 0.4, levels))
     v_in, v_out = v_in.ravel(), v_out.ravel()
     gm = 640e-6 * (1 - k_od * v_out ** 2 + tilt * v_out)
     drive = (v_in + vos) - 12.0 * (v_in + vos) ** 3
-    return v_in, v_out, gm * drive - (v_out + 0.06 * v_out ** 3) / 250e3
+    conductance = (1 - k_in * (v_in + vos) ** 2) / 250e3
+    return v_in, v_out, gm * drive - conductance * v_out - 0.06 * v_out ** 3 / 250e3
 
 
 def test_output_swing_of_a_known_fall():
-    v_in, v_out, i_out = swing_grid(0.025)
-    k_od = fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02)["k_od"]
-    assert k_od == pytest.approx(0.025, rel=1e-3)
+    v_in, v_out, i_out = swing_grid(0.025, k_in=25.0)
+    params = fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02, 250e3)
+    assert params["k_od"] == pytest.approx(0.025, rel=1e-3)
+    assert params["k_in"] == pytest.approx(25.0, rel=1e-3)
 
 
 def test_output_swing_keeps_the_sign_and_ignores_a_tilt():
-    v_in, v_out, i_out = swing_grid(-0.05, tilt=0.01)
-    k_od = fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02)["k_od"]
-    assert k_od == pytest.approx(-0.05, rel=1e-3)
+    v_in, v_out, i_out = swing_grid(-0.05, tilt=0.01, k_in=-4.0)
+    params = fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02, 250e3)
+    assert params["k_od"] == pytest.approx(-0.05, rel=1e-3)
+    assert params["k_in"] == pytest.approx(-4.0, rel=1e-3)
+
+
+def test_output_swing_reads_no_cross_term_from_the_input_square():
+    v_in, v_out, i_out = swing_grid(0.025)
+    i_out = i_out + 3e-3 * (v_in + 1.5e-3) ** 2 + 1e-6 * v_out ** 2
+    assert fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02, 250e3)["k_in"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_output_swing_refuses_a_thin_or_garbled_grid():
     v_in, v_out, i_out = swing_grid(0.025, levels=4)
     with pytest.raises(fit.FitError, match="output levels"):
-        fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02)
+        fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02, 250e3)
     v_in, v_out, i_out = swing_grid(0.025)
     i_out[100] = np.nan
     with pytest.raises(fit.FitError, match="not a number"):
-        fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02)
+        fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02, 250e3)
     with pytest.raises(fit.FitError, match="differ in length"):
-        fit.output_swing(v_in, v_out[:-1], i_out, -1.5e-3, 0.02)
+        fit.output_swing(v_in, v_out[:-1], i_out, -1.5e-3, 0.02, 250e3)
     with pytest.raises(fit.FitError, match="fewer than 7 points"):
-        fit.output_swing(v_in, v_out, np.nan_to_num(i_out), -1.5e-3, 0.002)
+        fit.output_swing(v_in, v_out, np.nan_to_num(i_out), -1.5e-3, 0.002, 250e3)
     with pytest.raises(fit.FitError, match="not positive"):
-        fit.output_swing(v_in, v_out, -np.nan_to_num(i_out), -1.5e-3, 0.02)
+        fit.output_swing(v_in, v_out, -np.nan_to_num(i_out), -1.5e-3, 0.02, 250e3)
+
+
+# OUTPUT COMMON MODE
+
+def test_common_mode_of_a_known_fall():
+    v_od = np.linspace(-0.4, 0.4, 41)
+    params = fit.common_mode(v_od, 4e-3 - 0.16 * v_od ** 2 + 1e-3 * v_od)
+    assert params["cm_offset"] == pytest.approx(4e-3, rel=1e-6)
+    assert params["k_cm"] == pytest.approx(0.16, rel=1e-6)
+    params = fit.common_mode(v_od, -2e-3 + 0.03 * v_od ** 2)
+    assert params["cm_offset"] == pytest.approx(-2e-3, rel=1e-6)
+    assert params["k_cm"] == pytest.approx(-0.03, rel=1e-6)
+
+
+def test_common_mode_refuses_garbled_or_one_sided_sweeps():
+    v_od = np.linspace(-0.4, 0.4, 41)
+    v_cm = 4e-3 - 0.16 * v_od ** 2
+    broken = v_cm.copy()
+    broken[7] = np.nan
+    with pytest.raises(fit.FitError, match="not a number"):
+        fit.common_mode(v_od, broken)
+    with pytest.raises(fit.FitError, match="points"):
+        fit.common_mode(v_od[:5], v_cm[:5])
+    with pytest.raises(fit.FitError, match="cross zero"):
+        fit.common_mode(v_od[21:], v_cm[21:])
+    with pytest.raises(fit.FitError, match="monotonically"):
+        fit.common_mode(v_od[::-1], v_cm)
+
+
+def level_grid(slope, relative, sweep=0.02, levels=9):
+    x, level = np.meshgrid(np.linspace(-sweep, sweep, 9), np.linspace(-0.04, 0.04, levels))
+    x, level = x.ravel(), level.ravel() + 1e-9 * np.sin(np.arange(x.size))
+    return x, level, slope * (1 + relative * level + 2.0 * level ** 2) * x + 1e-7 * level
+
+
+def test_output_conductance_against_a_known_common_mode_rise():
+    v_od, v_cm, i_od = level_grid(-4.6e-6, 0.9)
+    assert fit.output_conductance_against_common_mode(v_od, v_cm, i_od)["k_out_cm"] == pytest.approx(0.9, rel=1e-6)
+    v_od, v_cm, i_od = level_grid(-4.6e-6, -0.3)
+    assert fit.output_conductance_against_common_mode(v_od, v_cm, i_od)["k_out_cm"] == pytest.approx(-0.3, rel=1e-6)
+    with pytest.raises(fit.FitError, match="not positive"):
+        fit.output_conductance_against_common_mode(v_od, v_cm, -i_od)
+
+
+def test_transconductance_against_a_known_common_mode_fall():
+    v_id, v_cm, i_od = level_grid(735e-6, -0.126, sweep=0.002)
+    assert fit.transconductance_against_common_mode(v_id, v_cm, i_od)["k_gm_cm"] == pytest.approx(-0.126, rel=1e-6)
+    v_id, v_cm, i_od = level_grid(735e-6, 0.05, sweep=0.002)
+    assert fit.transconductance_against_common_mode(v_id, v_cm, i_od)["k_gm_cm"] == pytest.approx(0.05, rel=1e-6)
+    with pytest.raises(fit.FitError, match="not positive"):
+        fit.transconductance_against_common_mode(v_id, v_cm, -i_od)
+
+
+def test_common_mode_levels_refuse_a_thin_or_garbled_grid():
+    v_id, v_cm, i_od = level_grid(735e-6, -0.126, sweep=0.002, levels=2)
+    with pytest.raises(fit.FitError, match="common-mode levels"):
+        fit.transconductance_against_common_mode(v_id, v_cm, i_od)
+    v_id, v_cm, i_od = level_grid(735e-6, -0.126, sweep=0.002)
+    with pytest.raises(fit.FitError, match="common-mode levels"):
+        fit.transconductance_against_common_mode(v_id, np.abs(v_cm), i_od)
+    i_od[12] = np.inf
+    with pytest.raises(fit.FitError, match="not a number"):
+        fit.transconductance_against_common_mode(v_id, v_cm, i_od)
+    with pytest.raises(fit.FitError, match="differ in length"):
+        fit.output_conductance_against_common_mode(v_id, v_cm[:-1], i_od)
 
 
 # AC FITS
@@ -106,6 +181,20 @@ def test_capacitance_at_a_frequency():
     assert fit.capacitance(f, -y, 1e6) == pytest.approx(-80e-15, rel=1e-9)
     with pytest.raises(fit.FitError):
         fit.capacitance(f[:10], y[:10], 1e9)
+
+
+def test_conductance_at_a_frequency():
+    f = np.logspace(5, 9, 81)
+    y = 67e-6 + 2j * math.pi * f * 2e-15
+    assert fit.conductance(f, y, 1e6) == pytest.approx(67e-6, rel=1e-9)
+    assert fit.conductance(f, -y, 1e6) == pytest.approx(-67e-6, rel=1e-9)
+    with pytest.raises(fit.FitError, match="no frequency"):
+        fit.conductance(f[:10], y[:10], 1e9)
+    y[40] = np.nan
+    with pytest.raises(fit.FitError, match="not a number"):
+        fit.conductance(f, y, 1e6)
+    with pytest.raises(fit.FitError, match="no admittance"):
+        fit.conductance([], [], 1e6)
 
 
 def test_single_pole_of_a_known_response():
@@ -169,6 +258,21 @@ def test_printed_values_and_missing_ones():
     assert extract.printed(output, ["i_unit_na"], "deck") == {"i_unit_na": 10.329}
     with pytest.raises(extract.RunError, match="volts_per_unit"):
         extract.printed(output, ["volts_per_unit"], "deck")
+
+
+# MODEL CARD
+
+def test_model_card_names_every_parameter_of_the_module():
+    text = (ROOT / "model" / "birch_column.va").read_text()
+    module = text[text.index("module birch_column_ota"):text.index("endmodule")]
+    declared = set(re.findall(r"parameter real (\w+)", module))
+    params = {name: 1.0 for name in declared}
+    card = extract.model_card(params, 10.3e-9)
+    written = set(re.findall(r"(\w+)=", card.splitlines()[1]))
+    assert written <= declared
+    assert written >= declared - {"v_edge", "v_knee", "g_edge"}
+    with pytest.raises(KeyError):
+        extract.model_card({name: 1.0 for name in declared - {"k_in"}}, 10.3e-9)
 
 
 # LOGIC BENCH EXPECTATIONS
