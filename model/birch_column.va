@@ -3,9 +3,9 @@
 // OTA
 // A transconductor with a cubic term drives the PPF diode nodes, whose conductance is the diode's
 // gm less the cross-coupled share, and the mirrors copy that node to outputs with their own
-// resistance and capacitance. The transconductance falls with the square of the output swing. The
+// resistance and capacitance. The transconductance falls with the output swing. The
 // CMFB loop holds the output common mode near vcm through g_cm, and its square-law sensors let it
-// fall with the square of the swing. The output conductance and gm_eff follow the common mode, and
+// fall with the swing. The output conductance and gm_eff follow the common mode, and
 // the output conductance falls with the square of the diode-node swing.
 module birch_column_ota(vdd, vss, vip, vin, oap, oan, vcm);
   inout vdd, vss, vip, vin, oap, oan, vcm;
@@ -23,14 +23,17 @@ module birch_column_ota(vdd, vss, vip, vin, oap, oan, vcm);
   parameter real c_node = 140e-15 from (0:inf);      // diode-node capacitance, differential mode
   parameter real r_out = 250e3 from (0:inf);         // differential output resistance
   parameter real k3_out = 0;                         // cubic term of the output conductance, 1/V^2
+  parameter real k5_out = 0;                         // fifth-order term of the output conductance, 1/V^4
   parameter real k_in = 0;                           // fall of the output conductance with the diode-node swing, 1/V^2
   parameter real k_od = 0;                           // fall of gm_eff with the output swing, 1/V^2
+  parameter real k4_od = 0;                          // fall of gm_eff with the fourth power of the swing, 1/V^4
   parameter real k_gm_cm = 0;                        // rise of gm_eff with the output common mode, 1/V
   parameter real k_out_cm = 0;                       // rise of the output conductance with the output common mode, 1/V
   parameter real c_out = 80e-15 from [0:inf);        // capacitance on each output
   parameter real g_cm = 70e-6 from (0:inf);          // common-mode conductance of each output
   parameter real cm_offset = 0;                      // output common mode less vcm at zero swing
   parameter real k_cm = 0;                           // fall of the output common mode with the swing, 1/V
+  parameter real k4_cm = 0;                          // fall of the output common mode with the fourth power, 1/V^3
   parameter real v_out_fit = 0.4 from (0:inf);       // edge of the fitted output range
   parameter real v_edge = 0.2 from (0:inf);          // output swing limit from each rail
   parameter real v_knee = 0.02 from (0:inf);
@@ -63,14 +66,14 @@ module birch_column_ota(vdd, vss, vip, vin, oap, oan, vcm);
     v_oc = 0.5 * (V(oap, vss) + V(oan, vss));
     v_cm = v_oc - V(vcm, vss);                         // common mode against the level of the fits
     // The terms in the squares of the diode node and the output are held at their values at the edges
-    // of the fitted ranges. Calibration drives both far beyond, where the quadratics would turn the output
-    // conductance negative and pull the common mode down by half a volt.
+    // of the fitted ranges. Calibration drives both far beyond, where the polynomials would turn the
+    // output conductance negative and pull the common mode down by half a volt.
     v_split = min(V(ppf) * V(ppf), v_fit * v_fit);
     v_sense = min(v_od * v_od, v_out_fit * v_out_fit);
-    gm_od = gm_eff * (1 - k_od * v_od * v_od + k_gm_cm * v_cm);
-    g_od = (1 + k_out_cm * v_cm - k_in * v_split) / r_out;
-    i_od = gm_od * V(ppf) - g_od * v_od - k3_out * v_od * v_od * v_od / r_out;
-    i_cm = g_cm * (v_cm - cm_offset + k_cm * v_sense);
+    gm_od = gm_eff * (1 - k_od * v_sense - k4_od * v_sense * v_sense + k_gm_cm * v_cm);
+    g_od = (1 + k3_out * v_sense + k5_out * v_sense * v_sense + k_out_cm * v_cm - k_in * v_split) / r_out;
+    i_od = gm_od * V(ppf) - g_od * v_od;
+    i_cm = g_cm * (v_cm - cm_offset + k_cm * v_sense + k4_cm * v_sense * v_sense);
     I(oap, vss) <+ -0.5 * i_od + i_cm + c_out * ddt(V(oap, vss));
     I(oan, vss) <+ 0.5 * i_od + i_cm + c_out * ddt(V(oan, vss));
 

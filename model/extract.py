@@ -227,8 +227,8 @@ def extract(folder):
 
 
 def model_card(params, i_unit):
-    order = ["gm_eff", "k3", "v_fit", "vos", "c_in", "gm_diode", "alpha", "g_node", "c_node", "r_out", "k3_out", "k_in",
-             "k_od", "k_gm_cm", "k_out_cm", "c_out", "g_cm", "cm_offset", "k_cm", "v_out_fit"]
+    order = ["gm_eff", "k3", "v_fit", "vos", "c_in", "gm_diode", "alpha", "g_node", "c_node", "r_out", "k3_out", "k5_out",
+             "k_in", "k_od", "k4_od", "k_gm_cm", "k_out_cm", "c_out", "g_cm", "cm_offset", "k_cm", "k4_cm", "v_out_fit"]
     ota = " ".join(f"{name}={params[name]:.6e}" for name in order)
     return (f"* Fitted by model/extract.py at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}\n"
             f".model birch_ota birch_column_ota {ota}\n"
@@ -271,12 +271,15 @@ def main(argv=None):
             "model_f_ppf_mhz": f_ppf / 1e6,
             "model_r_out_kohm": params["r_out"] / 1e3,
             "model_k3_out_per_v2": params["k3_out"],
+            "model_k5_out_per_v4": params["k5_out"],
             "model_k_od_per_v2": params["k_od"],
+            "model_k4_od_per_v4": params["k4_od"],
             "model_k_in_per_v2": params["k_in"],
             "model_c_out_ff": params["c_out"] * 1e15,
             "model_g_cm_us": params["g_cm"] * 1e6,
             "model_cm_offset_mv": params["cm_offset"] * 1e3,
             "model_k_cm_per_v": params["k_cm"],
+            "model_k4_cm_per_v3": params["k4_cm"],
             "model_k_out_cm_per_v": params["k_out_cm"],
             "model_k_gm_cm_per_v": params["k_gm_cm"],
             "model_c_in_ff": params["c_in"] * 1e15,

@@ -49,17 +49,17 @@ def transconductance(v_id, i_od, v_fit):
 
 
 def output_conductance(v_od, i_od):
-    """r_out and the cubic term of the output conductance, from i_od = -(v + k3 v^3) / r_out."""
+    """r_out and the cubic and fifth-order terms of the output conductance, from i_od = -(v + k3 v^3 + k5 v^5) / r_out."""
     v_od, i_od = _checked(v_od, i_od, 7)
-    cubic, square, linear, constant = np.polyfit(v_od, i_od, 3)
+    fifth, fourth, cubic, square, linear, constant = np.polyfit(v_od, i_od, 5)
     if not linear < 0:
         raise FitError(f"the output conductance {-linear:g} S is not positive")
-    return {"r_out": -1 / linear, "k3_out": cubic / linear}
+    return {"r_out": -1 / linear, "k3_out": cubic / linear, "k5_out": fifth / linear}
 
 
 def output_swing(v_id, v_od, i_od, v_zero, v_fit, r_out):
-    """k_od of gm_eff (1 - k_od v_od^2) and k_in of the output conductance (1 - k_in v_id^2) / r_out, from a grid
-    of i_od over the input and output voltages.
+    """k_od and k4_od of gm_eff (1 - k_od v_od^2 - k4_od v_od^4) and k_in of the output conductance
+    (1 - k_in v_id^2) / r_out, from a grid of i_od over the input and output voltages.
 
     Every output level is fitted about the offset found at zero output (v_zero). A level's own zero crossing
     moves with the current through r_out, and the cubic would tilt the slope read there."""
@@ -88,8 +88,8 @@ def output_swing(v_id, v_od, i_od, v_zero, v_fit, r_out):
         curvatures.append(square)
 
     # GM_EFF AGAINST THE OUTPUT SWING
-    # The odd term takes up any asymmetry of the grid, and the model keeps the even one only.
-    square, odd, centre = np.polyfit(levels, slopes, 2)
+    # The odd terms take up any asymmetry of the grid, and the model keeps the even ones only.
+    fourth, third, square, odd, centre = np.polyfit(levels, slopes, 4)
     if not centre > 0:
         raise FitError(f"the transconductance {centre:g} S at zero output is not positive")
 
@@ -97,7 +97,7 @@ def output_swing(v_id, v_od, i_od, v_zero, v_fit, r_out):
     # The input's square term grows with the output level as the output conductance falls with the input.
     # Here the even terms take up the input's own square term.
     even, cross, level_zero = np.polyfit(levels, curvatures, 2)
-    return {"k_od": -square / centre, "k_in": cross * r_out}
+    return {"k_od": -square / centre, "k4_od": -fourth / centre, "k_in": cross * r_out}
 
 
 def _nearest(freq, admittance, at):
@@ -115,14 +115,15 @@ def _nearest(freq, admittance, at):
 
 # OUTPUT COMMON MODE
 def common_mode(v_od, v_cm):
-    """cm_offset and k_cm of v_cm = cm_offset - k_cm v_od^2, the output common mode less vcm with the CMFB free."""
+    """cm_offset, k_cm and k4_cm of v_cm = cm_offset - k_cm v_od^2 - k4_cm v_od^4, the output common mode less vcm
+    with the CMFB free."""
     v_od, v_cm = _checked(v_od, v_cm, 7)
     if not (v_od.min() < 0 < v_od.max()):
         raise FitError("the output sweep does not cross zero")
 
-    # The odd term takes up any asymmetry, as in output_swing.
-    square, odd, centre = np.polyfit(v_od, v_cm, 2)
-    return {"cm_offset": centre, "k_cm": -square}
+    # The odd terms take up any asymmetry, as in output_swing.
+    fourth, third, square, odd, centre = np.polyfit(v_od, v_cm, 4)
+    return {"cm_offset": centre, "k_cm": -square, "k4_cm": -fourth}
 
 
 def _against_level(x, level, response):

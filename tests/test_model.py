@@ -54,34 +54,40 @@ def test_transconductance_refuses_garbled_data():
 
 def test_output_conductance_of_a_known_resistance():
     v = np.linspace(-0.4, 0.4, 41)
-    r, k3 = 250e3, 0.06
-    params = fit.output_conductance(v, -(v + k3 * v ** 3) / r)
+    r, k3, k5 = 250e3, 0.06, 1.5
+    params = fit.output_conductance(v, -(v + k3 * v ** 3 + k5 * v ** 5) / r + 1e-8 * v ** 2)
     assert params["r_out"] == pytest.approx(r, rel=1e-6)
     assert params["k3_out"] == pytest.approx(k3, rel=1e-4)
+    assert params["k5_out"] == pytest.approx(k5, rel=1e-4)
+    params = fit.output_conductance(v, -(v - k3 * v ** 3 - k5 * v ** 5) / r)
+    assert params["k3_out"] == pytest.approx(-k3, rel=1e-4)
+    assert params["k5_out"] == pytest.approx(-k5, rel=1e-4)
     with pytest.raises(fit.FitError):
         fit.output_conductance(v, v / r)
 
 
-def swing_grid(k_od, levels=17, vos=1.5e-3, tilt=0.0, k_in=0.0):
+def swing_grid(k_od, levels=17, vos=1.5e-3, tilt=0.0, k_in=0.0, k4_od=0.0):
     v_in, v_out = np.meshgrid(np.linspace(-0.03, 0.03, 61), np.linspace(-0.4, 0.4, levels))
     v_in, v_out = v_in.ravel(), v_out.ravel()
-    gm = 640e-6 * (1 - k_od * v_out ** 2 + tilt * v_out)
+    gm = 640e-6 * (1 - k_od * v_out ** 2 - k4_od * v_out ** 4 + tilt * v_out)
     drive = (v_in + vos) - 12.0 * (v_in + vos) ** 3
     conductance = (1 - k_in * (v_in + vos) ** 2) / 250e3
     return v_in, v_out, gm * drive - conductance * v_out - 0.06 * v_out ** 3 / 250e3
 
 
 def test_output_swing_of_a_known_fall():
-    v_in, v_out, i_out = swing_grid(0.025, k_in=25.0)
+    v_in, v_out, i_out = swing_grid(0.025, k_in=25.0, k4_od=0.012)
     params = fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02, 250e3)
     assert params["k_od"] == pytest.approx(0.025, rel=1e-3)
+    assert params["k4_od"] == pytest.approx(0.012, rel=1e-3)
     assert params["k_in"] == pytest.approx(25.0, rel=1e-3)
 
 
 def test_output_swing_keeps_the_sign_and_ignores_a_tilt():
-    v_in, v_out, i_out = swing_grid(-0.05, tilt=0.01, k_in=-4.0)
+    v_in, v_out, i_out = swing_grid(-0.05, tilt=0.01, k_in=-4.0, k4_od=-0.03)
     params = fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02, 250e3)
     assert params["k_od"] == pytest.approx(-0.05, rel=1e-3)
+    assert params["k4_od"] == pytest.approx(-0.03, rel=1e-3)
     assert params["k_in"] == pytest.approx(-4.0, rel=1e-3)
 
 
@@ -111,12 +117,14 @@ def test_output_swing_refuses_a_thin_or_garbled_grid():
 
 def test_common_mode_of_a_known_fall():
     v_od = np.linspace(-0.4, 0.4, 41)
-    params = fit.common_mode(v_od, 4e-3 - 0.16 * v_od ** 2 + 1e-3 * v_od)
+    params = fit.common_mode(v_od, 4e-3 - 0.06 * v_od ** 2 - 0.9 * v_od ** 4 + 1e-3 * v_od + 2e-2 * v_od ** 3)
     assert params["cm_offset"] == pytest.approx(4e-3, rel=1e-6)
-    assert params["k_cm"] == pytest.approx(0.16, rel=1e-6)
+    assert params["k_cm"] == pytest.approx(0.06, rel=1e-6)
+    assert params["k4_cm"] == pytest.approx(0.9, rel=1e-6)
     params = fit.common_mode(v_od, -2e-3 + 0.03 * v_od ** 2)
     assert params["cm_offset"] == pytest.approx(-2e-3, rel=1e-6)
     assert params["k_cm"] == pytest.approx(-0.03, rel=1e-6)
+    assert params["k4_cm"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_common_mode_refuses_garbled_or_one_sided_sweeps():
@@ -272,7 +280,7 @@ def test_model_card_names_every_parameter_of_the_module():
     assert written <= declared
     assert written >= declared - {"v_edge", "v_knee", "g_edge"}
     with pytest.raises(KeyError):
-        extract.model_card({name: 1.0 for name in declared - {"k_in"}}, 10.3e-9)
+        extract.model_card({name: 1.0 for name in declared - {"k4_cm"}}, 10.3e-9)
 
 
 # LOGIC BENCH EXPECTATIONS
