@@ -3,10 +3,10 @@
 // OTA
 // A transconductor with a cubic term drives the PPF diode nodes, whose conductance is the diode's
 // gm less the cross-coupled share, and the mirrors copy that node to outputs with their own
-// resistance and capacitance. The transconductance falls with the output swing. The
-// CMFB loop holds the output common mode near vcm through g_cm, and its square-law sensors let it
-// fall with the swing. The output conductance and gm_eff follow the common mode, and
-// the output conductance falls with the square of the diode-node swing.
+// resistance and capacitance. The transconductance falls with the output swing, and the output
+// conductance falls with the square of the diode-node swing. The CMFB loop holds the output common
+// mode near vcm through g_cm, and its square-law sensors let it fall with the swing. The output
+// conductance and gm_eff follow the common mode.
 module birch_column_ota(vdd, vss, vip, vin, oap, oan, vcm);
   inout vdd, vss, vip, vin, oap, oan, vcm;
   electrical vdd, vss, vip, vin, oap, oan, vcm;

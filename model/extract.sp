@@ -72,6 +72,7 @@ dc vo -0.4 0.4 0.02
 let v_cm = v(mid) - v(vcm)
 wrdata dc_common.txt v_cm
 alter vo dc = 0
+* The current into mid divides between the outputs, so 0.5 / v(mid) is the admittance of each.
 alter @icm[acmag] = 1
 ac dec 20 1e5 1e9
 let ycm_re = real(0.5 / v(mid))

@@ -100,19 +100,6 @@ def output_swing(v_id, v_od, i_od, v_zero, v_fit, r_out):
     return {"k_od": -square / centre, "k4_od": -fourth / centre, "k_in": cross * r_out}
 
 
-def _nearest(freq, admittance, at):
-    freq = np.asarray(freq, dtype=float)
-    admittance = np.asarray(admittance, dtype=complex)
-    if len(freq) == 0 or len(freq) != len(admittance):
-        raise FitError("no admittance data")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(admittance))):
-        raise FitError("the admittance data hold a value that is not a number")
-    k = int(np.argmin(np.abs(np.log(freq / at))))
-    if abs(math.log(freq[k] / at)) > math.log(1.5):
-        raise FitError(f"no frequency near {at:g} Hz")
-    return freq[k], admittance[k]
-
-
 # OUTPUT COMMON MODE
 def common_mode(v_od, v_cm):
     """cm_offset, k_cm and k4_cm of v_cm = cm_offset - k_cm v_od^2 - k4_cm v_od^4, the output common mode less vcm
@@ -167,6 +154,19 @@ def output_conductance_against_common_mode(v_od, v_cm, i_od):
 
 
 # AC READINGS
+def _nearest(freq, admittance, at):
+    freq = np.asarray(freq, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if len(freq) == 0 or len(freq) != len(admittance):
+        raise FitError("no admittance data")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(admittance))):
+        raise FitError("the admittance data hold a value that is not a number")
+    k = int(np.argmin(np.abs(np.log(freq / at))))
+    if abs(math.log(freq[k] / at)) > math.log(1.5):
+        raise FitError(f"no frequency near {at:g} Hz")
+    return freq[k], admittance[k]
+
+
 def capacitance(freq, admittance, at):
     """Capacitance from the imaginary part of an admittance at the listed frequency nearest to 'at'."""
     f, y = _nearest(freq, admittance, at)
