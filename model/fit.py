@@ -49,16 +49,17 @@ def transconductance(v_id, i_od, v_fit):
 
 
 def output_conductance(v_od, i_od):
-    """r_out and the cubic term of the output conductance, from i_od = -(v + k3 v^3) / r_out."""
+    """r_out and the cubic and fifth-order terms of the output conductance, from i_od = -(v + k3 v^3 + k5 v^5) / r_out."""
     v_od, i_od = _checked(v_od, i_od, 7)
-    cubic, square, linear, constant = np.polyfit(v_od, i_od, 3)
+    fifth, fourth, cubic, square, linear, constant = np.polyfit(v_od, i_od, 5)
     if not linear < 0:
         raise FitError(f"the output conductance {-linear:g} S is not positive")
-    return {"r_out": -1 / linear, "k3_out": cubic / linear}
+    return {"r_out": -1 / linear, "k3_out": cubic / linear, "k5_out": fifth / linear}
 
 
-def output_swing(v_id, v_od, i_od, v_zero, v_fit):
-    """k_od of gm_eff (1 - k_od v_od^2), from a grid of i_od over the input and output voltages.
+def output_swing(v_id, v_od, i_od, v_zero, v_fit, r_out):
+    """k_od and k4_od of gm_eff (1 - k_od v_od^2 - k4_od v_od^4) and k_in of the output conductance
+    (1 - k_in v_id^2) / r_out, from a grid of i_od over the input and output voltages.
 
     Every output level is fitted about the offset found at zero output (v_zero). A level's own zero crossing
     moves with the current through r_out, and the cubic would tilt the slope read there."""
@@ -75,32 +76,106 @@ def output_swing(v_id, v_od, i_od, v_zero, v_fit):
     if len(levels) < 5:
         raise FitError(f"{len(levels)} output levels in the grid, 5 needed")
     slopes = []
+    curvatures = []
     for level in levels:
         row = np.abs(v_od - level) < 5e-10
         x, y = _checked(v_id[row] - v_zero, i_od[row], 7)
         inside = np.abs(x) <= v_fit * (1 + 1e-9)
         if np.count_nonzero(inside) < 7:
             raise FitError(f"fewer than 7 points within {v_fit:g} V of the offset at {level:g} V out")
-        slopes.append(np.polyfit(x[inside], y[inside], 3)[2])
+        cubic, square, linear, constant = np.polyfit(x[inside], y[inside], 3)
+        slopes.append(linear)
+        curvatures.append(square)
 
     # GM_EFF AGAINST THE OUTPUT SWING
-    # The odd term takes up any asymmetry of the grid, and the model keeps the even one only.
-    square, odd, centre = np.polyfit(levels, slopes, 2)
+    # The odd terms take up any asymmetry of the grid, and the model keeps the even ones only.
+    fourth, third, square, odd, centre = np.polyfit(levels, slopes, 4)
     if not centre > 0:
         raise FitError(f"the transconductance {centre:g} S at zero output is not positive")
-    return {"k_od": -square / centre}
+
+    # OUTPUT CONDUCTANCE AGAINST THE INPUT
+    # The input's square term grows with the output level as the output conductance falls with the input.
+    # Here the even terms take up the input's own square term.
+    even, cross, level_zero = np.polyfit(levels, curvatures, 2)
+    return {"k_od": -square / centre, "k4_od": -fourth / centre, "k_in": cross * r_out}
 
 
-def capacitance(freq, admittance, at):
-    """Capacitance from the imaginary part of an admittance at the listed frequency nearest to 'at'."""
+# OUTPUT COMMON MODE
+def common_mode(v_od, v_cm):
+    """cm_offset, k_cm and k4_cm of v_cm = cm_offset - k_cm v_od^2 - k4_cm v_od^4, the output common mode less vcm
+    with the CMFB free."""
+    v_od, v_cm = _checked(v_od, v_cm, 7)
+    if not (v_od.min() < 0 < v_od.max()):
+        raise FitError("the output sweep does not cross zero")
+
+    # The odd terms take up any asymmetry, as in output_swing.
+    fourth, third, square, odd, centre = np.polyfit(v_od, v_cm, 4)
+    return {"cm_offset": centre, "k_cm": -square, "k4_cm": -fourth}
+
+
+def _against_level(x, level, response):
+    """Slope of response against x at zero level, and its relative change per volt of level."""
+    x = np.asarray(x, dtype=float)
+    level = np.asarray(level, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if not (x.shape == level.shape == response.shape) or x.ndim != 1:
+        raise FitError("the grid's columns differ in length")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(level)) and np.all(np.isfinite(response))):
+        raise FitError("the grid holds a value that is not a number")
+
+    # Levels are told apart to 1 uV, because the hold's resistor moves each by nanovolts.
+    steps = np.round(level, 6)
+    levels = np.unique(steps)
+    if len(levels) < 3 or not (levels[0] < 0 < levels[-1]):
+        raise FitError(f"{len(levels)} common-mode levels in the grid, 3 about zero needed")
+    slopes = []
+    for value in levels:
+        row = steps == value
+        sweep, current = _checked(x[row], response[row], 3)
+        slopes.append(np.polyfit(sweep, current, 1)[0])
+    square, linear, centre = np.polyfit(levels, slopes, 2)
+    return centre, linear / centre
+
+
+def transconductance_against_common_mode(v_id, v_cm, i_od):
+    """k_gm_cm of gm_eff (1 + k_gm_cm v_cm), from input sweeps at several output common-mode levels."""
+    slope, relative = _against_level(v_id, v_cm, i_od)
+    if not slope > 0:
+        raise FitError(f"the transconductance {slope:g} S at vcm is not positive")
+    return {"k_gm_cm": relative}
+
+
+def output_conductance_against_common_mode(v_od, v_cm, i_od):
+    """k_out_cm of the output conductance (1 + k_out_cm v_cm) / r_out, from output sweeps at several common-mode levels."""
+    slope, relative = _against_level(v_od, v_cm, i_od)
+    if not slope < 0:
+        raise FitError(f"the output conductance {-slope:g} S at vcm is not positive")
+    return {"k_out_cm": relative}
+
+
+# AC READINGS
+def _nearest(freq, admittance, at):
     freq = np.asarray(freq, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
     if len(freq) == 0 or len(freq) != len(admittance):
         raise FitError("no admittance data")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(admittance))):
+        raise FitError("the admittance data hold a value that is not a number")
     k = int(np.argmin(np.abs(np.log(freq / at))))
     if abs(math.log(freq[k] / at)) > math.log(1.5):
         raise FitError(f"no frequency near {at:g} Hz")
-    return admittance[k].imag / (2 * math.pi * freq[k])
+    return freq[k], admittance[k]
+
+
+def capacitance(freq, admittance, at):
+    """Capacitance from the imaginary part of an admittance at the listed frequency nearest to 'at'."""
+    f, y = _nearest(freq, admittance, at)
+    return y.imag / (2 * math.pi * f)
+
+
+def conductance(freq, admittance, at):
+    """Real part of an admittance at the listed frequency nearest to 'at'."""
+    return _nearest(freq, admittance, at)[1].real
 
 
 def single_pole(freq, response, low, high):
