@@ -47,7 +47,7 @@ Drawn core
 - Where both nets of a pair reach both halves of a row, each net runs on the lower track on its own trunk's half and on the upper one on the other half. The two cross at the centre line, one of them on metal 3. A pair whose stubs lie on opposite halves shares one track.
 - A substrate ring (p+ tap to vss) closes the NMOS rows, and an n-tap ring to vdd runs inside the edge of the n-well.
 
-The core measures 75.1 um × 86.8 um (6515 um²), against 73.3 um × 62.9 um before. ``signoff run signoff/ota.toml`` finds no DRC error in Magic or KLayout and an LVS match.
+The core measured 75.1 um × 86.8 um (6515 um²) after these repairs, against 73.3 um × 62.9 um before, and 79.3 um × 86.7 um (6876 um²) once the CMFB replica went to full scale (see Full-scale replica for the output common mode under mismatch). ``signoff run signoff/ota.toml`` finds no DRC error in Magic or KLayout and an LVS match.
 
 Sensor row of two thresholds
    The CMFB sensors XM11, XM12 and XM13 became standard-Vt units of W = 1 um, while the start-up sensors XMG3 and XMG4 in their row stayed lvt, and the script stopped because a row was one threshold. Each island now has its own threshold, with 0.8 um to an island of the other. XMG3 and XMG4 moved to the ends of the sink rows, next to the outputs they sense, which keeps the outputs' trunks off the lower rows.
@@ -175,6 +175,44 @@ The PPF nodes carry 6.3 fF (d1) and 6.5 fF (d2) more wiring than before, on a co
 
 Output common mode under mismatch at its limit
    With the drawn core the row output_common_mode_mismatch reads 20.9 mV at sample 10 and misses its 20 mV. On the schematic the same ten seeds give 18.1 mV. The nominal error is 4.9 mV on both, and the signed error has a sample sigma of 11.4 mV (extracted) and 12.5 mV (schematic). A normal spread with that mean and sigma puts the worst of ten draws above 20 mV in about two sets of three, on either netlist. The extracted core draws differently because its fingers and dummies are devices of their own, in Magic's order. The row holds no margin with this CMFB, and more sensor and replica area would be the fix, which is not made here.
+
+Full-scale replica for the output common mode under mismatch
+   On commit daf5415, with the first cut of the input loop in place, the same row read 13.2 mV extracted and 16.3 mV on the schematic, with a sigma of 7.6 mV and 10.0 mV, so an unheld set of ten seeds would pass 20 mV about one time in four. We stepped the threshold of one matched group at a time by 2 mV in a closed-loop DC run at tt on the schematic, and weighted each slope by the kit's mismatch coefficients. The sum over the groups was 9.2 mV, against the sampled 7.6 mV and 10.0 mV.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - group
+        - before: units, slope of output common mode (mV/mV), share (mV)
+        - after: units, slope, share (mV)
+      * - replica PMOS XM15, XM16
+        - 4 each, +0.75, 5.1 each
+        - 8 each, +0.67, 3.2 each
+      * - output mirrors XM5, XM6
+        - 8 each, −0.79, 3.8 each
+        - 8 each, −0.70, 3.4 each
+      * - replica sensors XM13
+        - 4, +0.60, 1.4
+        - 8 of L = 1.5, +0.62, 0.8
+      * - replica sinks XM9R
+        - 8, +1.32, 0.9
+        - 16, +0.81, 0.4
+      * - sensors XM11, XM12
+        - 4 each, −0.31, 0.7 each
+        - 4 each of L = 1.5, −0.33, 0.6 each
+      * - sinks XM9, XM10
+        - 8 each, −0.67, 0.5 each
+        - 8 each, −0.42, 0.3 each
+      * - every other group
+        - under 0.15 each
+        - under 0.1 each
+      * - root sum of squares
+        - 9.2
+        - 6.7
+
+   The lvt PMOS units of 0.64 um² in the replica and the output mirrors carry 95 % of the variance. They must stay units of XM3, and more area on d1 and d2 costs main-loop margin, so the replica is now full scale (eight units from each diode node, sixteen sink units, eight sensor units) instead of larger units. The sensors are L = 1.5, which lifts their node from 0.08 V to 0.12 V and lowers the slope of the PMOS groups. The replica drain then sits only 0.06 V below the outputs, so the lift resistors XRL_1 and XRL_2 were removed. Sensors of L = 2 reached a sigma of 4.3 mV, but cost 2.4 dB of THD and a quarter of the tracking of vcm at ss_cold, and were not kept.
+
+   The row reads 10.1 mV extracted and 9.0 mV on the schematic, with a sigma of 6.1 mV and 5.8 mV (``signoff sim signoff/birch_column.toml common_mode --corner tt --samples 10``, with and without ``--schematic``, on the OTA of this change before Rf was raised). The four extra replica gates on d1 and d2 lower the PPF pole and cost about 1.5 degrees of main-loop margin, the replica adds 19 uA of supply current, and the core grows to 79.3 um × 86.7 um (6876 um²).
 
 Comparator
 ----------

@@ -145,7 +145,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - L10
      - Over 10 mismatch samples at tt the output common mode lay between −29.5 mV and +34.2 mV from vcm, and the start-up figure reached 34.6 mV. The nominal rows could not see it.
      - serious
-     - L10_FIX
+     - The replica PMOS units and the output mirrors carried 95 % of the variance. The replica is now full scale (eight PMOS units from each diode node, sixteen sink units, eight sensor units) and the sensors are L = 1.5, which brings the estimated sigma from 9.2 mV to 6.7 mV.
      - Row output_common_mode_mismatch (10 samples at tt, at most 20 mV) on the extracted core, beside the nominal row output_common_mode.
    * - L11
      - The least THD margin lies at ff, 85 C, 1.71 V with res and cap high (−63.9 dBc), not at ss_hot, so the reason given by thd_mismatch was wrong.
