@@ -96,9 +96,9 @@ Results
 
 Each cell gives the schematic figure, the figure with the extracted OTA core, and the model's figure where the model has one. The blocks other than the OTA core are simulated from their schematics with estimated wire loads in both columns.
 
-- Schematic: ``signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit model --schematic --samples 0`` at the four corners, with the calibration samples at tt and the THD samples at ss_hot run separately.
+- Schematic: ``signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit model input_common_mode cm_step --schematic``, which runs each row's corners and samples.
 - Extracted: ``signoff run signoff/birch_column.toml``.
-- Model: the Verilog-A model fitted at the corner on the extracted core. THD comes from the model bench, ``signoff sim signoff/birch_column.toml model --corner C`` at each corner, bandwidth and phase margin from ``make gm-window`` (the runs at the fitted gm_eff), the DC gain is gm_eff · r_out of the fit, and the transimpedance and INL at tt from ``make records-linearity`` (the bench's triangle).
+- Model: the Verilog-A model fitted at the corner on the extracted core. THD comes from the model bench of the signoff run, bandwidth and phase margin from ``make gm-window`` (the runs at the fitted gm_eff), the DC gain is gm_eff · r_out of the fit, and the transimpedance and INL at tt from ``make records-linearity`` (the bench's triangle).
 
 .. list-table::
    :header-rows: 1
@@ -111,76 +111,82 @@ Each cell gives the schematic figure, the figure with the extracted OTA core, an
      - ff_cold
    * - transimpedance (kΩ)
      - 38 to 42 at tt
-     - 40.11 / 40.11 / 40.12
-     - 46.62 / 46.62
-     - 44.24 / 44.24
-     - 33.66 / 33.66
+     - 39.99 / 39.99 / 39.99
+     - 46.45 / 46.45
+     - 44.54 / 44.54
+     - 33.62 / 33.62
    * - transfer INL (% of 0.8 V)
      - ≤ 0.25
-     - 0.103 / 0.103 / 0.103
-     - 0.162 / 0.163
-     - 0.126 / 0.127
-     - 0.066 / 0.067
+     - 0.119 / 0.120 / 0.119
+     - 0.191 / 0.193
+     - 0.139 / 0.140
+     - 0.072 / 0.073
    * - open-loop gain (dB)
      - ≥ 40
+     - 43.9 / 43.9 / 43.9
+     - 43.1 / 43.1 / 43.1
      - 44.0 / 44.0 / 44.0
-     - 43.2 / 43.2 / 43.2
-     - 44.1 / 44.1 / 44.1
      - 44.8 / 44.8 / 44.8
    * - THD, 1 MHz, 16 uA pp (dBc)
      - ≤ −60 (stretch −66)
-     - −78.8 / −78.7 / −77.8
-     - −71.8 / −71.8 / −72.0
-     - −83.5 / −81.9 / −81.8
-     - −86.5 / −86.2 / −84.1
+     - −78.2 / −78.2 / −77.4
+     - −71.6 / −71.7 / −71.0
+     - −81.5 / −80.0 / −77.9
+     - −85.3 / −85.0 / −84.6
    * - THD over 5 mismatch samples, worst (dBc)
      - ≤ −60
      -
-     - −70.3 / −70.8
+     - −69.3 / −69.0
      -
      -
    * - bandwidth (MHz)
      - ≥ 5
-     - 8.61 / 8.89 / 8.90
-     - 6.45 / 6.64 / 6.66
-     - 6.81 / 6.99 / 7.00
-     - 11.80 / 12.22 / 12.23
+     - 7.41 / 7.64 / 7.66
+     - 5.58 / 5.73 / 5.74
+     - 5.98 / 6.12 / 6.13
+     - 10.19 / 10.57 / 10.59
    * - phase margin, main loop (deg)
      - ≥ 55
-     - 66.6 / 63.4 / 63.1
-     - 69.2 / 66.1 / 65.8
-     - 70.8 / 67.4 / 67.2
-     - 63.6 / 60.2 / 59.9
+     - 74.0 / 70.3 / 70.1
+     - 76.2 / 72.7 / 72.4
+     - 76.3 / 72.4 / 72.3
+     - 71.1 / 67.3 / 67.0
    * - phase margin, CMFB loop (deg)
      - ≥ 55
-     - 113.5 / 113.2
-     - 110.8 / 110.5
-     - 111.8 / 111.5
-     - 115.1 / 114.6
+     - 106.7 / 106.6
+     - 106.5 / 106.3
+     - 105.4 / 104.8
+     - 107.4 / 107.3
    * - noise, 1 kHz to 5 MHz (nA rms)
      - ≤ 8 (stretch 6)
-     - 3.05 / 3.05
-     - 3.33 / 3.34
-     - 2.56
-     - 2.72
+     - 4.33 / 4.33
+     - 4.59 / 4.59
+     - 3.55
+     - 3.99
    * - supply current (uA)
      - ≤ 300 at tt
-     - 126.8 / 126.8
-     - 124.0
-     - 123.0
-     - 129.3
+     - 179.3 / 179.3
+     - 175.2
+     - 173.5
+     - 183.4
    * - start-up, output error (mV)
      - ≤ 50
-     - 1.9 / 1.9
-     - 6.5 / 6.5
-     - 5.1 / 5.1
-     - 2.4 / 2.4
+     - 2.5 / 2.5
+     - 1.7 / 1.7
+     - 0.7 / 0.7
+     - 3.1 / 3.1
    * - output common-mode error (mV)
      - ≤ 10 (own row)
-     - 1.7 / 1.7
-     - 6.2 / 6.2
-     - 4.9 / 4.9
-     - 2.2 / 2.2
+     - 2.3 / 2.3
+     - 1.5 / 1.5
+     - 0.5 / 0.5
+     - 3.0 / 3.0
+   * - output common-mode error over 10 mismatch samples, worst (mV)
+     - ≤ 20 at tt (own row)
+     - 7.9 / 11.1
+     -
+     -
+     -
    * - calibration time (us)
      - ≤ 5
      - 4.83 / 4.83
@@ -192,11 +198,102 @@ Each cell gives the schematic figure, the figure with the extracted OTA core, an
      - 10.33 / 10.33 / 10.33
      - 10.27 / 10.27 / 10.27
      - 10.25 / 10.25 / 10.25
-     - 10.41 / 10.41 / 10.41
+     - 10.40 / 10.40 / 10.40
 
-The noise rows are held at tt and ss_hot and the supply row at tt, so the signoff run has no figure elsewhere. The noise at ss_cold and ff_cold comes from the schematic run. The supply current at ss_hot, ss_cold and ff_cold comes from ``signoff sim signoff/birch_column.toml supply`` with the extracted core, after the bench was changed to start the comparator's latch off its saddle (see the design notes).
+The noise rows are held at tt and ss_hot and the supply row at tt, so the signoff run has no figure elsewhere. The noise at ss_cold and ff_cold comes from ``signoff sim signoff/birch_column.toml noise --corner ss_cold,ff_cold --schematic``. The supply current at ss_hot, ss_cold and ff_cold comes from ``signoff sim signoff/birch_column.toml supply`` with the extracted core, after the bench was changed to start the comparator's latch off its saddle (see the design notes).
 
-The model's THD agrees with the transistors' within 0.89 dB at tt, 0.25 dB at ss_hot, 0.12 dB at ss_cold and 2.08 dB at ff_cold (the rows model_thd_agreement at tt and model_thd_corners at every corner, at most 3 dB). The model gives the higher THD except at ss_hot, where it is 0.25 dB below the transistors.
+The model's THD agrees with the transistors' within 0.81 dB at tt, 0.77 dB at ss_hot, 2.05 dB at ss_cold and 0.40 dB at ff_cold on the extracted core (the rows model_thd_agreement at tt and model_thd_corners at every corner, at most 3 dB). The model gives the higher THD at every corner. On the schematic OTA the difference at ss_cold is 3.27 dB, over the 3 dB that the row holds on the extracted core.
+
+Column common-mode current
+--------------------------
+
+Each bitline of a column carries one sign of current, so the column also delivers a common-mode current I_cm = (I(inp) + I(inn))/2. The input common-mode loop supplies it and holds the inputs at vcm from 10 uA drawn out of each input to 5 uA pushed into each. Two degenerated pairs compare the inputs with vcm, a proportional-integral network drives the gate line of one PMOS source, and a 20 uA sink floor and the source meet at a drive node, from which two matched 30 kΩ poly paths feed the inputs. Only the paths' match sets how the current splits.
+
+I_cm must have settled before cal_en rises, because calibration trims the offset at the I_cm of that moment. A change of I_cm after calibration moves the offset by the paths' mismatch times the change.
+
+Each cell gives the figure at 10 uA out / 5 uA in. The step rows start once from zero (a step to 10 uA out and back) and once from 5 uA in (to 5 uA out and back), with the 1 MHz signal running. The figures come from ``signoff run signoff/birch_column.toml`` with the extracted OTA core. At zero I_cm the figures are those of the Results table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - input common-mode error (mV)
+     - ≤ 10
+     - 2.7 / 1.9
+     - 3.5 / 2.0
+     - 3.7 / 0.8
+     - 2.1 / 1.6
+   * - output common-mode error (mV)
+     - ≤ 10
+     - 3.1 / 1.8
+     - 2.4 / 0.8
+     - 1.1 / 0.1
+     - 3.6 / 2.5
+   * - THD, 1 MHz, 16 uA pp (dBc)
+     - ≤ −60
+     - −78.3 / −78.2
+     - −71.8 / −71.6
+     - −80.1 / −79.6
+     - −85.2 / −84.9
+   * - bandwidth (MHz)
+     - ≥ 5
+     - 7.64 / 7.64
+     - 5.73 / 5.73
+     - 6.12 / 6.12
+     - 10.57 / 10.57
+   * - phase margin, main loop (deg)
+     - ≥ 55
+     - 70.3 / 70.3
+     - 72.7 / 72.7
+     - 72.4 / 72.4
+     - 67.3 / 67.3
+   * - phase margin, CMFB loop (deg)
+     - ≥ 55
+     - 106.5 / 106.8
+     - 106.5 / 106.5
+     - 104.7 / 105.0
+     - 107.2 / 107.6
+   * - phase margin, input common-mode loop (deg)
+     - ≥ 55
+     - 71.6 / 81.8
+     - 81.4 / 83.8
+     - 75.3 / 84.4
+     - 69.0 / 79.0
+   * - noise at 10 uA out, 1 kHz to 5 MHz (nA rms)
+     - ≤ 8 at tt and ss_hot
+     - 4.33
+     - 4.59
+     -
+     -
+   * - I_cm step, lowest input (V)
+     - ≥ 0.6
+     - 0.732 / 0.715
+     - 0.704 / 0.683
+     - 0.740 / 0.727
+     - 0.758 / 0.746
+   * - I_cm step, settling to 5 mV (us)
+     - ≤ 2
+     - 1.01 / 1.08
+     - 1.29 / 1.37
+     - 1.16 / 1.23
+     - 0.81 / 0.85
+   * - I_cm step, settled level from vcm (mV)
+     - ≤ 10
+     - 2.7 / 1.9
+     - 3.5 / 2.0
+     - 3.8 / 2.4
+     - 2.1 / 1.6
+   * - offset after calibration at zero, read at the ends, worst of 10 samples (nA)
+     - ≤ 40 at tt
+     - 15.6 / 17.9
+     -
+     -
+     -
 
 Calibration
 -----------
@@ -223,7 +320,7 @@ After reset the trim code is 100000 and the calibration gates hold outp and outn
 
 The trials after the larger trim steps are longer, because a step into bit k's trial moves I_d by 2^k I_u and the inputs settle through Rf into the 2 pF column with a time constant of about 120 ns.
 
-A set bit sinks its units from inn and a cleared bit from inp, and a centring unit sinks from inp during calibration only. In normal operation the trim adds (2 · code − 63) · I_u to I_d. With I_u of 10.33 nA at tt a code step is 20.7 nA of I_d, and the range is ±651 nA, about ±26 mV at the outputs.
+A set bit sinks its units from inn and a cleared bit from inp, and a centring unit sinks from inp during calibration only. In normal operation the trim adds (2 · code − 63) · I_u to I_d. With I_u of 10.33 nA at tt a code step is 20.7 nA of I_d, and the range is ±651 nA, about ±26 mV at the outputs. The input common-mode loop's two 30 kΩ paths bring the OTA's offset voltage to the input through 60 kΩ as well as through Rf, so the offset before calibration reaches 367 nA over the 10 samples at tt, 56 % of the range.
 
 .. list-table::
    :header-rows: 1
@@ -233,12 +330,12 @@ A set bit sinks its units from inn and a cleared bit from inp, and a centring un
      - extracted
      - model
    * - offset before calibration over 10 samples at tt, worst (nA)
-     - 128.4
-     - 84.5
+     - 301.4
+     - 366.8
      -
    * - offset after calibration over 10 samples at tt, worst (nA)
-     - 15.5
-     - 11.4
+     - 16.0
+     - 17.2
      -
    * - offset after calibration over 200 offsets of 39.2 nA sigma, worst / mean (nA)
      -
@@ -293,7 +390,7 @@ Model
      - ss_hot
      - ss_cold
      - ff_cold
-   * - gm_eff (uS), row window 200 to 1790
+   * - gm_eff (uS), row window 300 to 1790
      - 638.5
      - 548.9
      - 735.1
@@ -343,7 +440,7 @@ sar_cal passes a reset test in Icarus with no unknown output, 25 cases of its ow
 Layout
 ------
 
-The OTA core measures 75.1 um × 86.8 um (6515 um²). The input pair is a cross-coupled quad with dummies on its own diffusion, the sensors and sinks are two rows each, mirrored about the centre line, and the PPF diodes and cross-coupled devices are interdigitated about one centroid with the output mirrors. Every matched net is drawn as the mirror image of its partner, and guard rings close the NMOS rows and the n-well. Magic extracts 41.9 fF on d1, 41.7 fF on d2, 30.3 fF on oa_p and 30.0 fF on oa_n. ``signoff run signoff/ota.toml`` finds no DRC error in Magic or KLayout and an LVS match.
+The OTA core measures 79.3 um × 86.7 um (6876 um²). The input pair is a cross-coupled quad with dummies on its own diffusion, the sensors and sinks are two rows each, mirrored about the centre line, and the PPF diodes and cross-coupled devices are interdigitated about one centroid with the output mirrors. Every matched net is drawn as the mirror image of its partner, and guard rings close the NMOS rows and the n-well. Magic extracts 47.0 fF on d1, 46.8 fF on d2, 33.0 fF on oa_p and 32.7 fF on oa_n. ``signoff run signoff/ota.toml`` finds no DRC error in Magic or KLayout and an LVS match.
 
 .. image:: ota_layout.png
 

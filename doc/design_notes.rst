@@ -214,6 +214,184 @@ Full-scale replica for the output common mode under mismatch
 
    The row reads 10.1 mV extracted and 9.0 mV on the schematic, with a sigma of 6.1 mV and 5.8 mV (``signoff sim signoff/birch_column.toml common_mode --corner tt --samples 10``, with and without ``--schematic``, on the OTA of this change before Rf was raised). The four extra replica gates on d1 and d2 lower the PPF pole and cost about 1.5 degrees of main-loop margin, the replica adds 19 uA of supply current, and the core grows to 79.3 um × 86.7 um (6876 um²).
 
+Input common-mode loop
+----------------------
+
+A column carries one sign of current on each bitline, so it also delivers a common-mode current I_cm = (I(inp) + I(inn))/2. The leaf icmfb gives that current a path other than Rf and holds the inputs at vcm over 10 uA drawn out of each input to 5 uA pushed into each. I_cm must have settled before cal_en rises, because the calibration reads the offset at the I_cm of that moment.
+
+- Two degenerated NMOS pairs compare inp and inn with vcm. Their vcm-side drains share one PMOS diode, and its mirror drives the gate line g, so the line follows the input common mode and the difference cancels.
+- Rz (120 kΩ) and Ci (1.6 pF MIM to vdd) make the loop proportional-integral, with its zero near 0.8 MHz at the inputs' common-mode pole. The gate line carries about 0.15 pF (read from the operating point at ss_hot with 10 uA out), so its pole with Rz lies near 8 MHz.
+- A copy of the source (one twelfth of its width) races a 0.2 uA sink. Once the source falls below about 3 uA, under the floor of the range, the copy loses, and XCH holds the gate line there, so the loop does not wind up while more current is pushed in than the range allows. With 15 uA pushed into each input the line stops between 1.34 V and 1.48 V over the four corners and the crossings.
+- One PMOS source (two units of W = 12 um, L = 1 um over 2 kΩ) and a 20 uA sink floor meet at a drive node. Two matched res_high_po paths of 30 kΩ (four segments of W = 5.73 um, L = 135 um, 3090 um² a path) carry the difference into the inputs. The source runs from 10 uA to 40 uA over the range.
+
+The drive node sits at vcm + I_cm · R, from 0.74 V with 5 uA pushed in to 1.28 V with 10 uA out at ss_hot (operating point of the input_common_mode bench). The 2 kΩ of degeneration drops 0.1 V at the top of the range, which leaves the source 0.33 V across it against a saturation voltage of 0.25 V.
+
+Results at the ends of the range
+   Each cell gives the figure at 10 uA out / 5 uA in, from ``signoff run signoff/birch_column.toml`` on the present circuit with the extracted OTA core. The step rows start once from zero and once from 5 uA in.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - limit
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - input common-mode error (mV)
+        - ≤ 10
+        - 2.7 / 1.9
+        - 3.5 / 2.0
+        - 3.7 / 0.8
+        - 2.1 / 1.6
+      * - output common-mode error (mV)
+        - ≤ 10
+        - 3.1 / 1.8
+        - 2.4 / 0.8
+        - 1.1 / 0.1
+        - 3.6 / 2.5
+      * - THD, 1 MHz, 16 uA pp (dBc)
+        - ≤ −60
+        - −78.3 / −78.2
+        - −71.8 / −71.6
+        - −80.1 / −79.6
+        - −85.2 / −84.9
+      * - bandwidth (MHz)
+        - ≥ 5
+        - 7.64 / 7.64
+        - 5.73 / 5.73
+        - 6.12 / 6.12
+        - 10.57 / 10.57
+      * - phase margin, main loop (deg)
+        - ≥ 55
+        - 70.3 / 70.3
+        - 72.7 / 72.7
+        - 72.4 / 72.4
+        - 67.3 / 67.3
+      * - phase margin, CMFB loop (deg)
+        - ≥ 55
+        - 106.5 / 106.8
+        - 106.5 / 106.5
+        - 104.7 / 105.0
+        - 107.2 / 107.6
+      * - phase margin, input common-mode loop (deg)
+        - ≥ 55
+        - 71.6 / 81.8
+        - 81.4 / 83.8
+        - 75.3 / 84.4
+        - 69.0 / 79.0
+      * - noise at 10 uA out, 1 kHz to 5 MHz (nA rms)
+        - ≤ 8 at tt and ss_hot
+        - 4.33
+        - 4.59
+        -
+        -
+      * - I_cm step, lowest input (V)
+        - ≥ 0.6
+        - 0.732 / 0.715
+        - 0.704 / 0.683
+        - 0.740 / 0.727
+        - 0.758 / 0.746
+      * - I_cm step, settling to 5 mV (us)
+        - ≤ 2
+        - 1.01 / 1.08
+        - 1.29 / 1.37
+        - 1.16 / 1.23
+        - 0.81 / 0.85
+      * - I_cm step, settled level from vcm (mV)
+        - ≤ 10
+        - 2.7 / 1.9
+        - 3.5 / 2.0
+        - 3.8 / 2.4
+        - 2.1 / 1.6
+      * - offset after calibration at zero, read at the ends, worst of 10 samples (nA)
+        - ≤ 40 at tt
+        - 15.6 / 17.9
+        -
+        -
+        -
+
+Choice of the current paths
+   A change of I_cm after calibration turns the mismatch of the two paths into a differential current, I_cm · ΔI/I. The calibrated-offset row needs about 0.16 % between the paths. We measured both candidates at the block level with ``signoff sim benches/path_match.toml path_match --corner tt --samples 10`` (schematic, 10 samples).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - path
+        - area a path
+        - σ of ΔI/I over 10 samples
+        - load on the gate line
+      * - two res_high_po paths of 20 kΩ from one driven node (4 × W = 5.73 um, L = 90 um)
+        - 2060 um²
+        - 0.094 %
+        - none
+      * - two cascoded PMOS sources (4 × W = 10 um, L = 12 um, cascode W = 10 um, L = 1 um) at 20 uA
+        - 480 um²
+        - 0.174 %
+        - 5.6 pF, a pole near 0.24 MHz with Rz
+
+   The sources need a buffer on the gate line, and the buffer's headroom and pole come on top. The resistors need no buffer, but they put 2R between the inputs, which raises the noise gain and refers the OTA's offset voltage to the input as V_os (1/(2R) + 1/(2 Rf)). We chose the resistors, with the costs measured in the table below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - current paths
+        - offset after calibration, worst of 10 at 10 uA out / 5 uA in (nA)
+        - offset before calibration, largest of 10 (nA)
+        - bandwidth, tt / ss_hot (MHz)
+        - noise at 10 uA out, tt / ss_hot (nA rms)
+        - PM main, tt (deg)
+      * - separate degenerated sources (commit daf5415)
+        - 72.5 / 71.4
+        - 428
+        - 8.93 / 6.67
+        - 6.40 / 6.70
+        - 62.7
+      * - resistor paths of 40 kΩ, 4 kΩ degeneration
+        - 18.8 / 13.9
+        - 320
+        - 8.19 / 6.15
+        - not run
+        - 68.8
+      * - resistor paths of 20 kΩ, 4 kΩ degeneration
+        - 27.2 / 21.0
+        - 474
+        - 7.59 / 5.73
+        - 5.02 / 5.27
+        - 75.2
+      * - resistor paths of 30 kΩ, 2 kΩ degeneration (built)
+        - 14.7 / 20.6
+        - 372
+        - 7.99 / 6.01
+        - 4.39 / 4.65
+        - 70.9
+
+   The figures come from ``signoff sim signoff/birch_column.toml BENCH`` on the drawn core with the other blocks from their schematics: calibration with ``--corner tt --samples 10 --at read_icm_ua=10`` and ``=-5``, bandwidth, noise and stability with ``--corner tt,ss_hot --at icm_ua=10``. Every row has the OTA core of commit daf5415. The degenerated sources were the first cut, on that commit. The other rows are working copies with only the path resistors and the degeneration changed, and the last row's icmfb is the one built here (commit 7cddddb).
+
+Separate sources did not match
+   The first cut gave each input its own PMOS source (W = 12 um, L = 1 um over 8 kΩ) and its own 10 uA sink from the bias line. Read with 10 uA drawn out after a calibration at zero, the offset reached 72.5 nA, with 3 of 10 samples over 40 nA, and 71.4 nA with 4 over at 5 uA pushed in. A threshold mismatch δV_t moves each source's current by gm δV_t/(1 + gm R_s), and gm R_s was only 1 to 2, because the sources had no headroom for more degeneration at ss_cold. The sinks' own mismatch added to it. One driven node with matched resistors removes both, because the split no longer depends on any transistor.
+
+Source in triode with 40 kΩ paths
+   With 40 kΩ paths the drive node rose to 1.39 V at ss_hot with 10 uA out, and the source, below 0.2 V of degeneration, was left with 0.11 V across it against a saturation voltage of 0.33 V. The loop's DC gain fell from 42 dB to 22 dB at ss_hot and its crossover from 1.2 MHz to 0.1 MHz. The paths dropped to 20 kΩ first. That cost 0.4 MHz of bandwidth at ss_hot and lifted the offset before calibration to 474 nA, against 661 nA of trim range at tt. The built circuit uses 30 kΩ paths with 2 kΩ of degeneration, which keeps the source in saturation and brings the degeneration to 0.1 V.
+
+Positive feedback found a balance
+   A sense pair wired with inp and vcm swapped feeds back positively, and .op still lands on the unstable balance with the inputs at vcm, so the DC bench read 0.4 mV of error. The stability bench now reads the loop phase at 1 kHz, and a loop that starts near 180 degrees has its margin printed 360 degrees down (−95 degrees for that slip). The cm_step bench also prints the settled level after each edge, where the same slip sits 322 mV and 539 mV above vcm. The planted fault icmfb_sense_swapped keeps this slip.
+
+Sense mirror in triode at ff, 85 C, 1.71 V
+   At the crossings of benches/crossings.toml the input common mode sat 11.8 mV from vcm with no column current at ff_hot_lv, and 26.1 mV with 5 uA pushed in at ff_hot_lv_rc_high. The sense mirror XLX, XLG (W = 1 um, L = 4 um) ran at a saturation voltage of 0.49 V, and with the gate line at 1.28 V it had 0.43 V across it, so its output conductance took most of the amplifier's gain. Both are now W = 4 um, L = 4 um, at about 0.25 V. The error is at most 4.8 mV over the four corners and the six crossings at 0, 10 uA out and 5 uA in (``signoff sim benches/crossings.toml input_common_mode --corner C --at icm_ua=0,10,-5,-15 --samples 0`` for every corner and crossing), where the same error had been between 2.6 mV and 8.3 mV at the four corners before. The x node's pole moved down to about 10 MHz, and the loop keeps at least 68.5 degrees (same runs of the stability bench).
+
+Clamp to vcm
+   The first clamp held the gate line a regular-Vt threshold above vcm, a level that follows the clamp device and not the source that it guards. The clamp now compares a copy of the source's current with a sink, so it engages at the same source current at every corner. Inside the range the change moved no figure of the input_common_mode bench at ff_hot_lv or ff_hot_lv_rc_high.
+
+Transimpedance 5 % low with the resistor paths
+   With the 30 kΩ paths in place R_t fell from 40.11 kΩ to 37.87 kΩ at tt and missed its 38 kΩ. The feedthrough term of the OTA, 1/gm_eff, is multiplied by the noise gain 1 + Rf/R_path, which the paths raised from about 1 to 2.4, so it took about 4 kΩ in place of 1.6 kΩ. Rf is now 135 squares (about 44 kΩ), and R_t is 39.99 kΩ at tt (``signoff sim signoff/birch_column.toml transfer --corner tt``, on a working copy with the drawn core before the CMFB resizing). The transfer linearity at ss_hot rose from 0.163 % to 0.192 % of 0.8 V on the same runs.
+
+Open-loop benches lost their ports
+   The input loop added the ports icm_p and icm_n to column_open, and the open_loop bench and the model's loop-gain deck (``model/loop_gain.sp``) still used the old port list, so the open_loop_gain row had no value. Both now tie the sense of the input loop to the inputs.
+
+Start-up guard no longer needed in the column
+   The fault dead_start_up_guard ties the guard's pull-downs off, and the start_up row failed with it (900 mV) while the inputs had no path but Rf. The input loop's source now pulls the inputs up during the supply ramp, and the same fault leaves start_up at 2.9 mV and late_bias_start_up at 2.9 mV. The guard stays, because the OTA must leave the all-zero state on its own whenever the input loop cannot act, for example when its current is out of range. The bench ota_power_up in signoff/ota.toml ramps the OTA alone, closed through Rf and Cf with no other path at its inputs, and the row ota_start_up holds its output error to 50 mV. With the fault the four corners read 858 mV to 874 mV, against 0.7 mV to 4.0 mV without it (``signoff sim signoff/ota.toml ota_power_up --corner tt,ss_hot,ss_cold,ff_cold``, extracted core).
+
 Comparator
 ----------
 
@@ -259,14 +437,15 @@ Reset from time zero
 Model
 -----
 
-The Verilog-A model (``model/birch_column.va``) replaces the OTA and the trim DAC in a copy of the top (``model/birch_column.spice``), so it drives the kit's Rf, Cf, gates and comparator exactly as the transistors do. The OTA is a transconductor. A cubic input stage drives the PPF node, whose conductance is gm_diode (1 − α) + g_node, and the outputs carry gm_eff (1 − k_od v_od²) times that node with r_out, a cubic term of the output conductance and c_out. ``model/extract.py`` fits it at the corner of each run from block runs of the same netlist:
+The Verilog-A model (``model/birch_column.va``) replaces the OTA and the trim DAC in a copy of the top (``model/birch_column.spice``), so it drives the kit's Rf, Cf, gates and comparator exactly as the transistors do. The copy keeps the input common-mode loop's two poly paths between the inputs and leaves out its control, which acts on the common mode only. The drive node floats there, so the DAC's common-mode current flows through Rf and the model's input common mode sits about 20 mV below the transistors'. The OTA is a transconductor. A cubic input stage drives the PPF node, whose conductance is gm_diode (1 − α) + g_node, and the outputs carry gm_eff (1 − k_od v_od² − k4_od v_od⁴) times that node with r_out, terms of the output conductance in v_od² and v_od⁴, a fall of that conductance with the square of the diode-node swing (k_in), and c_out. The output common mode is a block of its own: a conductance g_cm to its level, an offset, and a fall k_cm v_od² + k4_cm v_od⁴, with the output conductance and gm_eff following the common mode (k_out_cm, k_gm_cm). Every swing term is held at its value at the edge of its fitted range, so calibration's large swings cannot turn the output conductance negative. ``model/extract.py`` fits it at the corner of each run from block runs of the same netlist:
 
 - a DC sweep of the input with the outputs held at vcm, for gm_eff, the offset and the input cubic over ±20 mV,
-- a DC sweep of the output with the inputs at vcm, for r_out and its cubic term,
-- a grid of input (±30 mV) and output (±0.4 V in 17 levels) holds, for k_od from the slope at each output level,
-- AC of the input, output and diode-node admittances, the gm of the PPF devices found by their connections, and the DAC unit bench.
+- a DC sweep of the output with the inputs at vcm, for r_out and its terms in v_od² and v_od⁴,
+- a grid of input (±30 mV) and output (±0.4 V in 17 levels) holds, for k_od and k4_od from the slope at each output level and k_in from the square term,
+- an output sweep with the common-mode hold released, for the common mode's offset and fall, and sweeps with the common mode held at nine levels within ±40 mV, for k_out_cm and k_gm_cm,
+- AC of the input, output and diode-node admittances, a current into the outputs' common node at 1 MHz for g_cm, the gm of the PPF devices found by their connections, and the DAC unit bench.
 
-The fit range of ±20 mV is just over the OTA input's largest peak in the THD bench, 19.0 mV at ss_hot (15.7 mV at tt, 14.2 mV at ss_cold, 12.3 mV at ff_cold, read on the model in the THD deck of the runs below with a measure of v(inp) − v(inn) added). The figures below come from ``signoff sim signoff/birch_column.toml model --corner C`` for C in tt, ss_hot, ss_cold and ff_cold, with the drawn OTA core (signoff's default, its extracted netlist) and the other blocks from their schematics. The bandwidth and margin of the model come from ``make gm-window`` (the runs at the fitted gm_eff).
+The fit range of ±20 mV is just over the OTA input's largest peak in the THD bench, which was 19.0 mV at ss_hot before the input loop's resistor paths. With the paths the transistors' peak is 14.7 mV at tt and 13.5 mV at ss_cold (read in the transistors' THD deck of the model bench with a measure of v(inp) − v(inn) added, before Rf was raised to 44 kΩ), so the range still covers it. The figures below come from the model bench of ``signoff run signoff/birch_column.toml``, with the drawn OTA core (its extracted netlist) and the other blocks from their schematics. The bandwidth and margin of the model come from ``make gm-window`` (the runs at the fitted gm_eff), and those of the transistors from the same signoff run.
 
 .. list-table::
    :header-rows: 1
@@ -278,71 +457,96 @@ The fit range of ±20 mV is just over the OTA input's largest peak in the THD be
      - ff_cold
    * - gm_eff (uS)
      - 638.5
-     - 548.9
-     - 735.1
+     - 548.8
+     - 735.0
      - 788.0
-   * - cubic term k3 (1/V²), over ±20 mV
-     - −11.28
-     - −9.61
-     - −10.18
-     - −13.90
-   * - fall with the output swing k_od (1/V²)
-     - 0.0117
-     - 0.0243
-     - 0.0131
-     - 0.0060
+   * - input cubic k3 (1/V²), over ±20 mV
+     - −11.25
+     - −9.58
+     - −10.16
+     - −13.86
+   * - k_od (1/V²), k4_od (1/V⁴)
+     - 0.0101, 0.0099
+     - 0.0202, 0.0273
+     - 0.0111, 0.0127
+     - 0.0054, 0.0038
+   * - k_in (1/V²)
+     - 11.8
+     - −2.0
+     - 23.8
+     - 26.9
    * - α = gm7/gm3
      - 0.600
      - 0.600
      - 0.600
      - 0.600
    * - PPF pole (MHz)
-     - 62.8
-     - 57.2
-     - 74.2
-     - 71.0
+     - 51.8
+     - 47.2
+     - 61.3
+     - 58.4
    * - r_out (kΩ)
-     - 248.2
-     - 263.7
-     - 218.1
-     - 221.6
-   * - output cubic (1/V²)
-     - 0.064
-     - 0.146
-     - 0.068
-     - 0.025
+     - 245.6
+     - 261.0
+     - 215.6
+     - 219.3
+   * - output terms k3_out (1/V²), k5_out (1/V⁴)
+     - 0.061, 0.182
+     - 0.115, 0.250
+     - 0.149, 0.358
+     - 0.042, 0.211
    * - c_out, c_in (fF)
-     - 81.4, 287.0
-     - 81.8, 287.1
-     - 81.9, 291.0
-     - 80.9, 288.3
+     - 121.5, 293.1
+     - 121.2, 293.0
+     - 121.7, 297.1
+     - 121.9, 294.5
+   * - g_cm (uS per output)
+     - 56.4
+     - 52.7
+     - 83.2
+     - 63.0
+   * - common-mode offset (mV)
+     - −3.38
+     - −2.01
+     - −0.52
+     - −4.45
+   * - k_cm (1/V), k4_cm (1/V³)
+     - −0.0050, 0.261
+     - −0.0191, 0.217
+     - 0.0436, 1.167
+     - 0.0054, 0.437
+   * - k_out_cm, k_gm_cm (1/V)
+     - 0.720, −0.106
+     - 0.855, −0.114
+     - 1.066, −0.126
+     - 0.711, −0.107
    * - I_u (nA)
      - 10.33
      - 10.27
      - 10.25
-     - 10.41
+     - 10.40
    * - THD, transistors / model (dBc)
-     - −78.74 / −77.85
-     - −71.79 / −72.04
-     - −81.88 / −81.76
-     - −86.22 / −84.14
+     - −78.22 / −77.41
+     - −71.74 / −70.97
+     - −79.96 / −77.91
+     - −85.05 / −84.65
    * - THD difference (dB), at most 3
-     - 0.89
-     - 0.25
-     - 0.12
-     - 2.08
+     - 0.81
+     - 0.77
+     - 2.05
+     - 0.40
    * - bandwidth, transistors / model (MHz)
-     - 8.89 / 8.90
-     - 6.64 / 6.66
-     - 6.99 / 7.00
-     - 12.22 / 12.23
+     - 7.64 / 7.66
+     - 5.73 / 5.74
+     - 6.12 / 6.13
+     - 10.57 / 10.59
    * - main-loop margin, transistors / model (deg)
-     - 63.4 / 63.1
-     - 66.1 / 65.8
-     - 67.4 / 67.2
-     - 60.2 / 59.9
+     - 70.3 / 70.1
+     - 72.7 / 72.4
+     - 72.4 / 72.3
+     - 67.3 / 67.0
 
-The row model_thd_corners holds the THD difference to 3 dB at every corner, beside the locked row model_thd_agreement at tt. The model gives the higher THD at tt, ss_cold and ff_cold, and 0.25 dB less than the transistors at ss_hot. The widest difference is at ff_cold, where the transistors carry 2.1 dB less HD3 than the model. The fit range is not the cause there, because a cubic fitted over the 12.3 mV peak of that corner gives −84.46 dBc in place of −84.14 dBc.
+The row model_thd_corners holds the THD difference to 3 dB at every corner, beside the locked row model_thd_agreement at tt. The model gives the higher THD at every corner. The widest difference is at ss_cold, 2.05 dB, where the output terms largely cancel against the run gates' own distortion (see Where the third harmonic comes from). On the schematic OTA the same bench reads 3.27 dB at ss_cold, over the 3 dB that the row holds on the extracted core (``signoff sim signoff/birch_column.toml model --schematic``, in the schematic runs of the datasheet). We did not make a further attempt there.
 
 α is exactly 0.600 at every corner, because at zero input the diode and cross-coupled units share their gate, source and drain voltages, so their gm ratio is their count ratio. Only mismatch and a slip in the unit count move it.
 
@@ -350,12 +554,17 @@ Diode-node pole above the loop's
    The diode node alone (G_d 63.8 uS, C_d 141.5 fF) puts the PPF pole at 71.7 MHz, but the phase of gm_eff falls as if the pole were at 63 MHz, because the output mirrors add their own delay. The model's node capacitance is therefore fitted to gm_eff's phase from 3 MHz to 30 MHz. With it the model's loop gives 63.1 degrees and 8.89 MHz at tt, where the transistors give 63.4 degrees and 8.89 MHz.
 
 Where the third harmonic comes from
-   In the model's THD deck of the tt run above, with one term of the fitted card set to zero, the THD is −83.8 dBc without the input cubic, −80.5 dBc without k_od and −79.3 dBc without the output cubic, against −77.85 dBc with all three. The input stage sets HD3, the fall of gm_eff with the output swing adds about 2.7 dB and the output conductance about 1.4 dB. All three terms stay in the model.
+   In the model's THD deck at tt, on the OTA before the full-scale CMFB replica, with one group of the fitted card set to zero, the THD is −84.84 dBc without the input cubic, −80.53 dBc without k_od and k4_od, −79.62 dBc without the output-conductance terms, −76.99 dBc without k_in, −77.47 dBc without k_out_cm and k_gm_cm, and −77.24 dBc without the common-mode fall, against −77.79 dBc with everything. The input stage sets HD3, and the output terms add to it or take from it by up to 2 dB. At ss_cold the terms largely cancel against the run gates' own distortion, and single groups move the THD by 1.5 dB to 4.7 dB.
 
 Model THD 5.4 dB low at ss_hot
    The first fit gave −77.2 dBc at ss_hot against −71.8 dBc on the transistors, while tt, ss_cold and ff_cold were within 1.5 dB. The gap was all HD3. The fit was separable, with gm_eff read only with the outputs held at vcm, so its fall with the output swing was missing. That fall is small (0.39 % at 0.4 V at ss_hot, k_od = 0.0243/V²), but at the bench's 0.37 V output peak it is as large as the input cubic's k3 v² at the 19 mV input peak, and the two add. The cubic was also fitted over ±30 mV, where a fifth-order part makes k3 about 7 % larger than over the bench's swing.
 
-   The model now carries gm_eff (1 − k_od v_od²), with k_od fitted from a grid of input and output holds, and the cubic is fitted over ±20 mV. In the model's THD deck of the ss_hot run above, k_od with the old ±30 mV cubic gives −71.83 dBc, and the ±20 mV cubic moves it to −72.04 dBc, so k_od closes the gap. The model's common mode stays ideal, so the transistors' 1.13 mV common-mode ripple at 2 MHz is not needed to explain it.
+   The model now carries gm_eff (1 − k_od v_od²), with k_od fitted from a grid of input and output holds, and the cubic is fitted over ±20 mV. In the model's THD deck of the ss_hot run above, k_od with the old ±30 mV cubic gives −71.83 dBc, and the ±20 mV cubic moves it to −72.04 dBc, so k_od closes the gap. The model's common mode was still ideal then, and the transistors' 1.13 mV common-mode ripple at 2 MHz was not needed to explain that gap.
+
+Model THD high at ss_cold and ff_cold after the CMFB change
+   With the standard-Vt sensors and the half-scale replica, the model's THD moved 4.2 dB above the transistors' at ss_cold and 3.5 dB at ff_cold. The block runs held both outputs at vcm. There the CMFB answers the square of the output swing with its sinks, and 2.6 uA of common-mode current at ±0.4 V flowed into the holds, which put the sinks' response into the differential fits. At ss_cold the output cubic read 0.173/V² with the outputs held and 0.045/V² with the common mode left to the CMFB, and k_od changed sign. In the closed loop the common mode moves instead (7.3 mV at 2 MHz in the transistors' THD deck), while the model held it with a fixed 1 mS, against the OTA's 67 uS per output. The input cubic, c_in, c_out (flat from 100 kHz to 10 MHz) and the PPF pole were not the cause.
+
+   The differential fits stay at vcm, and the model now has the output common mode as a block of its own, fitted with the common mode free (see the list above). A quadratic fall over ±0.4 V overstated the 2 MHz common-mode ripple by 20 % at a 0.34 V swing and by a factor of two at the 0.26 V swing of ff_cold, so the output terms carry fourth and fifth orders. Played the transistors' closed-loop terminal voltages, the model block's third-harmonic current was 8.7 nA off the transistors' with the old card and is 1.4 nA off now, at ss_cold. On that OTA the THD differences went from 2.04, 0.92, 4.23 and 3.51 dB to 0.53, 0.51, 0.13 and 0.39 dB at tt, ss_hot, ss_cold and ff_cold (``signoff sim signoff/birch_column.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0``, extracted core).
 
 Electrical alpha below the window
    α from the diode node's differential and common-mode conductances is (G_c − G_d)/(G_c + G_d) = 0.559 at tt, because the output conductance on the node (8.6 uS) adds to both. The fitted α is the ratio of the devices' gm, as the loads were sized, and g_node is kept as a parameter of its own.
@@ -653,7 +862,7 @@ The runs below were made before the input common-mode loop took its resistor pat
    With the earlier 44-cycle schedule the ±325 nA cases at tt and ss_hot ended at codes 48 and 15, which left 16.0 nA and 14.3 nA. The logic bench traced this to the input settling after the bit-4 step (see Logic bench above).
 
 ``make gm-window``
-   The model fitted at each corner, with gm_eff scaled from 0.1 to 4 times its fitted value and every other parameter kept, runs the bandwidth bench and a differential loop-gain bench (``model/loop_gain.sp`` on the generated ``model/column_open.spice``). The window is where the bandwidth is at least 5 MHz and the main-loop margin at least 55 degrees. The row model_transconductance takes the narrowest window, rounded inwards to 200 uS to 1790 uS.
+   The model fitted at each corner, with gm_eff scaled from 0.1 to 4 times its fitted value and every other parameter kept, runs the bandwidth bench and a differential loop-gain bench (``model/loop_gain.sp`` on the generated ``model/column_open.spice``). The window is where the bandwidth is at least 5 MHz and the main-loop margin at least 55 degrees. The row model_transconductance takes the narrowest window, rounded inwards at its lower end to 300 uS, and keeps 1790 uS at its upper end, inside the window. The figures below are from ``make gm-window`` on the present circuit, with the model fitted with its output common-mode block. Before this landing's changes the window was 197 uS to 1796 uS (ss_hot). The input loop's resistor paths lower the loop gain, so 5 MHz now needs more gm_eff.
 
    .. list-table::
       :header-rows: 1
@@ -664,20 +873,20 @@ The runs below were made before the input common-mode loop took its resistor pat
         - 55 degrees reached at (uS)
       * - tt
         - 638.5
-        - 145.8
-        - 1989
+        - 186.5
+        - 2104
       * - ss_hot
-        - 548.9
-        - 196.9
-        - 1796
+        - 548.8
+        - 294.6
+        - 1871
       * - ss_cold
-        - 735.1
-        - 187.0
-        - 2241
+        - 735.0
+        - 272.5
+        - 2257
       * - ff_cold
         - 788.0
-        - 117.0
-        - 2106
+        - 135.1
+        - 2313
 
    The margin moves little with gm_eff, because the crossover and the Rf·Cf zero move together. It falls below 55 degrees only when the crossover nears the PPF pole.
 
@@ -782,7 +991,7 @@ Each target writes its output and wall time to ``build/records_*.txt``, and the 
 ``make records-calibration``
    The offsets come from a normal distribution whose sigma is 39.18 nA, the sample sigma of offset_before_signed_na over the 10 mismatch samples of the calibration bench at tt with the drawn core (−37.7 nA to +84.5 nA). The target runs those samples first, and setting OFFSET_SIGMA_NA skips them. Note that ten samples give the sigma only to about ±24 %. 200 offsets are drawn with seed 1 (−106.2 nA to +112.5 nA), and each is calibrated by ``benches/calibration.sp`` on the model in its own ngspice run, two at a time, with the deck's ``offset_na`` as the DC column current.
 
-   The ideal code for an offset I of I_d is the code c from 0 to 63 with the smallest |I + (2c − 63) I_u|, which follows the trim polarity in model/birch_column.va (a set bit sinks its units from inn). We checked the sign by hand on the first draw. An offset of 13.54 nA leaves 3.21 nA at code 31, against 17.45 nA at code 30 and 23.87 nA at code 32, and the run ended at code 31 with 3.209 nA. Every run that ended at its ideal code left the residual that the rule gives, within 0.5 pA.
+   The ideal code for an offset I of I_d is the code c from 0 to 63 with the smallest magnitude of I + (2c − 63) I_u, which follows the trim polarity in model/birch_column.va (a set bit sinks its units from inn). We checked the sign by hand on the first draw. An offset of 13.54 nA leaves 3.21 nA at code 31, against 17.45 nA at code 30 and 23.87 nA at code 32, and the run ended at code 31 with 3.209 nA. Every run that ended at its ideal code left the residual that the rule gives, within 0.5 pA.
 
    The run below is with the 48-cycle schedule (``make records-calibration OFFSET_SIGMA_NA=39.1753``, 423 s).
 

@@ -115,7 +115,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - F2
      - thd_error_db cannot catch a circuit fault, because the model is fitted to the faulty circuit in the same run.
      - serious
-     - The fitted figures have rows of their own: ppf_ratio (α from 0.55 to 0.65), model_unit_current (I_u within 5 % of its typical 10.33 nA) and model_transconductance (gm_eff inside the 200 uS to 1790 uS window in which the model keeps 5 MHz of bandwidth and 55 degrees of margin at every corner). The fault dac_reference_short builds the DAC reference with 90 units and must fail model_unit_current.
+     - The fitted figures have rows of their own: ppf_ratio (α from 0.55 to 0.65), model_unit_current (I_u within 5 % of its typical 10.33 nA) and model_transconductance (gm_eff inside the 300 uS to 1790 uS window in which the model keeps 5 MHz of bandwidth and 55 degrees of margin at every corner). The fault dac_reference_short builds the DAC reference with 90 units and must fail model_unit_current.
      - Rows ppf_ratio, model_unit_current and model_transconductance at every corner, the fault dac_reference_short, and ``make gm-window``.
    * - F3
      - A copy whose bench current arrives 20 us late would fail the locked start-up figure at its 20 us reading.

@@ -41,53 +41,76 @@ The analog top (`cells/birch_column.spice`) takes `cal`, `equalize`, `strobe` an
 
 ## Results
 
-The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives these results with the Verilog-A model's figures beside them, the calibration, the PPF gain enhancement and the plots. Each cell here gives the schematic figure, then the figure with the extracted OTA core. The schematic figures come from `signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit model --schematic`, and the extracted ones from `signoff run signoff/birch_column.toml`, both on the committed circuit with estimated wire loads between blocks, 1 pF on each output and the 2 pF column model. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, −40 C, res and cap high) and ff_cold (1.89 V, −40 C, res and cap low).
+The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives these results with the Verilog-A model's figures beside them, the calibration, the PPF gain enhancement and the plots. Each cell here gives the schematic figure, then the figure with the extracted OTA core. The schematic figures come from `signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit model input_common_mode cm_step --schematic`, and the extracted ones from `signoff run signoff/birch_column.toml`, both on the committed circuit with estimated wire loads between blocks, 1 pF on each output and the 2 pF column model. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, −40 C, res and cap high) and ff_cold (1.89 V, −40 C, res and cap low).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| transimpedance (kΩ) | 38 to 42 at tt | 40.11 / 40.11 | | | |
-| transfer linearity (% of 0.8 V) | ≤ 0.25 | 0.103 / 0.103 | 0.162 / 0.163 | 0.126 / 0.127 | 0.066 / 0.067 |
-| open-loop gain (dB) | ≥ 40 | 44.0 / 44.0 | 43.2 / 43.2 | 44.1 / 44.1 | 44.8 / 44.8 |
-| THD, 1 MHz, 16 uA pp (dBc) | ≤ −60 (stretch −66) | −78.8 / −78.7 | −71.8 / −71.8 | −83.5 / −81.9 | −86.5 / −86.2 |
-| THD over 5 mismatch samples (dBc) | ≤ −60 | | −70.3 / −70.8 (worst) | | |
-| bandwidth (MHz) | ≥ 5 | 8.61 / 8.89 | 6.45 / 6.64 | 6.81 / 6.99 | 11.80 / 12.22 |
-| phase margin, main loop (deg) | ≥ 55 | 66.6 / 63.4 | 69.2 / 66.1 | 70.8 / 67.4 | 63.6 / 60.2 |
-| phase margin, CMFB loop (deg) | ≥ 55 | 113.5 / 113.2 | 110.8 / 110.5 | 111.8 / 111.5 | 115.1 / 114.6 |
-| offset after calibration, 10 samples (nA) | ≤ 40 at tt | 15.5 / 11.4 (worst) | | | |
-| offset before calibration, 10 samples (nA) | reported | 128.4 / 84.5 (worst) | | | |
+| transimpedance (kΩ) | 38 to 42 at tt | 39.98 / 39.98 | | | |
+| transfer linearity (% of 0.8 V) | ≤ 0.25 | 0.119 / 0.120 | 0.191 / 0.193 | 0.139 / 0.140 | 0.072 / 0.073 |
+| open-loop gain (dB) | ≥ 40 | 43.9 / 43.9 | 43.1 / 43.1 | 44.0 / 44.0 | 44.8 / 44.8 |
+| THD, 1 MHz, 16 uA pp (dBc) | ≤ −60 (stretch −66) | −78.2 / −78.2 | −71.6 / −71.7 | −81.5 / −80.0 | −85.3 / −85.0 |
+| THD over 5 mismatch samples (dBc) | ≤ −60 | | −69.3 / −69.0 (worst) | | |
+| bandwidth (MHz) | ≥ 5 | 7.41 / 7.64 | 5.58 / 5.73 | 5.98 / 6.12 | 10.19 / 10.57 |
+| phase margin, main loop (deg) | ≥ 55 | 74.0 / 70.3 | 76.2 / 72.7 | 76.3 / 72.4 | 71.1 / 67.3 |
+| phase margin, CMFB loop (deg) | ≥ 55 | 106.7 / 106.6 | 106.5 / 106.3 | 105.4 / 104.8 | 107.4 / 107.3 |
+| offset after calibration, 10 samples (nA) | ≤ 40 at tt | 16.0 / 17.2 (worst) | | | |
+| offset before calibration, 10 samples (nA) | reported | 301.4 / 366.8 (worst) | | | |
 | calibration time (us) | ≤ 5 | 4.83 / 4.83 | 4.83 / 4.83 | 4.83 / 4.83 | 4.83 / 4.83 |
-| noise, 1 kHz to 5 MHz (nA rms) | ≤ 8 (stretch 6) | 3.05 / 3.05 | 3.33 / 3.34 | | |
-| supply current (uA) | ≤ 300 at tt | 126.8 / 126.8 | | | |
-| start-up, output error (mV) | ≤ 50 | 1.9 / 1.9 | 6.5 / 6.5 | 5.1 / 5.1 | 2.4 / 2.4 |
-| start-up with the bias 20 us late (mV) | ≤ 50 (own row) | 1.9 / 1.9 | 6.5 / 6.5 | 5.1 / 5.1 | 2.4 / 2.4 |
-| output common-mode error (mV) | ≤ 10 (own row) | 1.7 / 1.7 | 6.2 / 6.2 | 4.9 / 4.9 | 2.2 / 2.2 |
-| DAC unit current (nA) | 9.82 to 10.84 (own row) | 10.33 | 10.27 | 10.25 | 10.41 |
+| noise, 1 kHz to 5 MHz (nA rms) | ≤ 8 (stretch 6) | 4.33 / 4.33 | 4.59 / 4.59 | | |
+| supply current (uA) | ≤ 300 at tt | 179.3 / 179.3 | | | |
+| start-up, output error (mV) | ≤ 50 | 2.5 / 2.5 | 1.7 / 1.7 | 0.7 / 0.7 | 3.1 / 3.1 |
+| start-up with the bias 20 us late (mV) | ≤ 50 (own row) | 2.5 / 2.5 | 1.7 / 1.7 | 0.7 / 0.7 | 3.1 / 3.1 |
+| output common-mode error (mV) | ≤ 10 (own row) | 2.3 / 2.3 | 1.5 / 1.5 | 0.5 / 0.5 | 3.0 / 3.0 |
+| output common-mode error, 10 samples (mV) | ≤ 20 at tt (own row) | 7.9 / 11.1 (worst) | | | |
+| DAC unit current (nA) | 9.82 to 10.84 (own row) | 10.33 | 10.27 | 10.25 | 10.40 |
 | logic levels, error (mV) | ≤ 10 (own row) | 0.34 | 0.34 | 0.34 | 0.34 |
 | logic reset, unknown outputs | 0 | 0 | | | |
 | logic bench around the model, failures of 28 cases | 0 | 0 | | | |
 | logic setup slack, worst of slow and fast (ns) | ≥ 0 | 76.38 | | | |
 | logic hold slack, worst of slow and fast (ns) | ≥ 0 | 0.167 | | | |
 | logic route violations | 0 | 0 | | | |
-| model THD against the transistors (dB) | ≤ 3 (own row at every corner) | 0.84 / 0.89 | 0.34 / 0.25 | 0.06 / 0.12 | 2.16 / 2.08 |
+| model THD against the transistors (dB) | ≤ 3 (own row at every corner) | 0.68 / 0.81 | 0.61 / 0.77 | 3.27 / 2.05 | 0.42 / 0.40 |
 | model fit: α = gm7/gm3 | 0.55 to 0.65 (own row) | 0.600 / 0.600 | 0.600 / 0.600 | 0.600 / 0.600 | 0.600 / 0.600 |
-| model fit: I_u (nA) | 9.82 to 10.84 (own row) | 10.33 | 10.27 | 10.25 | 10.41 |
-| model fit: gm_eff (uS) | 200 to 1790 (own row) | 638.5 / 638.5 | 548.9 / 548.9 | 735.1 / 735.1 | 788.0 / 788.0 |
+| model fit: I_u (nA) | 9.82 to 10.84 (own row) | 10.33 | 10.27 | 10.25 | 10.40 |
+| model fit: gm_eff (uS) | 300 to 1790 (own row) | 638.5 / 638.5 | 548.8 / 548.8 | 735.0 / 735.0 | 788.0 / 788.0 |
 
-The DAC unit, the logic levels, the logic bench and the logic's flow do not involve the OTA's layout, so each has one figure. The flow's hold slack comes from `signoff sim signoff/birch_column.toml sar_flow --corner tt`, run after comp took its minimum input delay from the comparator's measured delay. The model's THD and gm_eff rows come from `signoff sim signoff/birch_column.toml model` at the four corners, with and without `--schematic`. The flow's figures are the worse of its own slow and fast Liberty corners (`doc/design_notes.rst`, Logic flow). The mismatch samples draw differently on the schematic and on the extracted core, whose fingers are separate devices, so the sampled rows differ between the two columns by more than the others.
+The DAC unit, the logic levels, the logic bench and the logic's flow do not involve the OTA's layout, so each has one figure. The flow's hold slack comes from `signoff sim signoff/birch_column.toml sar_flow --corner tt`, run after comp took its minimum input delay from the comparator's measured delay. The model's THD and gm_eff rows come from `signoff sim signoff/birch_column.toml model` at the four corners, with and without `--schematic`. The flow's figures are the worse of its own slow and fast Liberty corners (`doc/design_notes.rst`, Logic flow). The mismatch samples draw differently on the schematic and on the extracted core, whose fingers are separate devices, so the sampled rows differ between the two columns by more than the others. Every row is held on the extracted core. On the schematic the model's THD differs from the transistors' by 3.27 dB at ss_cold, over the 3 dB that the row holds on the extracted core (`doc/design_notes.rst`, Model).
 
-The drawn core has its own configuration, `signoff/ota.toml`, with zero DRC errors in Magic and KLayout, an LVS match and the OTA's gain alone on the extracted netlist (`signoff run signoff/ota.toml`):
+The drawn core has its own configuration, `signoff/ota.toml`, with zero DRC errors in Magic and KLayout, an LVS match, and the OTA's gain and start-up alone on the extracted netlist (`signoff run signoff/ota.toml`, schematic figures from `signoff sim signoff/ota.toml ota_gain ota_power_up --schematic`). The start-up row closes the OTA through Rf and Cf with no other path at its inputs, because in the column the input common-mode loop pulls the inputs up at power-up and starts the loop by itself:
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| OTA gain alone (dB), schematic / extracted | ≥ 40 | 44.0 / 44.0 | 43.2 / 43.2 | 44.0 / 44.0 | 44.8 / 44.8 |
+| OTA gain alone (dB), schematic / extracted | ≥ 40 | 43.9 / 43.9 | 43.1 / 43.1 | 44.0 / 44.0 | 44.8 / 44.8 |
+| OTA alone, start-up error (mV), schematic / extracted | ≤ 50 (own row) | 3.3 / 3.3 | 2.0 / 2.0 | 0.3 / 0.3 | 4.3 / 4.3 |
 
-The core is 75.1 um × 86.8 um (6515 um²), with a substrate ring round the NMOS rows and an n-tap ring in the n-well. Its matched nets are drawn as mirror images of each other (Design notes, Drawn core). Magic extracts 41.9 fF on d1, 41.7 fF on d2, 30.3 fF on oa_p and 30.0 fF on oa_n. `doc/ota_layout.png` shows it.
+The core is 79.3 um × 86.7 um (6876 um²), with a substrate ring round the NMOS rows and an n-tap ring in the n-well. Its matched nets are drawn as mirror images of each other (Design notes, Drawn core). Magic extracts 47.0 fF on d1, 46.8 fF on d2, 33.0 fF on oa_p and 32.7 fF on oa_n (`python3 layout/caps.py` on the netlist of `signoff run signoff/ota.toml`). `doc/ota_layout.png` shows it.
 
 ![OTA core](doc/ota_layout.png)
 
 Noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. The kit's res_high_po model has no voltage coefficient, so the simulated THD leaves out the resistor's own nonlinearity.
 
 The Verilog-A model (`model/birch_column.va`) replaces the OTA and the trim DAC in a copy of the top and is fitted at each corner from block runs of the same netlist by `model/extract.py`. The bench `model` compares its THD with the transistors', and `sar_bench` runs the calibration logic around it over 28 offsets beside every bit's threshold.
+
+## Column common-mode current
+
+Each bitline of a column carries one sign of current, so the column also delivers a common-mode current I_cm = (I(inp) + I(inn))/2. The input common-mode loop (`cells/icmfb.spice`) supplies it and holds the inputs at vcm from 10 uA drawn out of each input to 5 uA pushed into each. I_cm must have settled before cal_en rises, because calibration trims the offset at the I_cm of that moment. A later change of I_cm moves the offset only by the mismatch of the loop's two matched poly paths.
+
+The figures below are at the two ends of the range, each cell giving 10 uA out / 5 uA in, from `signoff run signoff/birch_column.toml` with the extracted OTA core. The step rows start once from zero (a step to 10 uA out and back) and once from 5 uA in (to 5 uA out and back), with the 1 MHz signal running. At zero I_cm the figures are those of the table above.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| input common-mode error (mV) | ≤ 10 | 2.7 / 1.9 | 3.5 / 2.0 | 3.7 / 0.8 | 2.1 / 1.6 |
+| output common-mode error (mV) | ≤ 10 | 3.1 / 1.8 | 2.4 / 0.8 | 1.1 / 0.1 | 3.6 / 2.5 |
+| THD, 1 MHz, 16 uA pp (dBc) | ≤ −60 | −78.3 / −78.2 | −71.8 / −71.6 | −80.1 / −79.6 | −85.2 / −84.9 |
+| bandwidth (MHz) | ≥ 5 | 7.64 / 7.64 | 5.73 / 5.73 | 6.12 / 6.12 | 10.57 / 10.57 |
+| phase margin, main loop (deg) | ≥ 55 | 70.3 / 70.3 | 72.7 / 72.7 | 72.4 / 72.4 | 67.3 / 67.3 |
+| phase margin, CMFB loop (deg) | ≥ 55 | 106.5 / 106.8 | 106.5 / 106.5 | 104.7 / 105.0 | 107.2 / 107.6 |
+| phase margin, input common-mode loop (deg) | ≥ 55 | 71.6 / 81.8 | 81.4 / 83.8 | 75.3 / 84.4 | 69.0 / 79.0 |
+| noise at 10 uA out, 1 kHz to 5 MHz (nA rms) | ≤ 8 at tt and ss_hot | 4.33 | 4.59 |  |  |
+| I_cm step, lowest input (V) | ≥ 0.6 | 0.732 / 0.715 | 0.704 / 0.683 | 0.740 / 0.727 | 0.758 / 0.746 |
+| I_cm step, settling to 5 mV (us) | ≤ 2 | 1.01 / 1.08 | 1.29 / 1.37 | 1.16 / 1.23 | 0.81 / 0.85 |
+| I_cm step, settled level from vcm (mV) | ≤ 10 | 2.7 / 1.9 | 3.5 / 2.0 | 3.8 / 2.4 | 2.1 / 1.6 |
+| offset after calibration at zero, read at the ends, worst of 10 samples (nA) | ≤ 40 at tt | 15.6 / 17.9 |  |  |  |
 
 ## Running it
 
