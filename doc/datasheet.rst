@@ -337,16 +337,16 @@ A set bit sinks its units from inn and a cleared bit from inp, and a centring un
      - 16.0
      - 17.2
      -
-   * - offset after calibration over 200 offsets of 39.2 nA sigma, worst / mean (nA)
+   * - offset after calibration over 200 offsets of 180.5 nA sigma, worst / mean (nA)
      -
      -
-     - 11.2 / 5.4
+     - 10.3 / 5.0
    * - logic bench, 28 offsets beside every bit's threshold, failures
      -
      -
      - 0
 
-The samples come from the runs named under Results, the 200 offsets from ``make records-calibration`` (sigma of the extracted core's samples at tt, seed 1), and the logic bench from the signoff run. In the model record nine codes end one step from the ideal one, each for an offset within 0.84 nA of a threshold, and none leaves more than 11.2 nA. ``make cal-directed`` on the transistors with the drawn core puts offsets beside the bit thresholds and at the major carry at tt, ss_hot and ff_cold, and every case ends at the code nearest its offset with at most 10.7 nA left.
+The samples come from the runs named under Results, the 200 offsets from ``make records-calibration`` (sigma of the extracted core's samples at tt, seed 1), and the logic bench from the signoff run. In the model record every code is the ideal one, and none leaves more than 10.3 nA. ``make cal-directed`` on the transistors with the drawn core puts offsets beside the bit thresholds and at the major carry at tt, ss_hot and ff_cold, and every case ends at the code nearest its offset with at most 10.7 nA left. That run was made before the input common-mode loop's resistor paths and was not repeated.
 
 PPF gain enhancement
 --------------------
@@ -361,39 +361,39 @@ PPF gain enhancement
      - DC gain with / without (dB)
      - enhancement (dB)
    * - tt
-     - 638.7 / 281.2
-     - 44.00 / 33.96
-     - 10.0
+     - 638.5 / 281.2
+     - 43.91 / 33.74
+     - 10.2
    * - ss_hot
-     - 549.0 / 241.6
-     - 43.21 / 32.84
-     - 10.4
+     - 548.9 / 241.6
+     - 43.12 / 32.32
+     - 10.8
    * - ss_cold
-     - 735.2 / 322.3
-     - 44.10 / 34.14
-     - 10.0
+     - 735.1 / 322.3
+     - 44.00 / 33.27
+     - 10.7
    * - ff_cold
-     - 788.4 / 346.7
-     - 44.85 / 35.01
-     - 9.8
+     - 788.0 / 346.7
+     - 44.75 / 34.87
+     - 9.9
 
 Model
 -----
 
-``model/birch_column.va`` contains two modules, compiled with OpenVAF. The OTA is a transconductor with a cubic input term and a transconductance that falls with the square of the output swing, a PPF node whose conductance is gm_diode (1 − α) + g_node, an output resistance with its own cubic term, output and input capacitances, an input offset and a common-mode output held at vcm. The trim DAC sinks (2 · code − 63) · I_u, or (2 · code − 64) · I_u during calibration. The model replaces the OTA and the DAC in a copy of the top, and the kit's Rf, Cf, gates, comparator and logic buffers stay in place.
+``model/birch_column.va`` contains two modules, compiled with OpenVAF. The OTA is a transconductor with a cubic input term and a transconductance that falls with the output swing, a PPF node whose conductance is gm_diode (1 − α) + g_node, an output conductance with its own swing terms, output and input capacitances and an input offset. Its output common mode has a conductance, an offset and a fall with the swing of its own, and the output conductance and gm_eff follow it. The copy of the top keeps the input common-mode loop's two poly paths and leaves out its control. The trim DAC sinks (2 · code − 63) · I_u, or (2 · code − 64) · I_u during calibration. The model replaces the OTA and the DAC in a copy of the top, and the kit's Rf, Cf, gates, comparator and logic buffers stay in place.
 
 .. list-table::
    :header-rows: 1
 
-   * - fitted figure (extracted core, ``signoff sim signoff/birch_column.toml model --corner C``)
+   * - fitted figure (extracted core, model bench of ``signoff run signoff/birch_column.toml``)
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
    * - gm_eff (uS), row window 300 to 1790
      - 638.5
-     - 548.9
-     - 735.1
+     - 548.8
+     - 735.0
      - 788.0
    * - α = gm7/gm3, row window 0.55 to 0.65
      - 0.600
@@ -401,20 +401,25 @@ Model
      - 0.600
      - 0.600
    * - PPF pole (MHz)
-     - 62.8
-     - 57.2
-     - 74.2
-     - 71.0
+     - 51.8
+     - 47.2
+     - 61.3
+     - 58.4
    * - r_out (kΩ)
-     - 248.2
-     - 263.7
-     - 218.1
-     - 221.6
+     - 245.6
+     - 261.0
+     - 215.6
+     - 219.3
+   * - common-mode conductance g_cm (uS per output)
+     - 56.4
+     - 52.7
+     - 83.2
+     - 63.0
    * - I_u (nA), row window 9.82 to 10.84
      - 10.33
      - 10.27
      - 10.25
-     - 10.41
+     - 10.40
 
 The gm_eff window is the narrowest range over the four corners in which the model keeps 5 MHz of bandwidth and 55 degrees of main-loop margin. The other fitted figures are in the design notes.
 
@@ -456,7 +461,7 @@ Limits of the estimates
 Plots
 -----
 
-The plots are drawn by ``make plots RUNS="build/plots_tt/spec build/plots_corners/spec"`` (``meas/plot_datasheet.py``) from the run folders of ``signoff sim signoff/birch_column.toml transfer thd calibration model --corner tt --samples 0 --out build/plots_tt`` and ``signoff sim signoff/birch_column.toml bandwidth stability --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/plots_corners``, with the extracted core. Their figures are those of the tables above.
+The plots are drawn by ``make plots`` (``meas/plot_datasheet.py``) from the run folders of the last ``signoff run signoff/birch_column.toml``, with the extracted core. Their figures are those of the tables above.
 
 .. image:: plots/transfer.png
 

@@ -64,7 +64,7 @@ Trunks paired the nets but not their neighbours
 No guard ring
    The rows had their own taps but nothing closed the NMOS area or the n-well. The two rings above now do.
 
-The table gives Magic's wiring capacitance of each matched net in the extracted layout, without the devices' own capacitance, read by ``python3 layout/caps.py build/signoff/ota/netlists/ota.spice``. Before is ``signoff run signoff/ota.toml`` on commit 0873a7a with that commit's netlist, in a scratch worktree, and after is the same run on this landing. The mirror difference is the largest difference between a coupling of the first net of the pair and the mirror image of that coupling on the second.
+The table and the figures after it are those of the landing of these repairs, before the full-scale CMFB replica. With the replica, d1 and d2 carry 47.0 fF and 46.8 fF, oa_p and oa_n 33.0 fF and 32.7 fF, and the largest mirror difference is 0.26 fF (oa_p to vss) (``python3 layout/caps.py`` on the netlist of ``signoff run signoff/ota.toml`` on the present circuit). The table gives Magic's wiring capacitance of each matched net in the extracted layout, without the devices' own capacitance, read by ``python3 layout/caps.py build/signoff/ota/netlists/ota.spice``. Before is ``signoff run signoff/ota.toml`` on commit 0873a7a with that commit's netlist, in a scratch worktree, and after is the same run on this landing. The mirror difference is the largest difference between a coupling of the first net of the pair and the mirror image of that coupling on the second.
 
 .. list-table::
    :header-rows: 1
@@ -310,6 +310,9 @@ Results at the ends of the range
         -
         -
         -
+
+Crossings of the range
+   At the six crossings of benches/crossings.toml, with 0, 10 uA out and 5 uA in, the input common mode stays within 4.7 mV of vcm and the output common mode within 6.5 mV, and the margins are at least 66.9 degrees (main loop), 98.9 degrees (CMFB) and 71.0 degrees (input loop) (``signoff sim benches/crossings.toml stability input_common_mode --corner C --at icm_ua=0,10,-5 --samples 0`` for the six crossings, on the present circuit with the drawn core).
 
 Choice of the current paths
    A change of I_cm after calibration turns the mismatch of the two paths into a differential current, I_cm · ΔI/I. The calibrated-offset row needs about 0.16 % between the paths. We measured both candidates at the block level with ``signoff sim benches/path_match.toml path_match --corner tt --samples 10`` (schematic, 10 samples).
@@ -891,7 +894,7 @@ The runs below were made before the input common-mode loop took its resistor pat
    The margin moves little with gm_eff, because the crossover and the Rf·Cf zero move together. It falls below 55 degrees only when the crossover nears the PPF pole.
 
 ``make ppf-gain``
-   The extraction deck's DC sweeps on the run's OTA netlist and on a copy without the twelve cross-coupled fingers, found by connection, in the same run with the extracted core.
+   The extraction deck's DC sweeps on the run's OTA netlist and on a copy without the twelve cross-coupled fingers, found by connection, in the same run with the extracted core. These figures were rerun on the present circuit.
 
    .. list-table::
       :header-rows: 1
@@ -902,25 +905,25 @@ The runs below were made before the input common-mode loop took its resistor pat
         - DC gain with / without (dB)
         - enhancement (dB)
       * - tt
-        - 638.7 / 281.2
-        - 248.2 / 177.4
-        - 44.00 / 33.96
-        - 10.04
+        - 638.5 / 281.2
+        - 245.6 / 172.9
+        - 43.91 / 33.74
+        - 10.17
       * - ss_hot
-        - 549.0 / 241.6
-        - 263.7 / 181.4
-        - 43.21 / 32.84
-        - 10.38
+        - 548.9 / 241.6
+        - 261.0 / 170.9
+        - 43.12 / 32.32
+        - 10.81
       * - ss_cold
-        - 735.2 / 322.3
-        - 218.1 / 158.0
-        - 44.10 / 34.14
-        - 9.97
+        - 735.1 / 322.3
+        - 215.6 / 143.0
+        - 44.00 / 33.27
+        - 10.73
       * - ff_cold
-        - 788.4 / 346.7
-        - 221.6 / 162.5
-        - 44.85 / 35.01
-        - 9.83
+        - 788.0 / 346.7
+        - 219.3 / 159.8
+        - 44.75 / 34.87
+        - 9.88
 
    Without the cross-coupled devices the diodes carry the whole pair current, so the mirrors and the output sinks run at a higher current and r_out falls as well.
 
@@ -943,15 +946,15 @@ The runs below take too long for CI with the transistor OTA and run on the Veril
      - wall time
    * - ``make records-linearity``
      - ``signoff sim benches/records.toml linearity --corner tt -j 1 --out build/records/linearity``
-     - 49 s
+     - 37 s
    * - ``make records-spectrum``
      - ``signoff sim benches/records.toml spectrum --corner tt -j 1 --out build/records/spectrum``
-     - 78 s
+     - 49 s
    * - ``make records-calibration``
-     - ``signoff sim signoff/birch_column.toml calibration --corner tt --samples 10 -j 2 --out build/records/mismatch``, then ``signoff sim benches/records.toml calibration_offsets --corner tt --at offset_sigma_na=39.1753 -j 1 --out build/records/calibration``
-     - 113 s, then 423 s
+     - ``signoff sim signoff/birch_column.toml calibration --corner tt --samples 10 -j 2 --out build/records/mismatch``, then ``signoff sim benches/records.toml calibration_offsets --corner tt --at offset_sigma_na=180.504 -j 1 --out build/records/calibration``
+     - 314 s, then 341 s
 
-Each target writes its output and wall time to ``build/records_*.txt``, and the calibration record writes its cases to ``build/records_calibration_cases.csv`` as well. ``make records`` runs all three. No run failed.
+Each target writes its output and wall time to ``build/records_*.txt``, and the calibration record writes its cases to ``build/records_calibration_cases.csv`` as well. ``make records`` runs all three. No run failed. The figures below were rerun on the present circuit, with the model fitted with its output common-mode block.
 
 ``make records-linearity``
    A DC sweep of the column current over ±10 uA of I_d in 2001 points (``model/linearity.sp``), closed loop in normal operation at code 32. The transimpedance is the slope of the line fit in meas/transfer.py, and the INL is the largest deviation from that line over 0.8 V. The same card also runs through the transfer bench's triangle.
@@ -963,13 +966,13 @@ Each target writes its output and wall time to ``build/records_*.txt``, and the 
         - DC sweep
         - triangle
       * - transimpedance (kΩ)
-        - 40.119
-        - 40.118
+        - 39.994
+        - 39.993
       * - INL (% of 0.8 V)
-        - 0.0068, largest at +10 uA
-        - 0.103
+        - 0.011, largest at +10 uA
+        - 0.119
 
-   The transistors give 40.11 kΩ and 0.103 % in the transfer row. With the same card the static INL is about 15 times smaller than the triangle's. Most of the row's INL is therefore the triangle's dynamic error, not the static curve. The model's own nonlinearity is its two fitted cubic terms and the fall of gm_eff with the output swing, and the static figure is only as good as those fits.
+   The transistors give 39.99 kΩ and 0.120 % in the transfer row. With the same card the static INL is about 11 times smaller than the triangle's. Most of the row's INL is therefore the triangle's dynamic error, not the static curve. The model's own nonlinearity is its two fitted cubic terms and the fall of gm_eff with the output swing, and the static figure is only as good as those fits.
 
 ``make records-spectrum``
    The stimulus of ``benches/thd.sp`` (1 MHz, 16 uA peak to peak of I_d) runs for 68 us at the bench's 1 ns step, and meas/thd.py measures the last 64 periods. The noise floor is the median power of the FFT bins between DC and the ninth harmonic, with the harmonic bins left out, per bin and against the fundamental.
@@ -981,19 +984,19 @@ Each target writes its output and wall time to ``build/records_*.txt``, and the 
         - HD2 (dBc)
         - HD3 (dBc)
         - noise floor (dBc per bin)
-      * - −77.85
-        - −122.37
-        - −77.86
-        - −172.3
+      * - −77.41
+        - −120.56
+        - −77.41
+        - −166.3
 
-   The ``model`` bench gives −77.85 dBc over 4 periods with the same fit and −78.74 dBc on the transistors. The longer record moves the model's figure by less than 0.01 dB. The floor lies 94 dB under HD3, which keeps the simulator's and the resampling's own errors well out of the THD. The fitted nonlinearity is odd, and HD2 is 44 dB under HD3.
+   The ``model`` bench gives −77.41 dBc over 4 periods with the same fit and −78.22 dBc on the transistors. The longer record moves the model's figure by less than 0.01 dB. The floor lies 89 dB under HD3.
 
 ``make records-calibration``
-   The offsets come from a normal distribution whose sigma is 39.18 nA, the sample sigma of offset_before_signed_na over the 10 mismatch samples of the calibration bench at tt with the drawn core (−37.7 nA to +84.5 nA). The target runs those samples first, and setting OFFSET_SIGMA_NA skips them. Note that ten samples give the sigma only to about ±24 %. 200 offsets are drawn with seed 1 (−106.2 nA to +112.5 nA), and each is calibrated by ``benches/calibration.sp`` on the model in its own ngspice run, two at a time, with the deck's ``offset_na`` as the DC column current.
+   The offsets come from a normal distribution whose sigma is 180.5 nA, the sample sigma of offset_before_signed_na over the 10 mismatch samples of the calibration bench at tt with the drawn core. The target runs those samples first, and setting OFFSET_SIGMA_NA skips them. The sigma was 39.18 nA before the input common-mode loop's resistor paths, which bring the OTA's offset voltage to the input through 60 kΩ as well as through Rf. 200 offsets are drawn with seed 1 (−489.4 nA to +518.3 nA), inside the trim range of ±651 nA, and each is calibrated by ``benches/calibration.sp`` on the model in its own ngspice run.
 
-   The ideal code for an offset I of I_d is the code c from 0 to 63 with the smallest magnitude of I + (2c − 63) I_u, which follows the trim polarity in model/birch_column.va (a set bit sinks its units from inn). We checked the sign by hand on the first draw. An offset of 13.54 nA leaves 3.21 nA at code 31, against 17.45 nA at code 30 and 23.87 nA at code 32, and the run ended at code 31 with 3.209 nA. Every run that ended at its ideal code left the residual that the rule gives, within 0.5 pA.
+   The ideal code for an offset I of I_d is the code c from 0 to 63 with the smallest magnitude of I + (2c − 63) I_u, which follows the trim polarity in model/birch_column.va (a set bit sinks its units from inn). The sign was checked by hand on the first draw of the earlier record, and again on this one: an offset of 62.38 nA leaves 9.92 nA at code 28, against 10.74 nA at code 29, and the run ended at code 28 with 9.920 nA.
 
-   The run below is with the 48-cycle schedule (``make records-calibration OFFSET_SIGMA_NA=39.1753``, 423 s).
+   The run below is ``make records-calibration`` on the present circuit (314 s for the samples, then 341 s).
 
    .. list-table::
       :header-rows: 1
@@ -1003,18 +1006,18 @@ Each target writes its output and wall time to ``build/records_*.txt``, and the 
       * - runs, failed
         - 200, 0
       * - residual after calibration, worst (nA)
-        - 11.16, at an offset of +21.48 nA
+        - 10.27, at an offset of −41.25 nA
       * - residual after calibration, mean (nA)
-        - 5.38
+        - 5.00
       * - residuals above 40 nA
         - 0
       * - codes other than the ideal
-        - 9, each one step away
+        - 0
       * - offset before calibration less the injected one, mean (nA)
         - 10.33
 
    The last figure is the +I_u of the reset code, and the model's own offset is below 0.01 nA.
 
-   The nine codes that miss are each one step nearer mid-scale than the ideal. Their offsets lie within 0.08 I_u (0.84 nA) of a threshold between two codes, at ±2, ±4 and +8 I_u, and the code taken leaves 0.08 nA to 1.65 nA more than the ideal one would. The logic bench places its cases 0.3 I_u from the thresholds, where every case ends at the ideal code.
+   With the 39.18 nA sigma of the earlier circuit, nine codes missed, each one step nearer mid-scale than the ideal. Those offsets lay within 0.08 I_u (0.84 nA) of a threshold between two codes, at ±2, ±4 and +8 I_u, and the code taken left 0.08 nA to 1.65 nA more than the ideal one would. The wider draw of this run put no offset that close to a threshold.
 
    The first run of this record, with the 44-cycle schedule, gave a worst residual of 11.44 nA, a mean of 5.37 nA and 8 codes one step off. In that run +325 nA also ended at code 15 with 15.9 nA on the model, as on the transistors. A trace showed the bit-4 trial strobed while the differential input was at −0.02 mV, where it settles to about −0.24 mV, and with the column model's 2 pF halved the run ended at code 16 with 4.8 nA. The logic bench found the same error, and the schedule was changed (see Logic bench above).
