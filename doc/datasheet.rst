@@ -78,6 +78,8 @@ Operating conditions
      - −40 C to 85 C
    * - input full scale
      - ±10 uA of I_d
+   * - column common-mode current
+     - 10 uA drawn out of each input to 5 uA pushed into each, settled before cal_en rises
    * - column source on each input
      - 2 pF and 10 MΩ to vss
    * - load on each output

@@ -165,7 +165,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - L14
      - The flow timed comp with zero minimum input delay, cells/ota.spice.orig was a stale committed copy, and a part without mismatch calibrates to 10.2 nA because the DAC makes only odd multiples of I_u.
      - minor
-     - comp takes its minimum input delay from the comparator's measured strobe-to-comp delay, and the flow reports one register-to-register path per corner. The stale copy is gone and .gitignore holds *.orig and *.rej. The 10.2 nA floor is a property of the DAC and is left, with 30 nA of the row to spare.
+     - comp takes its minimum input delay from the comparator's measured strobe-to-comp delay, and the flow reports one register-to-register path per corner. The stale copy is gone and .gitignore holds ``*.orig`` and ``*.rej``. The 10.2 nA floor is a property of the DAC and is left, with 30 nA of the row to spare.
      - Row sar_flow's hold slack, ``make netlists`` (refuses a stale flow/comp_delay.sdc), tests/test_comp_delay.py, and row offset_after_calibration.
    * - C1
      - A pure integrator slow enough for 55 degrees lets a 10 uA step of I_cm drop the inputs to 0.21 V before it answers.
