@@ -348,7 +348,7 @@ A set bit sinks its units from inn and a cleared bit from inp, and a centring un
      -
      - 0
 
-The samples come from the runs named under Results, the 200 offsets from ``make records-calibration`` (sigma of the extracted core's samples at tt, seed 1), and the logic bench from the signoff run. In the model record every code is the ideal one, and none leaves more than 10.3 nA. ``make cal-directed`` on the transistors with the drawn core puts offsets beside the bit thresholds and at the major carry at tt, ss_hot and ff_cold, and every case ends at the code nearest its offset with at most 10.7 nA left. That run was made before the input common-mode loop's resistor paths and was not repeated.
+The samples come from the runs named under Results, the 200 offsets from ``make records-calibration`` (sigma of the extracted core's samples at tt, seed 1), and the logic bench from the signoff run. In the model record every code is the ideal one, and none leaves more than 10.3 nA. ``make cal-directed`` on the transistors with the drawn core puts offsets beside the bit thresholds and at the major carry at tt, ss_hot and ff_cold, and every case ends at the code nearest its offset with at most 9.9 nA left.
 
 PPF gain enhancement
 --------------------

@@ -814,6 +814,8 @@ The runs below were made before the input common-mode loop took its resistor pat
 ``make cal-directed``
    Calibration at tt, ss_hot and ff_cold with a DC column current standing in for an offset, and meas/cal_readback.py reading each injected offset back before calibration as the signed offset of the case minus that of the zero case, referred to the R_t measured in the same transient. This run is with the 48-cycle schedule. All 30 cases read back within 0.011 % (the limit is 5 %). R_t is 40.12 kΩ at tt, 46.64 kΩ at ss_hot and 33.67 kΩ at ff_cold. The residual after calibration is at most 9.9 nA at tt, 10.7 nA at ss_hot and 8.8 nA at ff_cold, and every case ends at the code nearest its offset.
 
+   Rerun on the present circuit, every case ends at the code nearest its offset, the read-back lies within 0.021 % of each injected offset, and no case leaves more than 9.9 nA (``make cal-directed``, drawn core). The figures below it are from the earlier circuit.
+
    .. list-table::
       :header-rows: 1
 
