@@ -122,7 +122,7 @@ make test     # pytest, then the pending list and signoff run, whole, on every c
 make flow     # the logic's OpenROAD flow alone, into build/flow: prints setup and hold slack, the comp and register paths of each corner, and route violations
 ```
 
-`bash .ci/run` installs make, time and the Python packages and then runs `make test`. A whole CI run, from a clean clone with an empty HOME, took 6 min 36 s of wall time on 8 cores, against a target of 30 minutes, and passed 186 tests with both configurations at SIGNOFF PASS. Most of it is the whole-circuit configuration, whose fault check runs every bench once more on a clean copy before it plants the faults.
+`bash .ci/run` installs make, time and the Python packages and then runs `make test`. A whole CI run, from a clean clone of commit a8011f7 with an empty HOME, took 7 min 46 s of wall time on 8 cores, against a target of 30 minutes, and passed 247 tests with both configurations at SIGNOFF PASS. Most of it is the whole-circuit configuration, whose fault check runs every bench once more on a clean copy before it plants the faults.
 
 Runs outside CI, each recorded in `doc/design_notes.rst`:
 
