@@ -569,6 +569,9 @@ Model THD high at ss_cold and ff_cold after the CMFB change
 
    The differential fits stay at vcm, and the model now has the output common mode as a block of its own, fitted with the common mode free (see the list above). A quadratic fall over ±0.4 V overstated the 2 MHz common-mode ripple by 20 % at a 0.34 V swing and by a factor of two at the 0.26 V swing of ff_cold, so the output terms carry fourth and fifth orders. Played the transistors' closed-loop terminal voltages, the model block's third-harmonic current was 8.7 nA off the transistors' with the old card and is 1.4 nA off now, at ss_cold. On that OTA the THD differences went from 2.04, 0.92, 4.23 and 3.51 dB to 0.53, 0.51, 0.13 and 0.39 dB at tt, ss_hot, ss_cold and ff_cold (``signoff sim signoff/birch_column.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0``, extracted core).
 
+Model THD at the crossings
+   At the six crossings of benches/crossings.toml the model's THD lies within 1.0 dB of the transistors' at five of them, and 8.2 dB above at ss_cold_hv (ss, −40 C, 1.89 V), where the transistors give −87.59 dBc and the model −79.36 dBc (``signoff sim benches/crossings.toml model --corner C --samples 0`` for the six crossings, extracted core). There the transistors' HD3 (−87.4 dBc) and HD5 (−106.3 dBc) are the lowest of all corners, and the model gives −80.0 dBc and −89.0 dBc. The output common-mode ripple at 2 MHz agrees (11.3 mV on the transistors, 11.9 mV on the model). With k_out_cm set to zero in that card the model gives −86.71 dBc, and with any other single term set to zero it stays between −74.8 dBc and −82.1 dBc, so the rise of the output conductance with the common mode, read from DC holds, turns the common-mode ripple into more HD3 than the transistors show at that crossing. The model is pessimistic there, and no row holds it. We did not change the fit for it.
+
 Electrical alpha below the window
    α from the diode node's differential and common-mode conductances is (G_c − G_d)/(G_c + G_d) = 0.559 at tt, because the output conductance on the node (8.6 uS) adds to both. The fitted α is the ratio of the devices' gm, as the loads were sized, and g_node is kept as a parameter of its own.
 
