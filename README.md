@@ -138,6 +138,7 @@ Runs outside CI, each recorded in `doc/design_notes.rst`:
 | `make gm-window` | gm_eff of the fitted model from 0.1 to 4 times its value at every corner, for the window of bandwidth and phase margin that the row model_transconductance holds |
 | `make ppf-gain` | the OTA's DC gain with and without its cross-coupled loads, in one run of the same netlist at every corner |
 | `make records` | on the model fitted at tt: the DC transfer in 2001 points, THD over 64 periods, and 200 calibrations at offsets drawn with the transistors' mismatch sigma (`records-linearity`, `records-spectrum`, `records-calibration`) |
+| `signoff sim benches/path_match.toml path_match --corner tt --samples 10` | the match of the input common-mode loop's two poly paths against two large cascoded PMOS sources, over 10 mismatch samples |
 
 The crossing corners are in `benches/crossings.toml`, which includes the configuration and adds them. The model's long runs are in `benches/records.toml` and `benches/model_runs.toml` in the same way.
 
