@@ -6,11 +6,14 @@ import re
 import sys
 from pathlib import Path
 
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from meas.printed import printed_runs  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "flow" / "comp_delay.sdc"
 SOURCES = ("cells/comparator.spice", "benches/strobe_comp.sp")
-LINE = re.compile(r"strobe_comp (\w+) input_mv=(\S+): (.*)")
-FIGURE = re.compile(r"(\w+)=(\S+)")
 SETTING = re.compile(r"set comp_delay_(min|max) (\S+) ;# (\w+), (\S+) mV")
 
 
@@ -21,31 +24,14 @@ class DelayError(Exception):
 # RUNS
 
 def parse_runs(text):
-    runs = {}
-    for line in text.splitlines():
-        match = LINE.fullmatch(line.strip())
-        if not match:
-            continue
-        corner, input_text, body = match.groups()
-        figures = {}
-        for item in body.split(", "):
-            pair = FIGURE.fullmatch(item)
-            if not pair:
-                raise DelayError(f"garbled figure {item!r} at {corner}, input_mv={input_text}")
-            try:
-                figures[pair[1]] = float(pair[2])
-            except ValueError:
-                raise DelayError(f"garbled figure {item!r} at {corner}, input_mv={input_text}") from None
+    runs = printed_runs(text, "strobe_comp", "input_mv", DelayError)
+    for (corner, input_mv), figures in runs.items():
         for name in ("delay_min_ns", "delay_max_ns"):
             value = figures.get(name)
             if value is None:
-                raise DelayError(f"no {name} at {corner}, input_mv={input_text}")
+                raise DelayError(f"no {name} at {corner}, input_mv={input_mv:g}")
             if not math.isfinite(value) or value <= 0:
-                raise DelayError(f"{name} = {value} at {corner}, input_mv={input_text}")
-        key = (corner, float(input_text))
-        if key in runs:
-            raise DelayError(f"two runs at {corner}, input_mv={input_text}")
-        runs[key] = figures
+                raise DelayError(f"{name} = {value} at {corner}, input_mv={input_mv:g}")
     return runs
 
 

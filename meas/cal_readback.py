@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import sys
+from pathlib import Path
 
-LINE = re.compile(r"calibration (\w+) offset_na=(\S+): (.*)")
-FIGURE = re.compile(r"(\w+)=(\S+)")
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from meas.printed import printed_runs  # noqa: E402
+
 NEEDED = ("offset_before_signed_na", "offset_after_na", "rt_kohm", "code")
 
 
@@ -13,25 +16,11 @@ class ReadbackError(Exception):
 
 
 def parse_runs(text):
-    runs = {}
-    for line in text.splitlines():
-        match = LINE.fullmatch(line.strip())
-        if not match:
-            continue
-        corner, offset, body = match.groups()
-        figures = {}
-        for item in body.split(", "):
-            pair = FIGURE.fullmatch(item)
-            if not pair:
-                raise ReadbackError(f"garbled figure {item!r} at {corner}, offset_na={offset}")
-            figures[pair[1]] = float(pair[2])
+    runs = printed_runs(text, "calibration", "offset_na", ReadbackError)
+    for (corner, offset), figures in runs.items():
         missing = [name for name in NEEDED if name not in figures]
         if missing:
-            raise ReadbackError(f"no {', '.join(missing)} at {corner}, offset_na={offset}")
-        key = (corner, float(offset))
-        if key in runs:
-            raise ReadbackError(f"two runs at {corner}, offset_na={offset}")
-        runs[key] = figures
+            raise ReadbackError(f"no {', '.join(missing)} at {corner}, offset_na={offset:g}")
     return runs
 
 
