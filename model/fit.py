@@ -21,6 +21,15 @@ def _checked(x, y, least):
     return x, y
 
 
+def _grid(*columns):
+    columns = [np.asarray(column, dtype=float) for column in columns]
+    if len({column.shape for column in columns}) != 1 or columns[0].ndim != 1:
+        raise FitError("the grid's columns differ in length")
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise FitError("the grid holds a value that is not a number")
+    return columns
+
+
 def zero_crossing(x, y):
     x, y = _checked(x, y, 2)
     sign = np.sign(y)
@@ -63,13 +72,7 @@ def output_swing(v_id, v_od, i_od, v_zero, v_fit, r_out):
 
     Every output level is fitted about the offset found at zero output (v_zero). A level's own zero crossing
     moves with the current through r_out, and the cubic would tilt the slope read there."""
-    v_id = np.asarray(v_id, dtype=float)
-    v_od = np.asarray(v_od, dtype=float)
-    i_od = np.asarray(i_od, dtype=float)
-    if not (v_id.shape == v_od.shape == i_od.shape) or v_id.ndim != 1:
-        raise FitError("the grid's columns differ in length")
-    if not (np.all(np.isfinite(v_id)) and np.all(np.isfinite(v_od)) and np.all(np.isfinite(i_od))):
-        raise FitError("the grid holds a value that is not a number")
+    v_id, v_od, i_od = _grid(v_id, v_od, i_od)
 
     # SLOPE AT EACH OUTPUT LEVEL
     levels = np.unique(np.round(v_od, 9))
@@ -115,13 +118,7 @@ def common_mode(v_od, v_cm):
 
 def _against_level(x, level, response):
     """Slope of response against x at zero level, and its relative change per volt of level."""
-    x = np.asarray(x, dtype=float)
-    level = np.asarray(level, dtype=float)
-    response = np.asarray(response, dtype=float)
-    if not (x.shape == level.shape == response.shape) or x.ndim != 1:
-        raise FitError("the grid's columns differ in length")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(level)) and np.all(np.isfinite(response))):
-        raise FitError("the grid holds a value that is not a number")
+    x, level, response = _grid(x, level, response)
 
     # Levels are told apart to 1 uV, because the hold's resistor moves each by nanovolts.
     steps = np.round(level, 6)
