@@ -122,7 +122,7 @@ make test     # pytest, then the pending list and signoff run, whole, on every c
 make flow     # the logic's OpenROAD flow alone, into build/flow: prints setup and hold slack, the comp and register paths of each corner, and route violations
 ```
 
-`bash .ci/run` installs make, time and the Python packages and then runs `make test`. A whole CI run, from a clean clone of commit a8011f7 with an empty HOME, took 7 min 46 s of wall time on 8 cores, against a target of 30 minutes, and passed 247 tests with both configurations at SIGNOFF PASS. Most of it is the whole-circuit configuration, whose fault check runs every bench once more on a clean copy before it plants the faults.
+`bash .ci/run` installs make, time and the Python packages and then runs `make test`. A whole CI run, from a clean clone of commit f769fe9 with an empty HOME, took 7 min 56 s of wall time on 8 cores, against a target of 30 minutes, and passed 252 tests with both configurations at SIGNOFF PASS. Most of it is the whole-circuit configuration, whose fault check runs every bench once more on a clean copy before it plants the faults.
 
 Runs outside CI, each recorded in `doc/design_notes.rst`:
 
@@ -156,7 +156,7 @@ The crossing corners are in `benches/crossings.toml`, which includes the configu
 | model/ | the Verilog-A model, the model's top (generated from `cells/birch_column.spice` by `benches/column_open.py`), its fitting script `extract.py` with the block decks, the logic bench `sar_bench.py`, and the scripts of the runs on the model |
 | flow/ | the OpenROAD flow of the logic: `sar_flow.sh`, its `config.mk`, `constraint.sdc` and report hook, and `flow_figures.py`, which reads the figures from the reports |
 | benches/ | ngspice decks of the rows, the column model, unit benches in `blocks/`, and the generated `column_open.spice` with its generator |
-| meas/ | THD, transfer and offset read-back measurement, the transfer plot and the datasheet plots |
+| meas/ | THD, transfer and offset read-back measurement, the parser of the figure lines that signoff sim prints, the transfer plot and the datasheet plots |
 | signoff/ | the two configurations, the copies of the locked limits, and `pending` |
 | tests/ | pytest files, `cases/` (our own inputs) and `faults/` (planted bugs) |
 | doc/ | the datasheet, the design review table, the design notes and the plots |
