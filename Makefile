@@ -125,12 +125,12 @@ crossings: all
 		--out build/crossings/thd_mismatch >> build/crossings.txt || status=1; \
 	cat build/crossings.txt; exit $$status
 
-# Cf at -15 % and +15 % (plate length 14.4 um and 19.6 um against 17 um), each in a copy of the tree.
+# Cf at -15 % and +15 % (plate length 13.8 um and 18.8 um against 16.3 um), each in a copy of the tree.
 cf-sweep: all
-	status=0; for length in 14.4 19.6; do \
+	status=0; for length in 13.8 18.8; do \
 		copy=build/cf_sweep/l$$length; rm -rf $$copy; mkdir -p $$copy; \
 		rsync -a --exclude build --exclude .git ./ $$copy/; \
-		sed -i "s/cap_mim_m3_1 w=15 l=17 /cap_mim_m3_1 w=15 l=$$length /" $$copy/cells/feedback.spice; \
+		sed -i "s/cap_mim_m3_1 w=15 l=16.3 /cap_mim_m3_1 w=15 l=$$length /" $$copy/cells/feedback.spice; \
 		grep -q "l=$$length " $$copy/cells/feedback.spice || exit 1; \
 		echo "Cf plate length $$length um"; \
 		(cd $$copy && $(MAKE) -s gds >/dev/null && signoff sim $(CONFIG) stability bandwidth --corner $(CORNERS) -j $(JOBS)) || status=1; \

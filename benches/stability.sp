@@ -104,4 +104,11 @@ let crossover_cmfb_mhz = f_cm/1e6
 let pm_input_cm_deg = 180 + ph_icm - 360 * (abs(ph_icm_dc) gt 90)
 let crossover_input_cm_mhz = f_icm/1e6
 print pm_main_deg pm_cmfb_deg crossover_main_mhz crossover_cmfb_mhz pm_input_cm_deg crossover_input_cm_mhz
+
+* DC LOOP GAINS
+* Read at 1 kHz, the sweep's first point, where every loop is flat.
+let loop_gain_main_db = dm_dc_db
+let loop_gain_cmfb_db = cm_dc_db
+let loop_gain_input_cm_db = icm_dc_db
+print loop_gain_main_db loop_gain_cmfb_db loop_gain_input_cm_db
 .endc

@@ -1,18 +1,17 @@
 .subckt icmfb vdd vss inp inn sense_p sense_n vcm vbn
 * SENSE AMPLIFIER
-* Two pairs compare each input with vcm, and their sense-side drains share one diode, so the output
-* current follows the input common mode and the difference cancels. A fall of the input common mode
-* pulls the gate line down, which raises the source current into both inputs. The pairs are degenerated
-* so that they stay linear over the 0.3 V of error that a step of column current leaves before the loop
-* answers; an undegenerated pair at this transconductance would slew instead.
-XT1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2.2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.5 uA off the bias line
+* Two pairs compare each input with vcm. The sense-side drains share the diode XLX, whose mirror XLG drives the
+* gate line against the vcm-side drains, so the line follows the input common mode and the difference cancels.
+* Degenerated, the pairs keep their transconductance within 15 % of its value at vcm from 0.3 V below vcm to
+* 0.4 V above it (ss_hot), so a step of column current does not make them slew.
+XT1 tail1 vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2.2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.3 uA off the bias line
 XT2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=2.2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XT1
-XA1 x sense_p sa1 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, low Vgs leaves the tail its headroom
-XB1 g vcm sb1 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XA1
-XRA1 sa1 tail1 vss sky130_fd_pr__res_high_po w=0.35 l=280 $ 275 kOhm, gm of the pair 1.5 uS
+XA1 x sense_p sa1 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for a low Vgs, which leaves the tail 0.25 V against its 0.17 V saturation voltage at ss_hot
+XB1 g vcm sb1 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XA1
+XRA1 sa1 tail1 vss sky130_fd_pr__res_high_po w=0.35 l=280 $ 275 kOhm, about 2.5 uS a pair at vcm
 XRB1 sb1 tail1 vss sky130_fd_pr__res_high_po w=0.35 l=280 $ matched to XRA1
-XA2 x sense_n sa2 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XA1
-XB2 g vcm sb2 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XA1
+XA2 x sense_n sa2 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XA1
+XB2 g vcm sb2 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XA1
 XRA2 sa2 tail2 vss sky130_fd_pr__res_high_po w=0.35 l=280 $ matched to XRA1
 XRB2 sb2 tail2 vss sky130_fd_pr__res_high_po w=0.35 l=280 $ matched to XRA1
 XLX x x vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the sense side, Vdsat near 0.25 V
