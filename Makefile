@@ -133,7 +133,7 @@ cf-sweep: all
 		sed -i "s/cap_mim_m3_1 w=15 l=16.3 /cap_mim_m3_1 w=15 l=$$length /" $$copy/cells/feedback.spice; \
 		grep -q "l=$$length " $$copy/cells/feedback.spice || exit 1; \
 		echo "Cf plate length $$length um"; \
-		(cd $$copy && $(MAKE) -s gds >/dev/null && signoff sim $(CONFIG) stability bandwidth --corner $(CORNERS) -j $(JOBS)) || status=1; \
+		(cd $$copy && $(MAKE) -s gds osdi >/dev/null && signoff sim $(CONFIG) stability bandwidth --corner $(CORNERS) -j $(JOBS)) || status=1; \
 	done > build/cf_sweep.txt; cat build/cf_sweep.txt; exit $$status
 
 # PPF ratio of each half of the load over 10 mismatch samples at every corner, on the schematic.
