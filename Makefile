@@ -24,7 +24,7 @@ RECORD_SAMPLES := 10
 OFFSET_SIGMA_NA ?=
 
 .PHONY: all rtl osdi netlists gds layout-png main test pytest signoff blocks cal-directed power-up-cal-low crossings cf-sweep alpha-samples \
-	flow strobe-comp plots gm-window ppf-gain records records-linearity records-spectrum records-calibration clean
+	flow strobe-comp offset-spread plots gm-window ppf-gain records records-linearity records-spectrum records-calibration clean
 
 all: rtl osdi netlists gds
 
@@ -135,6 +135,12 @@ cf-sweep: all
 		echo "Cf plate length $$length um"; \
 		(cd $$copy && $(MAKE) -s gds osdi >/dev/null && signoff sim $(CONFIG) stability bandwidth --corner $(CORNERS) -j $(JOBS)) || status=1; \
 	done > build/cf_sweep.txt; cat build/cf_sweep.txt; exit $$status
+
+# Offset before calibration and both common-mode levels over 100 mismatch samples of the operating point.
+OFFSET_SAMPLES := 100
+offset-spread: all
+	signoff sim benches/offset_spread.toml offset_spread --corner $(CORNERS) --samples $(OFFSET_SAMPLES) -j $(JOBS) \
+		--out build/offset_spread > build/offset_spread.txt; status=$$?; cat build/offset_spread.txt; exit $$status
 
 # PPF ratio of each half of the load over 10 mismatch samples at every corner, on the schematic.
 alpha-samples: all

@@ -13,5 +13,6 @@ let out_cm_error_mv = 1e3 * abs(out_cm)
 let in_cm_signed_mv = 1e3 * in_cm
 let out_cm_signed_mv = 1e3 * out_cm
 let gate_line_v = v(xdut.xicm.g)
-print in_cm_error_mv out_cm_error_mv in_cm_signed_mv out_cm_signed_mv gate_line_v
+let sense_tail_v = v(xdut.xicm.tail1)
+print in_cm_error_mv out_cm_error_mv in_cm_signed_mv out_cm_signed_mv gate_line_v sense_tail_v
 .endc

@@ -20,8 +20,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R2
      - The main-loop phase margin and the bandwidth did not close together, with the PPF pole at 3x crossover and a GBW set by an 80 uA tail.
      - serious
-     - gm_eff is held near 500 uS (B = 0.8, alpha = 0.6), the PPF node capacitance is kept small, and Cf = 0.5 pF.
-     - Rows phase_margin_main, phase_margin_cmfb and bandwidth at all four corners. The run with Cf at ±15 % is not built yet and is listed in pending.
+     - gm_eff is bounded by the window of row model_transconductance (B = 0.8, alpha = 0.6), the PPF node capacitance is kept small, and Cf (now 0.48 pF) is centred so that both ends of a ±15 % sweep hold their limits.
+     - Rows phase_margin_main, phase_margin_cmfb and bandwidth at all four corners, and ``make cf-sweep`` (Cf at ±15 %, outside CI).
    * - R3
      - From an all-zero start the loop has a stable dead state with both outputs at 0 V.
      - serious
@@ -187,3 +187,33 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - A 20 uA sink floor at the drive node keeps the source between 10 uA and 40 uA, with 0.1 V of degeneration at the top. The 40 kΩ paths of a first cut put the source in triode at ss_hot with 10 uA out, and the paths are now 30 kΩ.
      - Row phase_margin_input_cm at every corner and both ends of the range.
+   * - L15
+     - Each output reaches an input held by the input loop through Rf, so the CMFB's DC loop gain fell from about 23 dB to 5.9 dB at ff_cold and 7.2 dB at ss_hot, and the output common mode rests mostly on the replica's match.
+     - moderate
+     - The CMFB is not rebuilt (see P5). Each loop's DC gain is a row with a limit from what that loop must hold, and the output common mode under mismatch is held at every corner.
+     - Rows loop_gain_main, loop_gain_cmfb and loop_gain_input_cm at every corner and at I_cm of 0, 10 uA out and 5 uA in, and row output_common_mode_mismatch at every corner.
+   * - L16
+     - The 60 kΩ of the input loop's paths multiplies the OTA's offset, so the trim range of ±651 nA covered 3.6 sigma of the offset before calibration (180.5 nA over 10 samples at tt, 165 nA over 100).
+     - serious
+     - Four candidates were measured (design notes, Costs of the input loop). The input pair has eight units in place of four, which raises gm1 from 360 uS to 490 uS, and the sigma over 100 samples is 116 nA, 5.6 sigma of the range.
+     - Row trim_coverage (sigma over 10 samples at tt at most 144 nA), and ``make offset-spread`` (100 samples at every corner, outside CI).
+   * - L17
+     - With Cf 15 % high the bandwidth at ss_hot was 4.89 MHz, while the notes said that both ends of the Cf sweep held. The tables of ``make cf-sweep`` and ``make crossings`` predated the input loop.
+     - serious
+     - Cf is 0.48 pF, centred between the two ends. ``make cf-sweep`` builds the compiled model in its copies, which it had stopped doing, and both runs were repeated on the present circuit.
+     - ``make cf-sweep`` (5.39 MHz at ss_hot with Cf high, 59.98 degrees at ff_cold with Cf low) and ``make crossings``, both outside CI, with their tables in the design notes.
+   * - L18
+     - The sense tails XT1 and XT2 had 0.196 V against 0.172 V of saturation voltage at ss_hot with 10 uA out.
+     - moderate
+     - The tails keep their current, and the sense pairs are four times wider, so the tails sit at 0.247 V there.
+     - Row phase_margin_input_cm and the column_cm_step rows at every corner. The bench input_common_mode prints the tail voltage.
+   * - L20
+     - The input common mode under mismatch had no row. Samples outside the project's seeds read −11.6 mV at tt with 10 uA out and +16.8 mV at ss_cold with 5 uA in.
+     - moderate
+     - A row of our own, and the wider sense pairs halve their own share. The sense mirror XLX, XLG sets most of the spread, and a larger mirror would put the x node's pole near the loop's crossover.
+     - Row input_common_mode_mismatch (10 samples at tt at 10 uA out and 5 uA in, at most 20 mV), and ``make offset-spread``.
+   * - P5
+     - A CMFB of 20 dB needs a gain of about 5 after the sensors, with its pole near 40 MHz, at 33 uA to 67 uA a column, where the bank leaves 6.7 uA. A slow amplifier would cross over on the input loop's band.
+     - moderate
+     - The CMFB is not rebuilt. Its DC gain is a row with a limit from the output common mode it must hold under mismatch, and that row runs at every corner.
+     - Rows loop_gain_cmfb and output_common_mode_mismatch at every corner.
