@@ -29,6 +29,7 @@ TRANSISTOR_NODESETS = "benches/nodesets.spice"
 MODEL_OPEN = "model/column_open.spice"
 TRANSISTOR_OPEN = "benches/column_open.spice"
 ON_MODEL = {TRANSISTOR_TOP: MODEL_TOP, TRANSISTOR_NODESETS: MODEL_NODESETS, TRANSISTOR_OPEN: MODEL_OPEN}
+TERMS = ("k3", "k3_out", "k5_out", "k_in", "k_od", "k4_od", "k_gm_cm", "k_out_cm", "k_cm", "k4_cm")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -132,6 +133,15 @@ def table(path, columns):
     return [data[:, 0]] + [data[:, names.index(name)] for name in columns]
 
 
+def held_terms(text):
+    """Shape terms named in text, joined by '+', to be held at zero in the fit."""
+    names = [name for name in text.split("+") if name] if text else []
+    unknown = [name for name in names if name not in TERMS]
+    if unknown:
+        raise RunError(f"no shape term {' '.join(unknown)} to hold at zero (terms: {' '.join(TERMS)})")
+    return tuple(names)
+
+
 # PPF DEVICES
 def ppf_devices(netlist):
     """Diode and cross-coupled PMOS of each diode node in the netlist's ota, found by connection."""
@@ -168,7 +178,7 @@ def probe_lines(devices, instance="xota"):
 
 
 # EXTRACTION
-def extract(folder):
+def extract(folder, held=()):
     header, netlist = environment()
     devices = ppf_devices(netlist)
     text = compose("extract", "model/extract.sp")
@@ -177,11 +187,11 @@ def extract(folder):
     gm = printed(output, [f"gm_{kind}_{node}" for kind, node in devices], "extract")
 
     v_id, i_od = table(folder / "dc_input.txt", ["i_od"])
-    params = fit.transconductance(v_id, i_od, V_FIT)
+    params = fit.transconductance(v_id, i_od, V_FIT, held)
     v_od, i_out = table(folder / "dc_output.txt", ["i_od"])
-    params.update(fit.output_conductance(v_od, i_out))
+    params.update(fit.output_conductance(v_od, i_out, held))
     v_id, i_od, v_od = table(folder / "dc_grid.txt", ["i_od", "v_od"])
-    params.update(fit.output_swing(v_id, v_od, i_od, -params["vos"], V_FIT, params["r_out"]))
+    params.update(fit.output_swing(v_id, v_od, i_od, -params["vos"], V_FIT, params["r_out"], held))
 
     freq, gm_re, gm_im, yin_re, yin_im = table(folder / "ac_input.txt", ["gm_re", "gm_im", "yin_re", "yin_im"])
     f_ppf = fit.single_pole(freq, gm_re + 1j * gm_im, *PPF_BAND)
@@ -196,11 +206,11 @@ def extract(folder):
     # with its sinks. In the closed loop the common mode moves instead, so the model carries the common
     # mode with its own conductance and fall, and the output conductance and gm_eff follow it.
     v_od, i_od, v_cm = table(folder / "dc_cm_output.txt", ["i_od", "v_cm"])
-    params.update(fit.output_conductance_against_common_mode(v_od, v_cm, i_od))
+    params.update(fit.output_conductance_against_common_mode(v_od, v_cm, i_od, held))
     v_id, i_od, v_cm = table(folder / "dc_cm_input.txt", ["i_od", "v_cm"])
-    params.update(fit.transconductance_against_common_mode(v_id, v_cm, i_od))
+    params.update(fit.transconductance_against_common_mode(v_id, v_cm, i_od, held))
     v_od, v_cm = table(folder / "dc_common.txt", ["v_cm"])
-    params.update(fit.common_mode(v_od, v_cm))
+    params.update(fit.common_mode(v_od, v_cm, held))
     params["v_out_fit"] = float(np.max(np.abs(v_od)))
     freq, ycm_re, ycm_im = table(folder / "ac_common.txt", ["ycm_re", "ycm_im"])
     params["g_cm"] = fit.conductance(freq, ycm_re + 1j * ycm_im, C_AT)
@@ -226,20 +236,21 @@ def extract(folder):
     return params, i_unit, f_ppf
 
 
-def model_card(params, i_unit):
+def model_card(params, i_unit, held=()):
     order = ["gm_eff", "k3", "v_fit", "vos", "c_in", "gm_diode", "alpha", "g_node", "c_node", "r_out", "k3_out", "k5_out",
              "k_in", "k_od", "k4_od", "k_gm_cm", "k_out_cm", "c_out", "g_cm", "cm_offset", "k_cm", "k4_cm", "v_out_fit"]
     ota = " ".join(f"{name}={params[name]:.6e}" for name in order)
-    return (f"* Fitted by model/extract.py at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}\n"
+    note = f", with {' '.join(held)} held at zero" if held else ""
+    return (f"* Fitted by model/extract.py at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}{note}\n"
             f".model birch_ota birch_column_ota {ota}\n"
             f".model birch_trim birch_column_trim i_unit={i_unit:.6e}\n")
 
 
-def fit_card(folder):
+def fit_card(folder, held=()):
     """Fits the model in folder and writes its cards to model_fit.spice there."""
-    params, i_unit, f_ppf = extract(folder)
+    params, i_unit, f_ppf = extract(folder, held)
     card = Path(folder) / "model_fit.spice"
-    card.write_text(model_card(params, i_unit))
+    card.write_text(model_card(params, i_unit, held))
     return params, i_unit, f_ppf, card
 
 
@@ -258,11 +269,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="extract.py", description="fit the birch_column model at the corner of the run")
     parser.add_argument("--thd", action="store_true", help="compare the closed-loop THD of the model and the transistors")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--without", default=os.environ.get("MODEL_WITHOUT", ""),
+                        help="shape terms held at zero in the fit, joined by '+' (or MODEL_WITHOUT in the environment)")
     args = parser.parse_args(argv)
     folder = Path(args.folder).resolve()
 
     try:
-        params, i_unit, f_ppf, card = fit_card(folder)
+        held = held_terms(args.without)
+        if held:
+            print(f"extract.py: {' '.join(held)} held at zero in the fit", file=sys.stderr)
+        params, i_unit, f_ppf, card = fit_card(folder, held)
         figures = {
             "model_gm_eff_us": params["gm_eff"] * 1e6,
             "model_k3_per_v2": params["k3"],

@@ -30,6 +30,22 @@ def _grid(*columns):
     return columns
 
 
+def polynomial(x, y, powers):
+    """Least-squares coefficients of y over the listed powers of x, as a dict by power."""
+    x = np.asarray(x, dtype=float)
+    scale = np.max(np.abs(x))
+    if not scale > 0:
+        raise FitError("the sweep has no extent")
+    basis = np.column_stack([(x / scale) ** power for power in powers])
+    coefficients = np.linalg.lstsq(basis, np.asarray(y, dtype=float), rcond=None)[0]
+    return {power: value / scale ** power for power, value in zip(powers, coefficients)}
+
+
+def _powers(highest, held, terms):
+    """Powers 0 to highest less those of the held terms (terms maps a name to its power)."""
+    return [power for power in range(highest + 1) if power not in {terms[name] for name in held if name in terms}]
+
+
 def zero_crossing(x, y):
     x, y = _checked(x, y, 2)
     sign = np.sign(y)
@@ -44,29 +60,32 @@ def zero_crossing(x, y):
     return x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
 
 
-def transconductance(v_id, i_od, v_fit):
-    """gm_eff, its cubic term k3 (i = gm (v + k3 v^3) about the offset) and the input offset."""
+def transconductance(v_id, i_od, v_fit, held=()):
+    """gm_eff, its cubic term k3 (i = gm (v + k3 v^3) about the offset) and the input offset.
+    A term named in held is left out of the fit and returned as zero, as are those of the functions below."""
     v_id, i_od = _checked(v_id, i_od, 7)
     v_zero = zero_crossing(v_id, i_od)
     inside = np.abs(v_id - v_zero) <= v_fit * (1 + 1e-9)
     if np.count_nonzero(inside) < 7:
         raise FitError(f"fewer than 7 points within {v_fit:g} V of the offset")
-    cubic, square, linear, constant = np.polyfit(v_id[inside] - v_zero, i_od[inside], 3)
+    terms = polynomial(v_id[inside] - v_zero, i_od[inside], _powers(3, held, {"k3": 3}))
+    linear = terms[1]
     if not linear > 0:
         raise FitError(f"the transconductance {linear:g} S is not positive")
-    return {"gm_eff": linear, "k3": cubic / linear, "vos": -v_zero}
+    return {"gm_eff": linear, "k3": terms.get(3, 0.0) / linear, "vos": -v_zero}
 
 
-def output_conductance(v_od, i_od):
+def output_conductance(v_od, i_od, held=()):
     """r_out and the cubic and fifth-order terms of the output conductance, from i_od = -(v + k3 v^3 + k5 v^5) / r_out."""
     v_od, i_od = _checked(v_od, i_od, 7)
-    fifth, fourth, cubic, square, linear, constant = np.polyfit(v_od, i_od, 5)
+    terms = polynomial(v_od, i_od, _powers(5, held, {"k3_out": 3, "k5_out": 5}))
+    linear = terms[1]
     if not linear < 0:
         raise FitError(f"the output conductance {-linear:g} S is not positive")
-    return {"r_out": -1 / linear, "k3_out": cubic / linear, "k5_out": fifth / linear}
+    return {"r_out": -1 / linear, "k3_out": terms.get(3, 0.0) / linear, "k5_out": terms.get(5, 0.0) / linear}
 
 
-def output_swing(v_id, v_od, i_od, v_zero, v_fit, r_out):
+def output_swing(v_id, v_od, i_od, v_zero, v_fit, r_out, held=()):
     """k_od and k4_od of gm_eff (1 - k_od v_od^2 - k4_od v_od^4) and k_in of the output conductance
     (1 - k_in v_id^2) / r_out, from a grid of i_od over the input and output voltages.
 
@@ -92,7 +111,8 @@ def output_swing(v_id, v_od, i_od, v_zero, v_fit, r_out):
 
     # GM_EFF AGAINST THE OUTPUT SWING
     # The odd terms take up any asymmetry of the grid, and the model keeps the even ones only.
-    fourth, third, square, odd, centre = np.polyfit(levels, slopes, 4)
+    terms = polynomial(levels, slopes, _powers(4, held, {"k_od": 2, "k4_od": 4}))
+    centre = terms[0]
     if not centre > 0:
         raise FitError(f"the transconductance {centre:g} S at zero output is not positive")
 
@@ -100,11 +120,12 @@ def output_swing(v_id, v_od, i_od, v_zero, v_fit, r_out):
     # The input's square term grows with the output level as the output conductance falls with the input.
     # Here the even terms take up the input's own square term.
     even, cross, level_zero = np.polyfit(levels, curvatures, 2)
-    return {"k_od": -square / centre, "k4_od": -fourth / centre, "k_in": cross * r_out}
+    k_in = 0.0 if "k_in" in held else cross * r_out
+    return {"k_od": -terms.get(2, 0.0) / centre, "k4_od": -terms.get(4, 0.0) / centre, "k_in": k_in}
 
 
 # OUTPUT COMMON MODE
-def common_mode(v_od, v_cm):
+def common_mode(v_od, v_cm, held=()):
     """cm_offset, k_cm and k4_cm of v_cm = cm_offset - k_cm v_od^2 - k4_cm v_od^4, the output common mode less vcm
     with the CMFB free."""
     v_od, v_cm = _checked(v_od, v_cm, 7)
@@ -112,8 +133,8 @@ def common_mode(v_od, v_cm):
         raise FitError("the output sweep does not cross zero")
 
     # The odd terms take up any asymmetry, as in output_swing.
-    fourth, third, square, odd, centre = np.polyfit(v_od, v_cm, 4)
-    return {"cm_offset": centre, "k_cm": -square, "k4_cm": -fourth}
+    terms = polynomial(v_od, v_cm, _powers(4, held, {"k_cm": 2, "k4_cm": 4}))
+    return {"cm_offset": terms[0], "k_cm": -terms.get(2, 0.0), "k4_cm": -terms.get(4, 0.0)}
 
 
 def _against_level(x, level, response):
@@ -134,20 +155,20 @@ def _against_level(x, level, response):
     return centre, linear / centre
 
 
-def transconductance_against_common_mode(v_id, v_cm, i_od):
+def transconductance_against_common_mode(v_id, v_cm, i_od, held=()):
     """k_gm_cm of gm_eff (1 + k_gm_cm v_cm), from input sweeps at several output common-mode levels."""
     slope, relative = _against_level(v_id, v_cm, i_od)
     if not slope > 0:
         raise FitError(f"the transconductance {slope:g} S at vcm is not positive")
-    return {"k_gm_cm": relative}
+    return {"k_gm_cm": 0.0 if "k_gm_cm" in held else relative}
 
 
-def output_conductance_against_common_mode(v_od, v_cm, i_od):
+def output_conductance_against_common_mode(v_od, v_cm, i_od, held=()):
     """k_out_cm of the output conductance (1 + k_out_cm v_cm) / r_out, from output sweeps at several common-mode levels."""
     slope, relative = _against_level(v_od, v_cm, i_od)
     if not slope < 0:
         raise FitError(f"the output conductance {-slope:g} S at vcm is not positive")
-    return {"k_out_cm": relative}
+    return {"k_out_cm": 0.0 if "k_out_cm" in held else relative}
 
 
 # AC READINGS

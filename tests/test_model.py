@@ -34,6 +34,25 @@ def test_transconductance_keeps_the_sign_of_the_offset_and_cubic():
     assert params["k3"] == pytest.approx(8.0, rel=1e-4)
 
 
+def test_transconductance_with_the_cubic_held_at_zero():
+    v = np.linspace(-0.06, 0.06, 121)
+    i = 640e-6 * (v - 12.0 * v ** 3)
+    params = fit.transconductance(v, i, 0.02, held=("k3",))
+    assert params["k3"] == 0.0
+    # The line through a falling cubic over +-20 mV reads a slope 0.3 % low
+    assert params["gm_eff"] == pytest.approx(638.07e-6, rel=1e-4)
+
+
+def test_polynomial_over_chosen_powers():
+    x = np.linspace(-0.4, 0.4, 41)
+    terms = fit.polynomial(x, 3e-3 - 2.0 * x ** 2 + 0.5 * x ** 5, [0, 2, 5])
+    assert terms[0] == pytest.approx(3e-3, rel=1e-9)
+    assert terms[2] == pytest.approx(-2.0, rel=1e-9)
+    assert terms[5] == pytest.approx(0.5, rel=1e-9)
+    with pytest.raises(fit.FitError, match="no extent"):
+        fit.polynomial(np.zeros(5), np.ones(5), [0, 1])
+
+
 def test_inverted_transconductance_fails():
     v = np.linspace(-0.06, 0.06, 121)
     with pytest.raises(fit.FitError):
@@ -66,6 +85,17 @@ def test_output_conductance_of_a_known_resistance():
         fit.output_conductance(v, v / r)
 
 
+def test_output_conductance_with_a_term_held_at_zero():
+    v = np.linspace(-0.4, 0.4, 41)
+    r = 250e3
+    params = fit.output_conductance(v, -(v + 0.06 * v ** 3) / r, held=("k5_out",))
+    assert params["k5_out"] == 0.0
+    assert params["k3_out"] == pytest.approx(0.06, rel=1e-6)
+    params = fit.output_conductance(v, -(v + 0.06 * v ** 3 + 1.5 * v ** 5) / r, held=("k3_out",))
+    assert params["k3_out"] == 0.0
+    assert params["r_out"] == pytest.approx(r, rel=0.1)
+
+
 def swing_grid(k_od, levels=17, vos=1.5e-3, tilt=0.0, k_in=0.0, k4_od=0.0):
     v_in, v_out = np.meshgrid(np.linspace(-0.03, 0.03, 61), np.linspace(-0.4, 0.4, levels))
     v_in, v_out = v_in.ravel(), v_out.ravel()
@@ -89,6 +119,13 @@ def test_output_swing_keeps_the_sign_and_ignores_a_tilt():
     assert params["k_od"] == pytest.approx(-0.05, rel=1e-3)
     assert params["k4_od"] == pytest.approx(-0.03, rel=1e-3)
     assert params["k_in"] == pytest.approx(-4.0, rel=1e-3)
+
+
+def test_output_swing_with_terms_held_at_zero():
+    v_in, v_out, i_out = swing_grid(0.0, k_in=25.0, k4_od=0.012)
+    params = fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02, 250e3, held=("k_od", "k_in"))
+    assert params["k_od"] == 0.0 and params["k_in"] == 0.0
+    assert params["k4_od"] == pytest.approx(0.012, rel=1e-3)
 
 
 def test_output_swing_reads_no_cross_term_from_the_input_square():
@@ -125,6 +162,13 @@ def test_common_mode_of_a_known_fall():
     assert params["cm_offset"] == pytest.approx(-2e-3, rel=1e-6)
     assert params["k_cm"] == pytest.approx(-0.03, rel=1e-6)
     assert params["k4_cm"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_common_mode_with_a_term_held_at_zero():
+    v_od = np.linspace(-0.4, 0.4, 41)
+    params = fit.common_mode(v_od, 4e-3 - 0.9 * v_od ** 4, held=("k_cm",))
+    assert params["k_cm"] == 0.0
+    assert params["k4_cm"] == pytest.approx(0.9, rel=1e-6)
 
 
 def test_common_mode_refuses_garbled_or_one_sided_sweeps():
@@ -220,6 +264,26 @@ def test_ppf_ratio_and_thd_error():
         fit.ppf_ratio(81e-6, 0.0)
     assert fit.thd_error(-79.9, -78.7) == pytest.approx(1.2)
     assert fit.thd_error(-78.7, -79.9) == pytest.approx(1.2)
+
+
+# TERMS HELD AT ZERO
+
+def test_held_terms_read_and_refused():
+    assert extract.held_terms("") == ()
+    assert extract.held_terms("k3") == ("k3",)
+    assert extract.held_terms("k_in+k4_cm") == ("k_in", "k4_cm")
+    with pytest.raises(extract.RunError, match="no shape term k_gm"):
+        extract.held_terms("k_gm")
+    with pytest.raises(extract.RunError, match="no shape term"):
+        extract.held_terms("k3,k_in")
+
+
+def test_model_card_names_the_held_terms():
+    text = (ROOT / "model" / "birch_column.va").read_text()
+    module = text[text.index("module birch_column_ota"):text.index("endmodule")]
+    params = {name: 1.0 for name in re.findall(r"parameter real (\w+)", module)}
+    assert "held at zero" not in extract.model_card(params, 10.3e-9)
+    assert "with k_in held at zero" in extract.model_card(params, 10.3e-9, ("k_in",)).splitlines()[0]
 
 
 # NETLIST AND OUTPUT PARSING
