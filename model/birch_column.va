@@ -3,10 +3,9 @@
 // OTA
 // A transconductor with a cubic term drives the PPF diode nodes, whose conductance is the diode's
 // gm less the cross-coupled share, and the mirrors copy that node to outputs with their own
-// resistance and capacitance. The transconductance falls with the output swing, and the output
-// conductance falls with the square of the diode-node swing. The CMFB loop holds the output common
-// mode near vcm through g_cm, and its square-law sensors let it fall with the swing. The output
-// conductance and gm_eff follow the common mode.
+// resistance and capacitance. The CMFB loop holds the output common mode near vcm through g_cm.
+// The other shape terms are even functions of the output or diode-node swing, each the polynomial
+// of its fit inside the fitted range.
 module birch_column_ota(vdd, vss, vip, vin, oap, oan, vcm);
   inout vdd, vss, vip, vin, oap, oan, vcm;
   electrical vdd, vss, vip, vin, oap, oan, vcm;
@@ -25,21 +24,39 @@ module birch_column_ota(vdd, vss, vip, vin, oap, oan, vcm);
   parameter real k3_out = 0;                         // cubic term of the output conductance, 1/V^2
   parameter real k5_out = 0;                         // fifth-order term of the output conductance, 1/V^4
   parameter real k_in = 0;                           // fall of the output conductance with the diode-node swing, 1/V^2
-  parameter real k_od = 0;                           // fall of gm_eff with the output swing, 1/V^2
-  parameter real k4_od = 0;                          // fall of gm_eff with the fourth power of the swing, 1/V^4
+  parameter real k4_od = 0;                          // fall of gm_eff with the fourth power of the output swing, 1/V^4
   parameter real k_gm_cm = 0;                        // rise of gm_eff with the output common mode, 1/V
-  parameter real k_out_cm = 0;                       // rise of the output conductance with the output common mode, 1/V
   parameter real c_out = 80e-15 from [0:inf);        // capacitance on each output
   parameter real g_cm = 70e-6 from (0:inf);          // common-mode conductance of each output
   parameter real cm_offset = 0;                      // output common mode less vcm at zero swing
-  parameter real k_cm = 0;                           // fall of the output common mode with the swing, 1/V
-  parameter real k4_cm = 0;                          // fall of the output common mode with the fourth power, 1/V^3
+  parameter real k4_cm = 0;                          // fall of the output common mode with the fourth power of the swing, 1/V^3
   parameter real v_out_fit = 0.4 from (0:inf);       // edge of the fitted output range
   parameter real v_edge = 0.2 from (0:inf);          // output swing limit from each rail
   parameter real v_knee = 0.02 from (0:inf);
   parameter real g_edge = 1e-3 from (0:inf);
 
-  real v_id, v_lim, slope, drive, g_ppf, v_od, v_oc, v_cm, v_split, v_sense, gm_od, g_od, i_od, i_cm, edge_p, edge_n;
+  // EVEN TERM WITH A SMOOTH HOLD
+  // Calibration drives the outputs and the diode node far beyond the fitted ranges, where the
+  // polynomials would turn the output conductance negative and pull the common mode down by half a
+  // volt. Beyond the edge the term leaves along a tanh with the edge's value and slope, so it
+  // saturates a quarter of the range further out without a kink in the model's slopes.
+  analog function real even_held;
+    input x, reach, c2, c4;
+    real x, reach, c2, c4, width, value, slope;
+    begin
+      if (abs(x) <= reach)
+        even_held = c2 * x * x + c4 * x * x * x * x;
+      else begin
+        width = 0.25 * reach;
+        value = c2 * reach * reach + c4 * reach * reach * reach * reach;
+        slope = 2 * c2 * reach + 4 * c4 * reach * reach * reach;
+        even_held = value + slope * width * tanh((abs(x) - reach) / width);
+      end
+    end
+  endfunction
+
+  real v_id, v_lim, slope, drive, g_ppf, v_od, v_oc, v_cm, fall_od, g_swing, g_split, fall_cm;
+  real gm_od, g_od, i_od, i_cm, edge_p, edge_n;
 
   analog begin
     // INPUT STAGE
@@ -53,7 +70,7 @@ module birch_column_ota(vdd, vss, vip, vin, oap, oan, vcm);
     else if (v_id < -v_fit)
       drive = -v_lim + slope * (v_id + v_fit);
     else
-      drive = v_id + k3 * v_id * v_id * v_id;
+      drive = v_id + k3 * v_id * v_id * v_id;       // fitted over the THD bench's input swing, and sets its HD3
 
     I(vip, vin) <+ 0.5 * c_in * ddt(V(vip, vin));
 
@@ -65,15 +82,14 @@ module birch_column_ota(vdd, vss, vip, vin, oap, oan, vcm);
     v_od = V(oap, oan);
     v_oc = 0.5 * (V(oap, vss) + V(oan, vss));
     v_cm = v_oc - V(vcm, vss);                         // common mode against the level of the fits
-    // The terms in the squares of the diode node and the output are held at their values at the edges
-    // of the fitted ranges. Calibration drives both far beyond, where the polynomials would turn the
-    // output conductance negative and pull the common mode down by half a volt.
-    v_split = min(V(ppf) * V(ppf), v_fit * v_fit);
-    v_sense = min(v_od * v_od, v_out_fit * v_out_fit);
-    gm_od = gm_eff * (1 - k_od * v_sense - k4_od * v_sense * v_sense + k_gm_cm * v_cm);
-    g_od = (1 + k3_out * v_sense + k5_out * v_sense * v_sense + k_out_cm * v_cm - k_in * v_split) / r_out;
+    fall_od = even_held(v_od, v_out_fit, 0, k4_od);       // fitted, no mechanism found
+    g_swing = even_held(v_od, v_out_fit, k3_out, k5_out); // drain conductance of the output mirrors and sinks
+    g_split = even_held(V(ppf), v_fit, k_in, 0);          // fitted, changes sign between the corners
+    fall_cm = even_held(v_od, v_out_fit, 0, k4_cm);       // fitted with the CMFB free, no mechanism found
+    gm_od = gm_eff * (1 - fall_od + k_gm_cm * v_cm);      // output mirrors lose current as their drains rise
+    g_od = (1 + g_swing - g_split) / r_out;
     i_od = gm_od * V(ppf) - g_od * v_od;
-    i_cm = g_cm * (v_cm - cm_offset + k_cm * v_sense + k4_cm * v_sense * v_sense);
+    i_cm = g_cm * (v_cm - cm_offset + fall_cm);
     I(oap, vss) <+ -0.5 * i_od + i_cm + c_out * ddt(V(oap, vss));
     I(oan, vss) <+ 0.5 * i_od + i_cm + c_out * ddt(V(oan, vss));
 

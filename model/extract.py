@@ -29,7 +29,7 @@ TRANSISTOR_NODESETS = "benches/nodesets.spice"
 MODEL_OPEN = "model/column_open.spice"
 TRANSISTOR_OPEN = "benches/column_open.spice"
 ON_MODEL = {TRANSISTOR_TOP: MODEL_TOP, TRANSISTOR_NODESETS: MODEL_NODESETS, TRANSISTOR_OPEN: MODEL_OPEN}
-TERMS = ("k3", "k3_out", "k5_out", "k_in", "k_od", "k4_od", "k_gm_cm", "k_out_cm", "k_cm", "k4_cm")
+TERMS = ("k3", "k3_out", "k5_out", "k_in", "k4_od", "k_gm_cm", "k4_cm")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -204,9 +204,7 @@ def extract(folder, held=()):
     # OUTPUT COMMON MODE
     # The sweeps above hold the output common mode at vcm, where the CMFB answers the square of the swing
     # with its sinks. In the closed loop the common mode moves instead, so the model carries the common
-    # mode with its own conductance and fall, and the output conductance and gm_eff follow it.
-    v_od, i_od, v_cm = table(folder / "dc_cm_output.txt", ["i_od", "v_cm"])
-    params.update(fit.output_conductance_against_common_mode(v_od, v_cm, i_od, held))
+    # mode with its own conductance and fall, and gm_eff follows it.
     v_id, i_od, v_cm = table(folder / "dc_cm_input.txt", ["i_od", "v_cm"])
     params.update(fit.transconductance_against_common_mode(v_id, v_cm, i_od, held))
     v_od, v_cm = table(folder / "dc_common.txt", ["v_cm"])
@@ -238,7 +236,7 @@ def extract(folder, held=()):
 
 def model_card(params, i_unit, held=()):
     order = ["gm_eff", "k3", "v_fit", "vos", "c_in", "gm_diode", "alpha", "g_node", "c_node", "r_out", "k3_out", "k5_out",
-             "k_in", "k_od", "k4_od", "k_gm_cm", "k_out_cm", "c_out", "g_cm", "cm_offset", "k_cm", "k4_cm", "v_out_fit"]
+             "k_in", "k4_od", "k_gm_cm", "c_out", "g_cm", "cm_offset", "k4_cm", "v_out_fit"]
     ota = " ".join(f"{name}={params[name]:.6e}" for name in order)
     note = f", with {' '.join(held)} held at zero" if held else ""
     return (f"* Fitted by model/extract.py at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}{note}\n"
@@ -288,15 +286,12 @@ def main(argv=None):
             "model_r_out_kohm": params["r_out"] / 1e3,
             "model_k3_out_per_v2": params["k3_out"],
             "model_k5_out_per_v4": params["k5_out"],
-            "model_k_od_per_v2": params["k_od"],
             "model_k4_od_per_v4": params["k4_od"],
             "model_k_in_per_v2": params["k_in"],
             "model_c_out_ff": params["c_out"] * 1e15,
             "model_g_cm_us": params["g_cm"] * 1e6,
             "model_cm_offset_mv": params["cm_offset"] * 1e3,
-            "model_k_cm_per_v": params["k_cm"],
             "model_k4_cm_per_v3": params["k4_cm"],
-            "model_k_out_cm_per_v": params["k_out_cm"],
             "model_k_gm_cm_per_v": params["k_gm_cm"],
             "model_c_in_ff": params["c_in"] * 1e15,
             "model_i_unit_na": i_unit * 1e9,

@@ -53,11 +53,7 @@ wrdata ac_node.txt yd_re yd_im
 alter @idp[acmag] = 0
 alter @idn[acmag] = 0
 
-* OUTPUT CONDUCTANCE AND TRANSCONDUCTANCE AGAINST THE OUTPUT COMMON MODE
-dc vo -0.02 0.02 0.005 vch 0.86 0.94 0.01
-let i_od = i(vmp) - i(vmn)
-let v_cm = v(mid) - v(vcm)
-wrdata dc_cm_output.txt i_od v_cm
+* TRANSCONDUCTANCE AGAINST THE OUTPUT COMMON MODE
 dc vd -0.002 0.002 0.0005 vch 0.86 0.94 0.01
 let i_od = i(vmp) - i(vmn)
 let v_cm = v(mid) - v(vcm)

@@ -41,9 +41,10 @@ def polynomial(x, y, powers):
     return {power: value / scale ** power for power, value in zip(powers, coefficients)}
 
 
-def _powers(highest, held, terms):
-    """Powers 0 to highest less those of the held terms (terms maps a name to its power)."""
-    return [power for power in range(highest + 1) if power not in {terms[name] for name in held if name in terms}]
+def _powers(highest, held, terms, fixed=()):
+    """Powers 0 to highest less the fixed ones and those of the held terms (terms maps a name to its power)."""
+    left_out = set(fixed) | {terms[name] for name in held if name in terms}
+    return [power for power in range(highest + 1) if power not in left_out]
 
 
 def zero_crossing(x, y):
@@ -86,8 +87,8 @@ def output_conductance(v_od, i_od, held=()):
 
 
 def output_swing(v_id, v_od, i_od, v_zero, v_fit, r_out, held=()):
-    """k_od and k4_od of gm_eff (1 - k_od v_od^2 - k4_od v_od^4) and k_in of the output conductance
-    (1 - k_in v_id^2) / r_out, from a grid of i_od over the input and output voltages.
+    """k4_od of gm_eff (1 - k4_od v_od^4) and k_in of the output conductance (1 - k_in v_id^2) / r_out, from a grid
+    of i_od over the input and output voltages.
 
     Every output level is fitted about the offset found at zero output (v_zero). A level's own zero crossing
     moves with the current through r_out, and the cubic would tilt the slope read there."""
@@ -110,8 +111,9 @@ def output_swing(v_id, v_od, i_od, v_zero, v_fit, r_out, held=()):
         curvatures.append(square)
 
     # GM_EFF AGAINST THE OUTPUT SWING
-    # The odd terms take up any asymmetry of the grid, and the model keeps the even ones only.
-    terms = polynomial(levels, slopes, _powers(4, held, {"k_od": 2, "k4_od": 4}))
+    # The odd terms take up any asymmetry of the grid. The model has no square term, because it moved the THD
+    # agreement by less than 0.5 dB at every corner once the fourth-order term was fitted alone.
+    terms = polynomial(levels, slopes, _powers(4, held, {"k4_od": 4}, fixed=(2,)))
     centre = terms[0]
     if not centre > 0:
         raise FitError(f"the transconductance {centre:g} S at zero output is not positive")
@@ -121,20 +123,19 @@ def output_swing(v_id, v_od, i_od, v_zero, v_fit, r_out, held=()):
     # Here the even terms take up the input's own square term.
     even, cross, level_zero = np.polyfit(levels, curvatures, 2)
     k_in = 0.0 if "k_in" in held else cross * r_out
-    return {"k_od": -terms.get(2, 0.0) / centre, "k4_od": -terms.get(4, 0.0) / centre, "k_in": k_in}
+    return {"k4_od": -terms.get(4, 0.0) / centre, "k_in": k_in}
 
 
 # OUTPUT COMMON MODE
 def common_mode(v_od, v_cm, held=()):
-    """cm_offset, k_cm and k4_cm of v_cm = cm_offset - k_cm v_od^2 - k4_cm v_od^4, the output common mode less vcm
-    with the CMFB free."""
+    """cm_offset and k4_cm of v_cm = cm_offset - k4_cm v_od^4, the output common mode less vcm with the CMFB free."""
     v_od, v_cm = _checked(v_od, v_cm, 7)
     if not (v_od.min() < 0 < v_od.max()):
         raise FitError("the output sweep does not cross zero")
 
-    # The odd terms take up any asymmetry, as in output_swing.
-    terms = polynomial(v_od, v_cm, _powers(4, held, {"k_cm": 2, "k4_cm": 4}))
-    return {"cm_offset": terms[0], "k_cm": -terms.get(2, 0.0), "k4_cm": -terms.get(4, 0.0)}
+    # The odd terms take up any asymmetry, and the square term is left out, as in output_swing.
+    terms = polynomial(v_od, v_cm, _powers(4, held, {"k4_cm": 4}, fixed=(2,)))
+    return {"cm_offset": terms[0], "k4_cm": -terms.get(4, 0.0)}
 
 
 def _against_level(x, level, response):
@@ -161,14 +162,6 @@ def transconductance_against_common_mode(v_id, v_cm, i_od, held=()):
     if not slope > 0:
         raise FitError(f"the transconductance {slope:g} S at vcm is not positive")
     return {"k_gm_cm": 0.0 if "k_gm_cm" in held else relative}
-
-
-def output_conductance_against_common_mode(v_od, v_cm, i_od, held=()):
-    """k_out_cm of the output conductance (1 + k_out_cm v_cm) / r_out, from output sweeps at several common-mode levels."""
-    slope, relative = _against_level(v_od, v_cm, i_od)
-    if not slope < 0:
-        raise FitError(f"the output conductance {-slope:g} S at vcm is not positive")
-    return {"k_out_cm": 0.0 if "k_out_cm" in held else relative}
 
 
 # AC READINGS

@@ -1,5 +1,6 @@
 import math
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -96,49 +97,51 @@ def test_output_conductance_with_a_term_held_at_zero():
     assert params["r_out"] == pytest.approx(r, rel=0.1)
 
 
-def swing_grid(k_od, levels=17, vos=1.5e-3, tilt=0.0, k_in=0.0, k4_od=0.0):
+def swing_grid(k4_od, levels=17, vos=1.5e-3, tilt=0.0, k_in=0.0):
     v_in, v_out = np.meshgrid(np.linspace(-0.03, 0.03, 61), np.linspace(-0.4, 0.4, levels))
     v_in, v_out = v_in.ravel(), v_out.ravel()
-    gm = 640e-6 * (1 - k_od * v_out ** 2 - k4_od * v_out ** 4 + tilt * v_out)
+    gm = 640e-6 * (1 - k4_od * v_out ** 4 + tilt * v_out)
     drive = (v_in + vos) - 12.0 * (v_in + vos) ** 3
     conductance = (1 - k_in * (v_in + vos) ** 2) / 250e3
     return v_in, v_out, gm * drive - conductance * v_out - 0.06 * v_out ** 3 / 250e3
 
 
 def test_output_swing_of_a_known_fall():
-    v_in, v_out, i_out = swing_grid(0.025, k_in=25.0, k4_od=0.012)
+    v_in, v_out, i_out = swing_grid(0.012, k_in=25.0)
     params = fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02, 250e3)
-    assert params["k_od"] == pytest.approx(0.025, rel=1e-3)
     assert params["k4_od"] == pytest.approx(0.012, rel=1e-3)
     assert params["k_in"] == pytest.approx(25.0, rel=1e-3)
+    assert "k_od" not in params
 
 
 def test_output_swing_keeps_the_sign_and_ignores_a_tilt():
-    v_in, v_out, i_out = swing_grid(-0.05, tilt=0.01, k_in=-4.0, k4_od=-0.03)
+    v_in, v_out, i_out = swing_grid(-0.03, tilt=0.01, k_in=-4.0)
     params = fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02, 250e3)
-    assert params["k_od"] == pytest.approx(-0.05, rel=1e-3)
     assert params["k4_od"] == pytest.approx(-0.03, rel=1e-3)
     assert params["k_in"] == pytest.approx(-4.0, rel=1e-3)
 
 
 def test_output_swing_with_terms_held_at_zero():
-    v_in, v_out, i_out = swing_grid(0.0, k_in=25.0, k4_od=0.012)
-    params = fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02, 250e3, held=("k_od", "k_in"))
-    assert params["k_od"] == 0.0 and params["k_in"] == 0.0
+    v_in, v_out, i_out = swing_grid(0.012, k_in=25.0)
+    params = fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02, 250e3, held=("k_in",))
+    assert params["k_in"] == 0.0
     assert params["k4_od"] == pytest.approx(0.012, rel=1e-3)
+    params = fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02, 250e3, held=("k4_od",))
+    assert params["k4_od"] == 0.0
+    assert params["k_in"] == pytest.approx(25.0, rel=1e-3)
 
 
 def test_output_swing_reads_no_cross_term_from_the_input_square():
-    v_in, v_out, i_out = swing_grid(0.025)
+    v_in, v_out, i_out = swing_grid(0.012)
     i_out = i_out + 3e-3 * (v_in + 1.5e-3) ** 2 + 1e-6 * v_out ** 2
     assert fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02, 250e3)["k_in"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_output_swing_refuses_a_thin_or_garbled_grid():
-    v_in, v_out, i_out = swing_grid(0.025, levels=4)
+    v_in, v_out, i_out = swing_grid(0.012, levels=4)
     with pytest.raises(fit.FitError, match="output levels"):
         fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02, 250e3)
-    v_in, v_out, i_out = swing_grid(0.025)
+    v_in, v_out, i_out = swing_grid(0.012)
     i_out[100] = np.nan
     with pytest.raises(fit.FitError, match="not a number"):
         fit.output_swing(v_in, v_out, i_out, -1.5e-3, 0.02, 250e3)
@@ -154,26 +157,26 @@ def test_output_swing_refuses_a_thin_or_garbled_grid():
 
 def test_common_mode_of_a_known_fall():
     v_od = np.linspace(-0.4, 0.4, 41)
-    params = fit.common_mode(v_od, 4e-3 - 0.06 * v_od ** 2 - 0.9 * v_od ** 4 + 1e-3 * v_od + 2e-2 * v_od ** 3)
+    params = fit.common_mode(v_od, 4e-3 - 0.9 * v_od ** 4 + 1e-3 * v_od + 2e-2 * v_od ** 3)
     assert params["cm_offset"] == pytest.approx(4e-3, rel=1e-6)
-    assert params["k_cm"] == pytest.approx(0.06, rel=1e-6)
     assert params["k4_cm"] == pytest.approx(0.9, rel=1e-6)
-    params = fit.common_mode(v_od, -2e-3 + 0.03 * v_od ** 2)
+    assert "k_cm" not in params
+    params = fit.common_mode(v_od, -2e-3 + 0.3 * v_od ** 4)
     assert params["cm_offset"] == pytest.approx(-2e-3, rel=1e-6)
-    assert params["k_cm"] == pytest.approx(-0.03, rel=1e-6)
-    assert params["k4_cm"] == pytest.approx(0.0, abs=1e-9)
+    assert params["k4_cm"] == pytest.approx(-0.3, rel=1e-6)
 
 
-def test_common_mode_with_a_term_held_at_zero():
+def test_common_mode_with_the_fall_held_at_zero():
     v_od = np.linspace(-0.4, 0.4, 41)
-    params = fit.common_mode(v_od, 4e-3 - 0.9 * v_od ** 4, held=("k_cm",))
-    assert params["k_cm"] == 0.0
-    assert params["k4_cm"] == pytest.approx(0.9, rel=1e-6)
+    params = fit.common_mode(v_od, 4e-3 - 0.9 * v_od ** 4, held=("k4_cm",))
+    assert params["k4_cm"] == 0.0
+    # The constant takes the mean of the fall that is no longer fitted
+    assert params["cm_offset"] == pytest.approx(4e-3 - 0.9 * np.mean(v_od ** 4), rel=1e-6)
 
 
 def test_common_mode_refuses_garbled_or_one_sided_sweeps():
     v_od = np.linspace(-0.4, 0.4, 41)
-    v_cm = 4e-3 - 0.16 * v_od ** 2
+    v_cm = 4e-3 - 0.9 * v_od ** 4
     broken = v_cm.copy()
     broken[7] = np.nan
     with pytest.raises(fit.FitError, match="not a number"):
@@ -192,18 +195,11 @@ def level_grid(slope, relative, sweep=0.02, levels=9):
     return x, level, slope * (1 + relative * level + 2.0 * level ** 2) * x + 1e-7 * level
 
 
-def test_output_conductance_against_a_known_common_mode_rise():
-    v_od, v_cm, i_od = level_grid(-4.6e-6, 0.9)
-    assert fit.output_conductance_against_common_mode(v_od, v_cm, i_od)["k_out_cm"] == pytest.approx(0.9, rel=1e-6)
-    v_od, v_cm, i_od = level_grid(-4.6e-6, -0.3)
-    assert fit.output_conductance_against_common_mode(v_od, v_cm, i_od)["k_out_cm"] == pytest.approx(-0.3, rel=1e-6)
-    with pytest.raises(fit.FitError, match="not positive"):
-        fit.output_conductance_against_common_mode(v_od, v_cm, -i_od)
-
-
 def test_transconductance_against_a_known_common_mode_fall():
     v_id, v_cm, i_od = level_grid(735e-6, -0.126, sweep=0.002)
     assert fit.transconductance_against_common_mode(v_id, v_cm, i_od)["k_gm_cm"] == pytest.approx(-0.126, rel=1e-6)
+    held = fit.transconductance_against_common_mode(v_id, v_cm, i_od, held=("k_gm_cm",))
+    assert held["k_gm_cm"] == 0.0
     v_id, v_cm, i_od = level_grid(735e-6, 0.05, sweep=0.002)
     assert fit.transconductance_against_common_mode(v_id, v_cm, i_od)["k_gm_cm"] == pytest.approx(0.05, rel=1e-6)
     with pytest.raises(fit.FitError, match="not positive"):
@@ -221,7 +217,7 @@ def test_common_mode_levels_refuse_a_thin_or_garbled_grid():
     with pytest.raises(fit.FitError, match="not a number"):
         fit.transconductance_against_common_mode(v_id, v_cm, i_od)
     with pytest.raises(fit.FitError, match="differ in length"):
-        fit.output_conductance_against_common_mode(v_id, v_cm[:-1], i_od)
+        fit.transconductance_against_common_mode(v_id, v_cm[:-1], i_od)
 
 
 # AC FITS
@@ -276,6 +272,8 @@ def test_held_terms_read_and_refused():
         extract.held_terms("k_gm")
     with pytest.raises(extract.RunError, match="no shape term"):
         extract.held_terms("k3,k_in")
+    with pytest.raises(extract.RunError, match="no shape term k_od"):
+        extract.held_terms("k_od")
 
 
 def test_model_card_names_the_held_terms():
@@ -345,6 +343,84 @@ def test_model_card_names_every_parameter_of_the_module():
     assert written >= declared - {"v_edge", "v_knee", "g_edge"}
     with pytest.raises(KeyError):
         extract.model_card({name: 1.0 for name in declared - {"k4_cm"}}, 10.3e-9)
+    assert set(extract.TERMS) <= declared
+
+
+# HOLDS AT THE EDGES OF THE FITTED RANGES
+
+OSDI = ROOT / "build" / "model" / "birch_column.osdi"
+
+HOLD_DECK = """* holds of the OTA model over the output swing
+.model ota birch_column_ota r_out=250e3 k3_out=0.5 k5_out=0 g_cm=1e-4 cm_offset=0 k4_cm=2 v_out_fit=0.4 g_edge=1e-12
+.options reltol=1e-7 abstol=1e-16 vntol=1e-10
+vdd vdd 0 1.8
+vc c 0 0.9
+vx x 0 0
+ep drive_p c x 0 0.5
+en drive_n c x 0 -0.5
+vmp drive_p oap 0
+vmn drive_n oan 0
+nota vdd 0 c c oap oan c ota
+.control
+set wr_singlescale
+set wr_vecnames
+dc vx -1.2 1.2 0.005
+let i_diff = i(vmp) - i(vmn)
+let i_sum = i(vmp) + i(vmn)
+wrdata holds.txt i_diff i_sum
+.endc
+.end
+"""
+
+
+def even_held(x, reach, c2, c4):
+    """The model's even term, from its definition: the polynomial inside, a tanh of matching slope beyond."""
+    x = np.abs(x)
+    inside = c2 * x ** 2 + c4 * x ** 4
+    width = 0.25 * reach
+    value = c2 * reach ** 2 + c4 * reach ** 4
+    slope = 2 * c2 * reach + 4 * c4 * reach ** 3
+    return np.where(x <= reach, inside, value + slope * width * np.tanh((x - reach) / width))
+
+
+@pytest.fixture(scope="module")
+def holds(tmp_path_factory):
+    assert OSDI.is_file(), f"{OSDI} not built; run make osdi"
+    folder = tmp_path_factory.mktemp("holds")
+    (folder / ".spiceinit").write_text(f"osdi {OSDI}\n")
+    (folder / "holds.sp").write_text(HOLD_DECK)
+    done = subprocess.run(["ngspice", "-b", "holds.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return extract.table(folder / "holds.txt", ["i_diff", "i_sum"])
+
+
+def test_output_conductance_follows_its_polynomial_and_then_its_hold(holds):
+    v_od, i_diff, i_sum = holds
+    expected = (1 + even_held(v_od, 0.4, 0.5, 0.0)) * v_od / 250e3
+    assert np.allclose(i_diff, expected, rtol=1e-6, atol=1e-12)
+    # Inside the range the cubic term is there with its sign, and beyond it saturates at 1.5 times its edge value
+    at = np.argmin(np.abs(v_od - 0.3))
+    assert i_diff[at] == pytest.approx((1 + 0.5 * 0.09) * 0.3 / 250e3, rel=1e-6)
+    assert even_held(np.array([1.2]), 0.4, 0.5, 0.0)[0] == pytest.approx(1.5 * 0.08, rel=1e-3)
+
+
+def test_common_mode_fall_follows_its_polynomial_and_then_its_hold(holds):
+    v_od, i_diff, i_sum = holds
+    assert np.allclose(i_sum, 2 * 1e-4 * even_held(v_od, 0.4, 0.0, 2.0), rtol=1e-6, atol=1e-12)
+    at = np.argmin(np.abs(v_od + 0.3))
+    assert i_sum[at] == pytest.approx(2 * 1e-4 * 2.0 * 0.3 ** 4, rel=1e-6)
+
+
+def test_holds_leave_no_kink_at_the_edges(holds):
+    v_od, i_diff, i_sum = holds
+    step = v_od[1] - v_od[0]
+    for current in (i_diff, i_sum):
+        slope = np.diff(current) / step
+        curvature = np.abs(np.diff(slope)) / step
+        # A kink would show as one jump of the slope at +-0.4 V, against the smooth change beside it
+        for edge in (-0.4, 0.4):
+            near = np.abs(v_od[1:-1] - edge) < 0.02
+            assert curvature[near].max() < 3 * curvature[np.abs(v_od[1:-1]) < 0.38].max()
 
 
 # LOGIC BENCH EXPECTATIONS
