@@ -440,15 +440,15 @@ Reset from time zero
 Model
 -----
 
-The Verilog-A model (``model/birch_column.va``) replaces the OTA and the trim DAC in a copy of the top (``model/birch_column.spice``), so it drives the kit's Rf, Cf, gates and comparator exactly as the transistors do. The copy keeps the input common-mode loop's two poly paths between the inputs and leaves out its control, which acts on the common mode only. The drive node floats there, so the DAC's common-mode current flows through Rf and the model's input common mode sits about 20 mV below the transistors'. The OTA is a transconductor. A cubic input stage drives the PPF node, whose conductance is gm_diode (1 − α) + g_node, and the outputs carry gm_eff (1 − k_od v_od² − k4_od v_od⁴) times that node with r_out, terms of the output conductance in v_od² and v_od⁴, a fall of that conductance with the square of the diode-node swing (k_in), and c_out. The output common mode is a block of its own: a conductance g_cm to its level, an offset, and a fall k_cm v_od² + k4_cm v_od⁴, with the output conductance and gm_eff following the common mode (k_out_cm, k_gm_cm). Every swing term is held at its value at the edge of its fitted range, so calibration's large swings cannot turn the output conductance negative. ``model/extract.py`` fits it at the corner of each run from block runs of the same netlist:
+The Verilog-A model (``model/birch_column.va``) replaces the OTA and the trim DAC in a copy of the top (``model/birch_column.spice``), so it drives the kit's Rf, Cf, gates and comparator exactly as the transistors do. The copy keeps the input common-mode loop's two poly paths between the inputs and leaves out its control, which acts on the common mode only. The drive node floats there, so the DAC's common-mode current flows through Rf and the model's input common mode sits about 20 mV below the transistors'. The OTA is a transconductor. A cubic input stage drives the PPF node, whose conductance is gm_diode (1 − α) + g_node, and the outputs carry gm_eff (1 − k4_od v_od⁴) times that node with r_out, terms of the output conductance in v_od² and v_od⁴, a fall of that conductance with the square of the diode-node swing (k_in), and c_out. The output common mode is a block of its own: a conductance g_cm to its level, an offset, and a fall k4_cm v_od⁴, with gm_eff following the common mode (k_gm_cm). Each of these seven shape terms was kept because the THD agreement needs it (see Shape terms below). Beyond the edge of its fitted range every even term leaves the polynomial along a tanh with the same value and slope, and saturates within a quarter of the range, so calibration's large swings cannot turn the output conductance negative and the model's slopes have no kink. ``model/extract.py`` fits it at the corner of each run from block runs of the same netlist:
 
 - a DC sweep of the input with the outputs held at vcm, for gm_eff, the offset and the input cubic over ±20 mV,
 - a DC sweep of the output with the inputs at vcm, for r_out and its terms in v_od² and v_od⁴,
-- a grid of input (±30 mV) and output (±0.4 V in 17 levels) holds, for k_od and k4_od from the slope at each output level and k_in from the square term,
-- an output sweep with the common-mode hold released, for the common mode's offset and fall, and sweeps with the common mode held at nine levels within ±40 mV, for k_out_cm and k_gm_cm,
+- a grid of input (±30 mV) and output (±0.4 V in 17 levels) holds, for k4_od from the slope at each output level and k_in from the square term,
+- an output sweep with the common-mode hold released, for the common mode's offset and fall, and input sweeps with the common mode held at nine levels within ±40 mV, for k_gm_cm,
 - AC of the input, output and diode-node admittances, a current into the outputs' common node at 1 MHz for g_cm, the gm of the PPF devices found by their connections, and the DAC unit bench.
 
-The fit range of ±20 mV is just over the OTA input's largest peak in the THD bench, which was 19.0 mV at ss_hot before the input loop's resistor paths. With the paths the transistors' peak is 14.7 mV at tt and 13.5 mV at ss_cold (read in the transistors' THD deck of the model bench with a measure of v(inp) − v(inn) added, before Rf was raised to 44 kΩ), so the range still covers it. The figures below come from the model bench of ``signoff run signoff/birch_column.toml``, with the drawn OTA core (its extracted netlist) and the other blocks from their schematics. The bandwidth and margin of the model come from ``make gm-window`` (the runs at the fitted gm_eff), and those of the transistors from the same signoff run.
+The fit range of ±20 mV is just over the OTA input's largest peak in the THD bench, which was 19.0 mV at ss_hot before the input loop's resistor paths. With the paths the transistors' peak is 14.7 mV at tt and 13.5 mV at ss_cold (read in the transistors' THD deck of the model bench with a measure of v(inp) − v(inn) added, before Rf was raised to 44 kΩ), so the range still covers it. The fitted figures and the THD below come from ``signoff sim signoff/birch_column.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2`` on the model with seven shape terms, with the drawn OTA core (its extracted netlist) and the other blocks from their schematics. The bandwidth and margin rows are older. The model's come from ``make gm-window`` (the runs at the fitted gm_eff) and the transistors' from the model bench of ``signoff run signoff/birch_column.toml``, both with the ten-term model, and they were not rerun after the terms were cut.
 
 .. list-table::
    :header-rows: 1
@@ -468,11 +468,11 @@ The fit range of ±20 mV is just over the OTA input's largest peak in the THD be
      - −9.58
      - −10.16
      - −13.86
-   * - k_od (1/V²), k4_od (1/V⁴)
-     - 0.0101, 0.0099
-     - 0.0202, 0.0273
-     - 0.0111, 0.0127
-     - 0.0054, 0.0038
+   * - k4_od (1/V⁴)
+     - 0.0713
+     - 0.1493
+     - 0.0800
+     - 0.0364
    * - k_in (1/V²)
      - 11.8
      - −2.0
@@ -509,35 +509,35 @@ The fit range of ±20 mV is just over the OTA input's largest peak in the THD be
      - 83.2
      - 63.0
    * - common-mode offset (mV)
-     - −3.38
-     - −2.01
-     - −0.52
-     - −4.45
-   * - k_cm (1/V), k4_cm (1/V³)
-     - −0.0050, 0.261
-     - −0.0191, 0.217
-     - 0.0436, 1.167
-     - 0.0054, 0.437
-   * - k_out_cm, k_gm_cm (1/V)
-     - 0.720, −0.106
-     - 0.855, −0.114
-     - 1.066, −0.126
-     - 0.711, −0.107
+     - −3.28
+     - −1.63
+     - −1.38
+     - −4.56
+   * - k4_cm (1/V³)
+     - 0.229
+     - 0.095
+     - 1.446
+     - 0.471
+   * - k_gm_cm (1/V)
+     - −0.106
+     - −0.114
+     - −0.126
+     - −0.107
    * - I_u (nA)
      - 10.33
      - 10.27
      - 10.25
      - 10.40
    * - THD, transistors / model (dBc)
-     - −78.22 / −77.41
-     - −71.74 / −70.97
-     - −79.96 / −77.91
-     - −85.05 / −84.65
+     - −78.22 / −77.96
+     - −71.74 / −70.79
+     - −79.96 / −77.72
+     - −85.05 / −84.98
    * - THD difference (dB), at most 3
-     - 0.81
-     - 0.77
-     - 2.05
-     - 0.40
+     - 0.26
+     - 0.95
+     - 2.24
+     - 0.08
    * - bandwidth, transistors / model (MHz)
      - 7.64 / 7.66
      - 5.73 / 5.74
@@ -549,9 +549,130 @@ The fit range of ±20 mV is just over the OTA input's largest peak in the THD be
      - 72.4 / 72.3
      - 67.3 / 67.0
 
-The row model_thd_corners holds the THD difference to 3 dB at every corner, beside the locked row model_thd_agreement at tt. The model gives the higher THD at every corner. The widest difference is at ss_cold, 2.05 dB, where the output terms largely cancel against the run gates' own distortion (see Where the third harmonic comes from). On the schematic OTA the same bench reads 3.27 dB at ss_cold, over the 3 dB that the row holds on the extracted core (``signoff sim signoff/birch_column.toml model --schematic``, in the schematic runs of the datasheet). We did not make a further attempt there.
+The row model_thd_corners holds the THD difference to 3 dB at every corner, beside the locked row model_thd_agreement at tt. The model gives the higher THD at every corner. The widest difference is at ss_cold, 2.24 dB, where the output terms largely cancel against the run gates' own distortion (see Where the third harmonic comes from). On the schematic OTA the ten-term model read 3.27 dB at ss_cold, over the 3 dB that the row holds on the extracted core (``signoff sim signoff/birch_column.toml model --schematic``, in the schematic runs of the datasheet). We did not make a further attempt there, and the seven-term model was not run on the schematic.
 
 α is exactly 0.600 at every corner, because at zero input the diode and cross-coupled units share their gate, source and drain voltages, so their gm ratio is their count ratio. Only mismatch and a slip in the unit count move it.
+
+Shape terms
+   The model once carried ten shape terms beside its offset: k3, k3_out, k5_out, k_in, k_od, k4_od, k_gm_cm, k_out_cm, k_cm and k4_cm. We keep a term only where holding it at zero costs more than 0.5 dB of THD agreement at some corner. A term is held at zero in the fit, not only in the card, so that the other terms of its polynomial are fitted without it (``MODEL_WITHOUT=TERM``, or ``model/extract.py --without TERM``, several joined by ``+``). Every figure below is thd_error_db from ``MODEL_WITHOUT=TERM signoff sim signoff/birch_column.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2`` on the extracted OTA core, and the figures with the term come from the same command without MODEL_WITHOUT. The first pass ran on commit f1542e4, with all ten terms fitted and one held at zero at a time. The corners are given as tt, ss_hot, ss_cold, ff_cold.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - term
+        - thd_error_db with it (dB)
+        - thd_error_db without it (dB)
+        - largest cost (dB)
+        - first pass
+      * - k3
+        - 0.81, 0.77, 2.05, 0.40
+        - 5.59, 1.34, 4.72, 14.68
+        - 14.27 at ff_cold
+        - kept
+      * - k3_out
+        - 0.81, 0.77, 2.05, 0.40
+        - 0.30, 0.55, 2.71, 0.30
+        - 0.66 at ss_cold
+        - kept
+      * - k5_out
+        - 0.81, 0.77, 2.05, 0.40
+        - 1.06, 0.83, 1.94, 1.05
+        - 0.64 at ff_cold
+        - kept
+      * - k_in
+        - 0.81, 0.77, 2.05, 0.40
+        - 1.62, 0.66, 0.75, 2.46
+        - 2.06 at ff_cold
+        - kept
+      * - k_od
+        - 0.81, 0.77, 2.05, 0.40
+        - 0.09, 0.77, 2.37, 0.47
+        - 0.32 at ss_cold
+        - dropped
+      * - k4_od
+        - 0.81, 0.77, 2.05, 0.40
+        - 0.89, 0.73, 2.04, 0.49
+        - 0.08 at tt
+        - dropped
+      * - k_gm_cm
+        - 0.81, 0.77, 2.05, 0.40
+        - 1.10, 0.97, 0.90, 1.12
+        - 0.71 at ff_cold
+        - kept
+      * - k_out_cm
+        - 0.81, 0.77, 2.05, 0.40
+        - 0.98, 0.93, 2.02, 0.86
+        - 0.45 at ff_cold
+        - dropped
+      * - k_cm
+        - 0.81, 0.77, 2.05, 0.40
+        - 0.76, 0.77, 2.02, 0.50
+        - 0.10 at ff_cold
+        - dropped
+      * - k4_cm
+        - 0.81, 0.77, 2.05, 0.40
+        - 0.56, 0.84, 2.18, 0.60
+        - 0.19 at ff_cold
+        - dropped
+
+   The five terms that the first pass dropped cannot go together. Held at zero at once they give 1.42, 4.31, 2.23 and 0.03 dB, over the row's 3 dB at ss_hot. The two members of a polynomial stand in for each other: k_od and k4_od held together give 2.18, 5.00, 4.67 and 1.47 dB, and k_cm and k4_cm together give 1.51, 1.17, 4.12 and 1.81 dB (same command, commit f1542e4). We therefore kept the fourth-order member of each pair, k4_od and k4_cm, because with k_od, k_out_cm and k_cm held at zero the agreement is 0.26, 0.95, 2.24 and 0.08 dB, within 0.19 dB of the ten-term model at every corner and better at tt and ff_cold. Keeping the square terms instead failed: with k4_od, k_out_cm and k4_cm held, ss_cold reads 3.05 dB, and with k_od, k_out_cm and k4_cm held it reads 3.67 dB (both from a refit of the first pass's block data, not from the command above).
+
+   The model now has seven terms, and the fit leaves out the square terms of gm_eff and of the common-mode fall. The table below confirms the set on the seven-term model itself (commit da53a3d), each kept term held at zero in turn. The figures with every term are those of the fitted figures' table above.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - term
+        - thd_error_db with it (dB)
+        - thd_error_db without it (dB)
+        - largest cost (dB)
+        - seven-term model
+      * - k3
+        - 0.26, 0.95, 2.24, 0.08
+        - 5.66, 0.64, 4.88, 10.73
+        - 10.65 at ff_cold
+        - kept
+      * - k3_out
+        - 0.26, 0.95, 2.24, 0.08
+        - 0.29, 0.80, 2.04, 0.73
+        - 0.65 at ff_cold
+        - kept
+      * - k5_out
+        - 0.26, 0.95, 2.24, 0.08
+        - 0.53, 0.98, 2.39, 0.79
+        - 0.71 at ff_cold
+        - kept
+      * - k_in
+        - 0.26, 0.95, 2.24, 0.08
+        - 1.11, 0.85, 1.76, 2.22
+        - 2.15 at ff_cold
+        - kept
+      * - k4_od
+        - 0.26, 0.95, 2.24, 0.08
+        - 2.08, 4.76, 2.37, 0.98
+        - 3.81 at ss_hot
+        - kept
+      * - k_gm_cm
+        - 0.26, 0.95, 2.24, 0.08
+        - 0.63, 1.18, 5.38, 0.85
+        - 3.14 at ss_cold
+        - kept
+      * - k4_cm
+        - 0.26, 0.95, 2.24, 0.08
+        - 0.82, 1.19, 4.37, 1.04
+        - 2.14 at ss_cold
+        - kept
+
+   Each kept term has its reason beside its equation in the model. Four can be tied to the circuit:
+
+   - k3 sets the HD3 of the THD bench. Holding it at zero raises thd_error_db by up to 14.27 dB in the first pass and 10.65 dB in the seven-term model (both at ff_cold).
+   - k3_out and k5_out come from the output sweep with the inputs held at vcm, where only the drains of the output mirrors (XM5, XM6) and sinks (XM9, XM10) carry the outputs' current, so they are the drain conductance of those devices over the swing.
+   - k_gm_cm is −0.106/V to −0.126/V over the corners. A rise of the output common mode lowers the source-drain voltage of the output mirrors and with it their current, and the mirror units change their current by about 1 % for each 0.08 V of drain voltage (12.5 %/V), close to the fitted figure.
+
+   k_in, k4_od and k4_cm are fitted shapes whose mechanism we did not establish. k_in changes sign between the corners (−2.0/V² at ss_hot, +11.8/V² to +26.9/V² elsewhere).
+
+Held terms given as text to --at
+   ``signoff sim ... --at without=k3`` stopped the extraction at its first deck, because every value given with --at reaches the decks as a .param and ngspice cannot read ``.param without=k3``. The held terms are read from MODEL_WITHOUT in the environment instead, which signoff passes to the bench's command. The fitted card's title line names the held terms, and extract.py prints them on stderr.
 
 Diode-node pole above the loop's
    The diode node alone (G_d 63.8 uS, C_d 141.5 fF) puts the PPF pole at 71.7 MHz, but the phase of gm_eff falls as if the pole were at 63 MHz, because the output mirrors add their own delay. The model's node capacitance is therefore fitted to gm_eff's phase from 3 MHz to 30 MHz. With it the model's loop gives 63.1 degrees and 8.89 MHz at tt, where the transistors give 63.4 degrees and 8.89 MHz.
@@ -570,7 +691,7 @@ Model THD high at ss_cold and ff_cold after the CMFB change
    The differential fits stay at vcm, and the model now has the output common mode as a block of its own, fitted with the common mode free (see the list above). A quadratic fall over ±0.4 V overstated the 2 MHz common-mode ripple by 20 % at a 0.34 V swing and by a factor of two at the 0.26 V swing of ff_cold, so the output terms carry fourth and fifth orders. Played the transistors' closed-loop terminal voltages, the model block's third-harmonic current was 8.7 nA off the transistors' with the old card and is 1.4 nA off now, at ss_cold. On that OTA the THD differences went from 2.04, 0.92, 4.23 and 3.51 dB to 0.53, 0.51, 0.13 and 0.39 dB at tt, ss_hot, ss_cold and ff_cold (``signoff sim signoff/birch_column.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0``, extracted core).
 
 Model THD at the crossings
-   At the six crossings of benches/crossings.toml the model's THD lies within 1.0 dB of the transistors' at five of them, and 8.2 dB above at ss_cold_hv (ss, −40 C, 1.89 V), where the transistors give −87.59 dBc and the model −79.36 dBc (``signoff sim benches/crossings.toml model --corner C --samples 0`` for the six crossings, extracted core). There the transistors' HD3 (−87.4 dBc) and HD5 (−106.3 dBc) are the lowest of all corners, and the model gives −80.0 dBc and −89.0 dBc. The output common-mode ripple at 2 MHz agrees (11.3 mV on the transistors, 11.9 mV on the model). With k_out_cm set to zero in that card the model gives −86.71 dBc, and with any other single term set to zero it stays between −74.8 dBc and −82.1 dBc, so the rise of the output conductance with the common mode, read from DC holds, turns the common-mode ripple into more HD3 than the transistors show at that crossing. The model is pessimistic there, and no row holds it. We did not change the fit for it.
+   At the six crossings of benches/crossings.toml the model's THD lies within 1.0 dB of the transistors' at five of them, and 8.2 dB above at ss_cold_hv (ss, −40 C, 1.89 V), where the transistors give −87.59 dBc and the model −79.36 dBc (``signoff sim benches/crossings.toml model --corner C --samples 0`` for the six crossings, extracted core). There the transistors' HD3 (−87.4 dBc) and HD5 (−106.3 dBc) are the lowest of all corners, and the model gives −80.0 dBc and −89.0 dBc. The output common-mode ripple at 2 MHz agrees (11.3 mV on the transistors, 11.9 mV on the model). With k_out_cm set to zero in that card the model gives −86.71 dBc, and with any other single term set to zero it stays between −74.8 dBc and −82.1 dBc, so the rise of the output conductance with the common mode, read from DC holds, turns the common-mode ripple into more HD3 than the transistors show at that crossing. The model is pessimistic there, and no row holds it. We did not change the fit for it. k_out_cm was later dropped (see Shape terms above), and the crossings were not rerun with the seven-term model.
 
 Electrical alpha below the window
    α from the diode node's differential and common-mode conductances is (G_c − G_d)/(G_c + G_d) = 0.559 at tt, because the output conductance on the node (8.6 uS) adds to both. The fitted α is the ratio of the devices' gm, as the loads were sized, and g_node is kept as a parameter of its own.
@@ -959,7 +1080,7 @@ The runs below take too long for CI with the transistor OTA and run on the Veril
      - ``signoff sim signoff/birch_column.toml calibration --corner tt --samples 10 -j 2 --out build/records/mismatch``, then ``signoff sim benches/records.toml calibration_offsets --corner tt --at offset_sigma_na=180.504 -j 1 --out build/records/calibration``
      - 314 s, then 341 s
 
-Each target writes its output and wall time to ``build/records_*.txt``, and the calibration record writes its cases to ``build/records_calibration_cases.csv`` as well. ``make records`` runs all three. No run failed. The figures below were rerun on the present circuit, with the model fitted with its output common-mode block.
+Each target writes its output and wall time to ``build/records_*.txt``, and the calibration record writes its cases to ``build/records_calibration_cases.csv`` as well. ``make records`` runs all three. No run failed. The figures below were rerun on the present circuit, with the model fitted with its output common-mode block. They come from the ten-term model and were not rerun after the model was cut to seven shape terms (see Model, Shape terms).
 
 ``make records-linearity``
    A DC sweep of the column current over ±10 uA of I_d in 2001 points (``model/linearity.sp``), closed loop in normal operation at code 32. The transimpedance is the slope of the line fit in meas/transfer.py, and the INL is the largest deviation from that line over 0.8 V. The same card also runs through the transfer bench's triangle.

@@ -155,7 +155,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - L12
      - The model's THD read 5.4 dB low at ss_hot, because gm_eff had no dependence on the output swing.
      - moderate
-     - The model carries gm_eff (1 − k_od v_od²), fitted from a grid of input and output holds, and its cubic is fitted over the THD bench's own input swing.
+     - The model carries a fall of gm_eff with the output swing, fitted from a grid of input and output holds, and its cubic is fitted over the THD bench's own input swing. The fall was first k_od v_od² and is now k4_od v_od⁴ (Design notes, Model, Shape terms).
      - Row model_thd_corners at every corner, beside the locked row model_thd_agreement at tt.
    * - L13
      - The drawn pair held both island-edge fingers on XM1, the sensor, sink and load islands had no end dummies, the trunks paired the matched nets but not their neighbours (vip 5.1 fF to tail against 2.0 fF for vin), and there was no guard ring.

@@ -4,8 +4,8 @@
 // A transconductor with a cubic term drives the PPF diode nodes, whose conductance is the diode's
 // gm less the cross-coupled share, and the mirrors copy that node to outputs with their own
 // resistance and capacitance. The CMFB loop holds the output common mode near vcm through g_cm.
-// The other shape terms are even functions of the output or diode-node swing, each the polynomial
-// of its fit inside the fitted range.
+// gm_eff follows the output common mode, and the other shape terms are even in the output or
+// diode-node swing.
 module birch_column_ota(vdd, vss, vip, vin, oap, oan, vcm);
   inout vdd, vss, vip, vin, oap, oan, vcm;
   electrical vdd, vss, vip, vin, oap, oan, vcm;
@@ -37,9 +37,9 @@ module birch_column_ota(vdd, vss, vip, vin, oap, oan, vcm);
 
   // EVEN TERM WITH A SMOOTH HOLD
   // Calibration drives the outputs and the diode node far beyond the fitted ranges, where the
-  // polynomials would turn the output conductance negative and pull the common mode down by half a
-  // volt. Beyond the edge the term leaves along a tanh with the edge's value and slope, so it
-  // saturates a quarter of the range further out without a kink in the model's slopes.
+  // polynomials would turn the output conductance negative and pull the common mode far down.
+  // Beyond the edge the term follows a tanh of the edge's value and slope, a quarter of the range
+  // wide, so it levels off without a kink in the model's slopes.
   analog function real even_held;
     input x, reach, c2, c4;
     real x, reach, c2, c4, width, value, slope;
