@@ -615,7 +615,7 @@ Shape terms
         - 0.19 at ff_cold
         - dropped
 
-   The five terms that the first pass dropped cannot go together. Held at zero at once they give 1.42, 4.31, 2.23 and 0.03 dB, over the row's 3 dB at ss_hot. The two members of a polynomial stand in for each other: k_od and k4_od held together give 2.18, 5.00, 4.67 and 1.47 dB, and k_cm and k4_cm together give 1.51, 1.17, 4.12 and 1.81 dB (same command, commit f1542e4). We therefore kept the fourth-order member of each pair, k4_od and k4_cm, because with k_od, k_out_cm and k_cm held at zero the agreement is 0.26, 0.95, 2.24 and 0.08 dB, within 0.19 dB of the ten-term model at every corner and better at tt and ff_cold. Keeping the square terms instead failed: with k4_od, k_out_cm and k4_cm held, ss_cold reads 3.05 dB, and with k_od, k_out_cm and k4_cm held it reads 3.67 dB (both from a refit of the first pass's block data, not from the command above).
+   The five terms that the first pass dropped cannot go together. Held at zero at once they give 1.42, 4.31, 2.23 and 0.03 dB, over the row's 3 dB at ss_hot. The two members of a polynomial stand in for each other: k_od and k4_od held together give 2.18, 5.00, 4.67 and 1.47 dB, and k_cm and k4_cm together give 1.51, 1.17, 4.12 and 1.81 dB (same command, commit f1542e4). We therefore kept the fourth-order member of each pair, k4_od and k4_cm. With k_od, k_out_cm and k_cm held at zero the agreement is 0.26, 0.95, 2.24 and 0.08 dB, at most 0.19 dB worse than the ten-term model at any corner and better at tt and ff_cold. The seven-term model of commit da53a3d gives the same four figures to the last digit. Keeping a square term in place of a fourth-order one fails at ss_cold: k4_od, k_out_cm and k4_cm held give 0.88, 0.90, 3.05 and 0.17 dB, and k_od, k_out_cm and k4_cm held give 0.10, 1.00, 3.67 and 0.84 dB (same command, commit f1542e4).
 
    The model now has seven terms, and the fit leaves out the square terms of gm_eff and of the common-mode fall. The table below confirms the set on the seven-term model itself (commit da53a3d), each kept term held at zero in turn. The figures with every term are those of the fitted figures' table above.
 
