@@ -549,7 +549,7 @@ The fit range of ±20 mV is just over the OTA input's largest peak in the THD be
      - 72.4 / 72.3
      - 67.3 / 67.0
 
-The row model_thd_corners holds the THD difference to 3 dB at every corner, beside the locked row model_thd_agreement at tt. The model gives the higher THD at every corner. The widest difference is at ss_cold, 2.24 dB, where the output terms largely cancel against the run gates' own distortion (see Where the third harmonic comes from). On the schematic OTA the ten-term model read 3.27 dB at ss_cold, over the 3 dB that the row holds on the extracted core (``signoff sim signoff/birch_column.toml model --schematic``, in the schematic runs of the datasheet). We did not make a further attempt there, and the seven-term model was not run on the schematic.
+The row model_thd_corners holds the THD difference to 3 dB at every corner, beside the locked row model_thd_agreement at tt. The model gives the higher THD at every corner. The widest difference is at ss_cold, 2.24 dB, where the output terms largely cancel against the run gates' own distortion (see Where the third harmonic comes from). On the schematic OTA the ten-term model read 3.27 dB at ss_cold, over the 3 dB that the row holds on the extracted core (``signoff sim signoff/birch_column.toml model --schematic``, in the schematic runs of the datasheet). The seven-term model reads 0.17, 0.79, 1.87 and 0.15 dB on the schematic OTA at tt, ss_hot, ss_cold and ff_cold (``signoff sim signoff/birch_column.toml model --corner C --schematic`` at commit 5404cd5).
 
 α is exactly 0.600 at every corner, because at zero input the diode and cross-coupled units share their gate, source and drain voltages, so their gm ratio is their count ratio. Only mismatch and a slip in the unit count move it.
 
