@@ -440,7 +440,7 @@ Reset from time zero
 Model
 -----
 
-The Verilog-A model (``model/birch_column.va``) replaces the OTA and the trim DAC in a copy of the top (``model/birch_column.spice``), so it drives the kit's Rf, Cf, gates and comparator exactly as the transistors do. The copy keeps the input common-mode loop's two poly paths between the inputs and leaves out its control, which acts on the common mode only. The drive node floats there, so the DAC's common-mode current flows through Rf and the model's input common mode sits about 20 mV below the transistors'. The OTA is a transconductor. A cubic input stage drives the PPF node, whose conductance is gm_diode (1 − α) + g_node, and the outputs carry gm_eff (1 − k4_od v_od⁴) times that node with r_out, terms of the output conductance in v_od² and v_od⁴, a fall of that conductance with the square of the diode-node swing (k_in), and c_out. The output common mode is a block of its own: a conductance g_cm to its level, an offset, and a fall k4_cm v_od⁴, with gm_eff following the common mode (k_gm_cm). Each of these seven shape terms was kept because the THD agreement needs it (see Shape terms below). Beyond the edge of its fitted range every even term leaves the polynomial along a tanh with the same value and slope, and saturates within a quarter of the range, so calibration's large swings cannot turn the output conductance negative and the model's slopes have no kink. ``model/extract.py`` fits it at the corner of each run from block runs of the same netlist:
+The Verilog-A model (``model/birch_column.va``) replaces the OTA and the trim DAC in a copy of the top (``model/birch_column.spice``), so it drives the kit's Rf, Cf, gates and comparator exactly as the transistors do. The copy keeps the input common-mode loop's two poly paths between the inputs and leaves out its control, which acts on the common mode only. The drive node floats there, so the DAC's common-mode current flows through Rf and the model's input common mode sits about 20 mV below the transistors'. The OTA is a transconductor. A cubic input stage drives the PPF node, whose conductance is gm_diode (1 − α) + g_node, and the outputs carry gm_eff (1 − k4_od v_od⁴) times that node with r_out, terms of the output conductance in v_od² and v_od⁴, a fall of that conductance with the square of the diode-node swing (k_in), and c_out. The output common mode is a block of its own: a conductance g_cm to its level, an offset, and a fall k4_cm v_od⁴, with gm_eff following the common mode (k_gm_cm). Each of these seven shape terms was kept because the THD agreement needs it (see Shape terms below). Beyond the edge of its fitted range every even term leaves the polynomial along a tanh with the same value and slope, a quarter of the range wide, so calibration's large swings cannot turn the output conductance negative and the model's slopes have no kink. ``model/extract.py`` fits it at the corner of each run from block runs of the same netlist:
 
 - a DC sweep of the input with the outputs held at vcm, for gm_eff, the offset and the input cubic over ±20 mV,
 - a DC sweep of the output with the inputs at vcm, for r_out and its terms in v_od² and v_od⁴,
@@ -448,7 +448,7 @@ The Verilog-A model (``model/birch_column.va``) replaces the OTA and the trim DA
 - an output sweep with the common-mode hold released, for the common mode's offset and fall, and input sweeps with the common mode held at nine levels within ±40 mV, for k_gm_cm,
 - AC of the input, output and diode-node admittances, a current into the outputs' common node at 1 MHz for g_cm, the gm of the PPF devices found by their connections, and the DAC unit bench.
 
-The fit range of ±20 mV is just over the OTA input's largest peak in the THD bench, which was 19.0 mV at ss_hot before the input loop's resistor paths. With the paths the transistors' peak is 14.7 mV at tt and 13.5 mV at ss_cold (read in the transistors' THD deck of the model bench with a measure of v(inp) − v(inn) added, before Rf was raised to 44 kΩ), so the range still covers it. The fitted figures and the THD below come from ``signoff sim signoff/birch_column.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2`` on the model with seven shape terms, with the drawn OTA core (its extracted netlist) and the other blocks from their schematics. The bandwidth and margin rows are older. The model's come from ``make gm-window`` (the runs at the fitted gm_eff) and the transistors' from the model bench of ``signoff run signoff/birch_column.toml``, both with the ten-term model, and they were not rerun after the terms were cut.
+The fit range of ±20 mV is just over the OTA input's largest peak in the THD bench, which was 19.0 mV at ss_hot before the input loop's resistor paths. With the paths the transistors' peak is 14.7 mV at tt and 13.5 mV at ss_cold (read in the transistors' THD deck of the model bench with a measure of v(inp) − v(inn) added, before Rf was raised to 44 kΩ), so the range still covers it. The fitted figures and the THD below come from ``signoff sim signoff/birch_column.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2`` on the model with seven shape terms, with the drawn OTA core (its extracted netlist) and the other blocks from their schematics. The bandwidth and margin rows are older. The model's come from ``make gm-window`` (the runs at the fitted gm_eff) with the ten-term model and the transistors' from ``signoff run signoff/birch_column.toml`` of that time, and they were not rerun after the terms were cut.
 
 .. list-table::
    :header-rows: 1
