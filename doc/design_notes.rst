@@ -652,15 +652,15 @@ The fit range of ±20 mV is just over the OTA input's largest peak in the THD be
      - 2.41
      - 0.17
    * - bandwidth, transistors / model (MHz)
-     - 7.64 / 7.66
-     - 5.73 / 5.74
-     - 6.12 / 6.13
-     - 10.57 / 10.59
+     - 8.62 / 8.67
+     - 6.39 / 6.41
+     - 6.73 / 6.74
+     - 12.02 / 12.09
    * - main-loop margin, transistors / model (deg)
-     - 70.3 / 70.1
-     - 72.7 / 72.4
-     - 72.4 / 72.3
-     - 67.3 / 67.0
+     - 66.1 / 65.7
+     - 68.3 / 67.9
+     - 68.4 / 68.1
+     - 63.2 / 62.7
 
 The row model_thd_corners holds the THD difference to 3 dB at every corner, beside the locked row model_thd_agreement at tt. The model gives the higher THD at every corner. The widest difference is at ss_cold, 2.41 dB, where the output terms largely cancel against the run gates' own distortion (see Where the third harmonic comes from). On the schematic OTA the ten-term model read 3.27 dB at ss_cold, over the 3 dB that the row holds on the extracted core (``signoff sim signoff/birch_column.toml model --schematic``, in the schematic runs of the datasheet). The seven-term model read 0.17, 0.79, 1.87 and 0.15 dB on the schematic OTA at tt, ss_hot, ss_cold and ff_cold with the four-unit input pair (``signoff sim signoff/birch_column.toml model --corner C --schematic`` at commit 5404cd5). The study of the terms below ran on that circuit too, before the input pair was doubled.
 
@@ -1104,7 +1104,7 @@ The runs below were made before the input common-mode loop took its resistor pat
    With the earlier 44-cycle schedule the ±325 nA cases at tt and ss_hot ended at codes 48 and 15, which left 16.0 nA and 14.3 nA. The logic bench traced this to the input settling after the bit-4 step (see Logic bench above).
 
 ``make gm-window``
-   The model fitted at each corner, with gm_eff scaled from 0.1 to 4 times its fitted value and every other parameter kept, runs the bandwidth bench and a differential loop-gain bench (``model/loop_gain.sp`` on the generated ``model/column_open.spice``). The window is where the bandwidth is at least 5 MHz and the main-loop margin at least 55 degrees. The row model_transconductance takes the narrowest window, rounded inwards at its lower end to 300 uS, and keeps 1790 uS at its upper end, inside the window. The figures below are from ``make gm-window`` on the present circuit, with the model fitted with its output common-mode block. Before this landing's changes the window was 197 uS to 1796 uS (ss_hot). The input loop's resistor paths lower the loop gain, so 5 MHz now needs more gm_eff.
+   The model fitted at each corner, with gm_eff scaled from 0.1 to 4 times its fitted value and every other parameter kept, runs the bandwidth bench and a differential loop-gain bench (``model/loop_gain.sp`` on the generated ``model/column_open.spice``). The window is where the bandwidth is at least 5 MHz and the main-loop margin at least 55 degrees. The row model_transconductance takes the narrowest window, rounded inwards at its lower end to 300 uS, and keeps 1790 uS at its upper end, inside the window. The figures below are from ``make gm-window`` on the circuit with the eight-unit input pair and the seven-term model. The narrowest window is now 263 uS to 1813 uS (ss_hot), so the row's 300 uS to 1790 uS stays inside it. With the four-unit pair the window was 294.6 uS to 1871 uS at ss_hot, and before the input loop's resistor paths 197 uS to 1796 uS. The smaller Cf of 0.48 pF lowers the gm_eff that 5 MHz needs.
 
    .. list-table::
       :header-rows: 1
@@ -1114,21 +1114,21 @@ The runs below were made before the input common-mode loop took its resistor pat
         - 5 MHz reached at (uS)
         - 55 degrees reached at (uS)
       * - tt
-        - 638.5
-        - 186.5
-        - 2104
+        - 844.3
+        - 180.6
+        - 2005
       * - ss_hot
-        - 548.8
-        - 294.6
-        - 1871
+        - 737.0
+        - 262.8
+        - 1813
       * - ss_cold
-        - 735.0
-        - 272.5
-        - 2257
+        - 961.1
+        - 246.3
+        - 2241
       * - ff_cold
-        - 788.0
-        - 135.1
-        - 2313
+        - 1023.6
+        - 135.5
+        - 2145
 
    The margin moves little with gm_eff, because the crossover and the Rf·Cf zero move together. It falls below 55 degrees only when the crossover nears the PPF pole.
 
