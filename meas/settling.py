@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from meas.waveform import WaveformError, read_wrdata, resample
+
+POINTS_PER_PERIOD = 1000
+
+
+def tone_fit(time, values, freq):
+    """Level and the sine and cosine amplitudes at exactly freq, by least squares."""
+    phase = 2 * np.pi * freq * time
+    basis = np.column_stack((np.ones_like(time), np.sin(phase), np.cos(phase)))
+    (level, sine, cosine), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return level, sine, cosine
+
+
+def edge_response(waveform, signal, name, edge, end, freq, band, periods):
+    """Settling time after an edge, the level that the signal settles to before end, and the largest distance
+    from that level over the fitted periods."""
+    step = 1 / freq / POINTS_PER_PERIOD
+    fitted = periods * POINTS_PER_PERIOD
+    count = int(np.ceil((end - edge) / step - 1e-6))
+    if count <= fitted:
+        raise WaveformError(
+            f"edge {name} at {edge:.9g} s leaves {end - edge:.9g} s before the next edge or the end, "
+            f"less than the {periods} periods that the fit takes"
+        )
+    time = edge + step * np.arange(count)
+    values = resample(waveform.time, waveform[signal], edge, step, count)
+
+    # SIGNAL REMOVED
+    # The tone is fitted on the last whole periods before the end, where the loop's response has died,
+    # because the signal's share of the common mode moves with the operating point after the edge.
+    window = slice(count - fitted, count)
+    level, sine, cosine = tone_fit(time[window], values[window], freq)
+    phase = 2 * np.pi * freq * time
+    distance = np.abs(values - sine * np.sin(phase) - cosine * np.cos(phase) - level)
+
+    # LAST EXIT FROM THE BAND
+    ripple = np.max(distance[window])
+    outside = np.flatnonzero(distance > band)
+    if not len(outside):
+        raise WaveformError(f"the response to edge {name} never leaves the {band * 1e3:g} mV band, so the record does not hold that edge")
+    last = outside[-1]
+    if last == count - 1:
+        return time[last] - edge, level, ripple
+    fraction = (distance[last] - band) / (distance[last] - distance[last + 1])
+    return time[last] + fraction * step - edge, level, ripple
+
+
+def measure(waveform, signal, edges, freq, band=5e-3, periods=2):
+    times = [time for _, time in edges]
+    if times != sorted(times) or len(set(times)) != len(times):
+        raise WaveformError("edges must be given in rising order of time")
+    if times[0] < waveform.time[0] or times[-1] >= waveform.time[-1]:
+        raise WaveformError(
+            f"an edge lies outside the record ({waveform.time[0]:.9g} s to {waveform.time[-1]:.9g} s)"
+        )
+
+    ends = times[1:] + [waveform.time[-1]]
+    figures = {}
+    levels = {}
+    ripples = {}
+    for (name, edge), end in zip(edges, ends):
+        settle, level, ripple = edge_response(waveform, signal, name, edge, end, freq, band, periods)
+        figures[f"settle_{name}_us"] = settle * 1e6
+        levels[f"final_{name}_mv"] = level * 1e3
+        ripples[f"ripple_{name}_mv"] = ripple * 1e3
+    figures["settle_us"] = max(figures.values())
+    figures.update(levels)
+    figures["final_error_mv"] = max(abs(value) for value in levels.values())
+    figures.update(ripples)
+    return figures
+
+
+def edge_argument(text):
+    match = re.fullmatch(r"([A-Za-z]\w*)=(\S+)", text)
+    try:
+        return match[1], float(match[2])
+    except (TypeError, ValueError):
+        raise argparse.ArgumentTypeError(f"'{text}' is not NAME=SECONDS") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="settling.py", description="Settling after steps, with only the signal tone removed, from an ngspice wrdata file"
+    )
+    parser.add_argument("file")
+    parser.add_argument("--signal", required=True)
+    parser.add_argument("--edge", type=edge_argument, action="append", required=True, help="NAME=SECONDS, in rising order")
+    parser.add_argument("--freq", type=float, required=True, help="signal tone in Hz")
+    parser.add_argument("--band", type=float, default=5e-3, help="settling band in the signal's unit")
+    parser.add_argument("--periods", type=int, default=2, help="whole periods of the tone fitted before the next edge")
+    args = parser.parse_args(argv)
+    if not args.freq > 0:
+        parser.error("--freq must be positive")
+    if not args.band > 0:
+        parser.error("--band must be positive")
+    if args.periods < 1:
+        parser.error("--periods must be at least 1")
+    names = [name for name, _ in args.edge]
+    if len(set(names)) != len(names) or "error" in names:
+        parser.error("edge names must be unique and other than 'error'")
+
+    try:
+        figures = measure(read_wrdata(args.file), args.signal, args.edge, args.freq, args.band, args.periods)
+    except WaveformError as error:
+        print(f"settling.py: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
