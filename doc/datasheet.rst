@@ -278,12 +278,12 @@ Each cell gives the figure at 10 uA out / 5 uA in. The step rows start once from
      - 0.704 / 0.683
      - 0.740 / 0.727
      - 0.758 / 0.746
-   * - I_cm step, settling to 5 mV (us)
+   * - I_cm step, settling to 5 mV with the 1 MHz signal removed (us)
      - ≤ 2
-     - 1.01 / 1.08
-     - 1.29 / 1.37
-     - 1.16 / 1.23
-     - 0.81 / 0.85
+     - 0.85 / 0.92
+     - 1.18 / 1.22
+     - 1.33 / 1.56
+     - 0.60 / 0.65
    * - I_cm step, settled level from vcm (mV)
      - ≤ 10
      - 2.7 / 1.9
@@ -296,6 +296,10 @@ Each cell gives the figure at 10 uA out / 5 uA in. The step rows start once from
      -
      -
      -
+
+The settling row comes from ``signoff sim signoff/birch_column.toml cm_step`` with the extracted OTA core, since the bench removes the 1 MHz signal in place of a 1 us average (see the design notes).
+
+A column held at 10 uA pushed into each input, twice the range, recovers when the current returns to zero. With the 1 MHz signal running, the lowest input after the return is 0.630 V at tt, 0.586 V at ss_hot, 0.653 V at ss_cold and 0.693 V at ff_cold (at least 0.55 V), and the input common mode is within 5 mV of its level after 0.98 us, 1.36 us, 1.37 us and 0.73 us (at most 2 us), from ``signoff sim signoff/birch_column.toml wind_up`` with the extracted OTA core.
 
 Calibration
 -----------

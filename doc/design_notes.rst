@@ -292,12 +292,12 @@ Results at the ends of the range
         - 0.704 / 0.683
         - 0.740 / 0.727
         - 0.758 / 0.746
-      * - I_cm step, settling to 5 mV (us)
+      * - I_cm step, settling to 5 mV with 1 MHz removed (us)
         - ≤ 2
-        - 1.01 / 1.08
-        - 1.29 / 1.37
-        - 1.16 / 1.23
-        - 0.81 / 0.85
+        - 0.85 / 0.92
+        - 1.18 / 1.22
+        - 1.33 / 1.56
+        - 0.60 / 0.65
       * - I_cm step, settled level from vcm (mV)
         - ≤ 10
         - 2.7 / 1.9
@@ -310,6 +310,72 @@ Results at the ends of the range
         -
         -
         -
+
+Settling with the signal removed
+   The cm_step bench writes the input common mode, (v(inp) + v(inn))/2 − v(vcm), on a 1 ns grid, and ``meas/settling.py`` judges each edge. It fits a level and the 1 MHz sine and cosine by least squares over the last 2 us before the next edge (or the end of the run), where the loop's response has died, subtracts that tone from the whole stretch after the edge, and reads the last time at which the rest lies more than 5 mV from the fitted level. The tone is fitted after the edge and not before it, because the signal's share of the common mode moves with the operating point. Only 1 MHz is removed, so ringing near the loop's crossover (1.2 MHz to 3.1 MHz) stays in the judged waveform. The 1 us average that this replaces nulled 1, 2 and 3 MHz, and it also smeared each edge over half a microsecond.
+
+   The signal reaches the input common mode mostly at 2 MHz, through the even-order terms of the circuit, and only 4 uV to 29 uV of it at 1 MHz, so the fit takes almost nothing off. The 2 MHz ripple stays in the judged waveform. The script also prints the largest distance from the settled level over the fitted stretch (ripple_up_mv, ripple_down_mv). It is 0.6 mV to 1.0 mV at tt, ss_hot and ff_cold, and 4.1 mV to 5.0 mV at ss_cold. At ss_cold the ripple alone fills almost the whole band (4.98 mV after the down edge from 5 uA in), so the row there reads the time at which the loop's tail has fallen to a few tenths of a millivolt. A little more ripple at that corner would make it read the whole 5 us stretch and fail. That is why the new figure is longer than the old one at ss_cold and shorter at the other corners.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - settling to 5 mV, from 0 / from 5 uA in
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - 1 us average, before (us)
+        - 1.01 / 1.08
+        - 1.29 / 1.37
+        - 1.16 / 1.23
+        - 0.81 / 0.85
+      * - 1 MHz removed (us)
+        - 0.85 / 0.92
+        - 1.18 / 1.22
+        - 1.33 / 1.56
+        - 0.60 / 0.65
+      * - ripple left in the settled stretch, larger edge (mV)
+        - 0.82 / 0.92
+        - 0.88 / 0.97
+        - 4.46 / 4.98
+        - 0.73 / 0.84
+
+   All rows come from ``signoff sim signoff/birch_column.toml cm_step --corner tt,ss_hot,ss_cold,ff_cold -j 2`` with the extracted OTA core, the first on the deck of commit ab8bf7a, and the settling row of the table above is the second. The settled levels did not change.
+
+Recovery from twice the range
+   The wind_up bench pushes 10 uA into each input from 2 us to 8 us, twice the range, with the 1 MHz signal running, and then returns to zero column current. The gate line has stopped moving about 2 us after the first edge at every corner. Row column_cm_wind_up_headroom holds both inputs above 0.55 V from the return on, and row column_cm_wind_up_settling holds the input common mode within 5 mV of its level 2 us after the return, judged by ``meas/settling.py`` as above. The planted fault wind_up_clamp_missing leaves XCH out and is aimed at the headroom row.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure, with the clamp / without XCH
+        - limit
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - lowest input from the return on (V)
+        - ≥ 0.55
+        - 0.630 / 0.629
+        - 0.586 / 0.548
+        - 0.653 / 0.653
+        - 0.693 / 0.693
+      * - settling to 5 mV after the return (us)
+        - ≤ 2
+        - 0.98 / 0.98
+        - 1.36 / 1.37
+        - 1.37 / 1.37
+        - 0.73 / 0.73
+      * - gate line at the end of the overload (V)
+        -
+        - 1.371 / 1.372
+        - 1.304 / 1.332
+        - 1.051 / 1.051
+        - 1.396 / 1.396
+
+   The figures come from ``signoff sim signoff/birch_column.toml wind_up --corner tt,ss_hot,ss_cold,ff_cold -j 2`` with the extracted OTA core, the second of each pair on a copy patched with ``tests/faults/wind_up_clamp_missing.patch``.
+
+   Twice the range lies only just past the loop's own reach. The sink floor is nominally 20 uA, so 10 uA pushed into each input asks the source for almost no current, which it can nearly give. At ss_cold and ff_cold the loop holds the inputs within 6 mV of vcm through the overload, cn stays above 1.1 V and XCH stays off. At tt XCH moves the gate line by less than 1 mV. Only at ss_hot does the clamp hold the line (cn at 0.36 V, 28 mV below where the line goes without it), and there the fault misses the headroom row by 1.5 mV. The fault is therefore caught at one corner and with a thin margin. The cn levels were read from the same deck with cn saved as well. A larger overload, which would load the clamp at more corners, was not run.
 
 Crossings of the range
    At the six crossings of benches/crossings.toml, with 0, 10 uA out and 5 uA in, the input common mode stays within 4.7 mV of vcm and the output common mode within 6.5 mV, and the margins are at least 66.9 degrees (main loop), 98.9 degrees (CMFB) and 71.0 degrees (input loop) (``signoff sim benches/crossings.toml stability input_common_mode --corner C --at icm_ua=0,10,-5 --samples 0`` for the six crossings, on the present circuit with the drawn core).

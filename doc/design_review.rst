@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and read only the requirements, the locked limits and the plan. A second reading of the plan later added cases S1 to S3. The landed circuit was then run at corners, crossings and mismatch draws that CI did not use (L1 to L8), and the plan for the drawn core and the model was read once more (F1 to F5). The logic bench around the model later found a fault in the calibration schedule (M1). The landing of the drawn core, the model and the logic flow was run on cases outside CI and read (L9 to L14), and the plan beyond the specification was read before its design (C1 to C4). Each row gives the failing case, its severity, what we changed, and the test or run that now covers it.
+The plan was reviewed before design work by reviewers who had no part in it and read only the requirements, the locked limits and the plan. A second reading of the plan later added cases S1 to S3. The landed circuit was then run at corners, crossings and mismatch draws that CI did not use (L1 to L8), and the plan for the drawn core and the model was read once more (F1 to F5). The logic bench around the model later found a fault in the calibration schedule (M1). The landing of the drawn core, the model and the logic flow was run on cases outside CI and read (L9 to L14), and the plan beyond the specification was read before its design (C1 to C4). A later reading of the landed input loop added L19 and L21. Each row gives the failing case, its severity, what we changed, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - A 20 uA sink floor at the drive node keeps the source between 10 uA and 40 uA, with 0.1 V of degeneration at the top. The 40 kΩ paths of a first cut put the source in triode at ss_hot with 10 uA out, and the paths are now 30 kΩ.
      - Row phase_margin_input_cm at every corner and both ends of the range.
+   * - L19
+     - Returning from 10 uA pushed into each input, twice the range, the inputs dipped to 0.586 V at ss_hot, and no row or fault touched the wind-up clamp.
+     - moderate
+     - The bench wind_up holds 10 uA pushed into each input for 6 us with the 1 MHz signal running and returns to zero column current. The inputs must stay above 0.55 V from the return on and settle within 5 mV in 2 us, with only the 1 MHz tone removed. The clamp holds the gate line in this case at ss_hot only, where the fault reads 0.548 V.
+     - Rows column_cm_wind_up_headroom and column_cm_wind_up_settling at every corner, and the planted fault wind_up_clamp_missing (XCH left out), caught by column_cm_wind_up_headroom at ss_hot.
+   * - L21
+     - column_cm_step_settling judged a 1 us average of the input common mode, which nulls 1, 2 and 3 MHz, while the input loop crosses over at 1.2 MHz to 3.1 MHz, so ringing near crossover was hidden.
+     - moderate
+     - ``meas/settling.py`` fits the 1 MHz tone with the level over the last 2 us before the next edge, removes the tone only, and reads the last exit from the 5 mV band after each edge. The 2 MHz ripple of the signal stays in and takes up to 4.98 mV of the band at ss_cold.
+     - Row column_cm_step_settling, and tests/test_meas_settling.py (damped 2 MHz ringing with a known band exit, a ringing to 2.5 us that the 1 us average reads as 0.65 us, unequal edges in both orders, unreadable inputs).
