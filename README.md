@@ -108,9 +108,13 @@ The figures below are at the two ends of the range, each cell giving 10 uA out /
 | phase margin, input common-mode loop (deg) | ≥ 55 | 71.6 / 81.8 | 81.4 / 83.8 | 75.3 / 84.4 | 69.0 / 79.0 |
 | noise at 10 uA out, 1 kHz to 5 MHz (nA rms) | ≤ 8 at tt and ss_hot | 4.33 | 4.59 |  |  |
 | I_cm step, lowest input (V) | ≥ 0.6 | 0.732 / 0.715 | 0.704 / 0.683 | 0.740 / 0.727 | 0.758 / 0.746 |
-| I_cm step, settling to 5 mV (us) | ≤ 2 | 1.01 / 1.08 | 1.29 / 1.37 | 1.16 / 1.23 | 0.81 / 0.85 |
+| I_cm step, settling to 5 mV with the 1 MHz signal removed (us) | ≤ 2 | 0.85 / 0.92 | 1.18 / 1.22 | 1.33 / 1.56 | 0.60 / 0.65 |
 | I_cm step, settled level from vcm (mV) | ≤ 10 | 2.7 / 1.9 | 3.5 / 2.0 | 3.8 / 2.4 | 2.1 / 1.6 |
 | offset after calibration at zero, read at the ends, worst of 10 samples (nA) | ≤ 40 at tt | 15.6 / 17.9 |  |  |  |
+| return from 10 uA pushed into each input, lowest input (V) | ≥ 0.55 | 0.630 | 0.586 | 0.653 | 0.693 |
+| return from 10 uA pushed into each input, settling to 5 mV (us) | ≤ 2 | 0.98 | 1.36 | 1.37 | 0.73 |
+
+The settling row and the two return rows come from `signoff sim signoff/birch_column.toml cm_step wind_up` with the extracted OTA core.
 
 ## Running it
 
