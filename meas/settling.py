@@ -43,13 +43,14 @@ def edge_response(waveform, signal, name, edge, end, freq, band, periods):
     level, sine, cosine = tone_fit(time[window], values[window], freq)
     phase = 2 * np.pi * freq * time
     distance = np.abs(values - sine * np.sin(phase) - cosine * np.cos(phase) - level)
+    ripple = np.max(distance[window])
 
     # LAST EXIT FROM THE BAND
-    ripple = np.max(distance[window])
     outside = np.flatnonzero(distance > band)
     if not len(outside):
         raise WaveformError(f"the response to edge {name} never leaves the {band * 1e3:g} mV band, so the record does not hold that edge")
     last = outside[-1]
+    # A response still outside the band at the end reads the whole stretch, never a short time.
     if last == count - 1:
         return time[last] - edge, level, ripple
     fraction = (distance[last] - band) / (distance[last] - distance[last + 1])
