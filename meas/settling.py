@@ -14,17 +14,28 @@ from meas.waveform import WaveformError, read_wrdata, resample
 POINTS_PER_PERIOD = 1000
 
 
-def tone_fit(time, values, freq):
-    """Level and the sine and cosine amplitudes at exactly freq, by least squares."""
-    phase = 2 * np.pi * freq * time
-    basis = np.column_stack((np.ones_like(time), np.sin(phase), np.cos(phase)))
-    (level, sine, cosine), *_ = np.linalg.lstsq(basis, values, rcond=None)
-    return level, sine, cosine
+def periodic_fit(time, values, freq, harmonics):
+    """Level and the sine and cosine amplitudes of the tone and its harmonics up to the given order, by least squares."""
+    columns = [np.ones_like(time)]
+    for order in range(1, harmonics + 1):
+        phase = 2 * np.pi * order * freq * time
+        columns += [np.sin(phase), np.cos(phase)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    return coefficients[0], coefficients[1:]
 
 
-def edge_response(waveform, signal, name, edge, end, freq, band, periods):
-    """Settling time after an edge, the level that the signal settles to before end, and the largest distance
-    from that level over the fitted periods."""
+def periodic_part(time, coefficients, freq):
+    """The signal's periodic part with the fitted amplitudes, level excluded."""
+    part = np.zeros_like(time)
+    for index in range(len(coefficients) // 2):
+        phase = 2 * np.pi * (index + 1) * freq * time
+        part += coefficients[2 * index] * np.sin(phase) + coefficients[2 * index + 1] * np.cos(phase)
+    return part
+
+
+def edge_response(waveform, signal, name, edge, end, freq, band, periods, harmonics):
+    """Settling time after an edge, the level that the signal settles to before end, the largest distance from
+    that level left over the fitted periods, and the peak of the periodic part that was removed."""
     step = 1 / freq / POINTS_PER_PERIOD
     fitted = periods * POINTS_PER_PERIOD
     count = int(np.ceil((end - edge) / step - 1e-6))
@@ -37,13 +48,16 @@ def edge_response(waveform, signal, name, edge, end, freq, band, periods):
     values = resample(waveform.time, waveform[signal], edge, step, count)
 
     # SIGNAL REMOVED
-    # The tone is fitted on the last whole periods before the end, where the loop's response has died,
-    # because the signal's share of the common mode moves with the operating point after the edge.
+    # The signal's steady state is periodic with the tone, its harmonics included, and is fitted on the last
+    # whole periods before the end, where the loop's response has died. The fit is made after each edge
+    # because the signal's share of the common mode moves with the operating point. A ringing that decays
+    # after the edge is not periodic, so subtracting the fitted part leaves it in the judged waveform.
     window = slice(count - fitted, count)
-    level, sine, cosine = tone_fit(time[window], values[window], freq)
-    phase = 2 * np.pi * freq * time
-    distance = np.abs(values - sine * np.sin(phase) - cosine * np.cos(phase) - level)
+    level, coefficients = periodic_fit(time[window], values[window], freq, harmonics)
+    periodic = periodic_part(time, coefficients, freq)
+    distance = np.abs(values - periodic - level)
     ripple = np.max(distance[window])
+    removed = np.max(np.abs(periodic[window]))
 
     # LAST EXIT FROM THE BAND
     outside = np.flatnonzero(distance > band)
@@ -52,12 +66,12 @@ def edge_response(waveform, signal, name, edge, end, freq, band, periods):
     last = outside[-1]
     # A response still outside the band at the end reads the whole stretch, never a short time.
     if last == count - 1:
-        return time[last] - edge, level, ripple
+        return time[last] - edge, level, ripple, removed
     fraction = (distance[last] - band) / (distance[last] - distance[last + 1])
-    return time[last] + fraction * step - edge, level, ripple
+    return time[last] + fraction * step - edge, level, ripple, removed
 
 
-def measure(waveform, signal, edges, freq, band=5e-3, periods=2):
+def measure(waveform, signal, edges, freq, band=5e-3, periods=2, harmonics=3):
     times = [time for _, time in edges]
     if times != sorted(times) or len(set(times)) != len(times):
         raise WaveformError("edges must be given in rising order of time")
@@ -70,15 +84,18 @@ def measure(waveform, signal, edges, freq, band=5e-3, periods=2):
     figures = {}
     levels = {}
     ripples = {}
+    removed = {}
     for (name, edge), end in zip(edges, ends):
-        settle, level, ripple = edge_response(waveform, signal, name, edge, end, freq, band, periods)
+        settle, level, ripple, periodic = edge_response(waveform, signal, name, edge, end, freq, band, periods, harmonics)
         figures[f"settle_{name}_us"] = settle * 1e6
         levels[f"final_{name}_mv"] = level * 1e3
         ripples[f"ripple_{name}_mv"] = ripple * 1e3
+        removed[f"periodic_{name}_mv"] = periodic * 1e3
     figures["settle_us"] = max(figures.values())
     figures.update(levels)
     figures["final_error_mv"] = max(abs(value) for value in levels.values())
     figures.update(ripples)
+    figures.update(removed)
     return figures
 
 
@@ -92,7 +109,7 @@ def edge_argument(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="settling.py", description="Settling after steps, with only the signal tone removed, from an ngspice wrdata file"
+        prog="settling.py", description="Settling after steps, with the signal's periodic steady state removed, from an ngspice wrdata file"
     )
     parser.add_argument("file")
     parser.add_argument("--signal", required=True)
@@ -100,6 +117,7 @@ def main(argv=None):
     parser.add_argument("--freq", type=float, required=True, help="signal tone in Hz")
     parser.add_argument("--band", type=float, default=5e-3, help="settling band in the signal's unit")
     parser.add_argument("--periods", type=int, default=2, help="whole periods of the tone fitted before the next edge")
+    parser.add_argument("--harmonics", type=int, default=3, help="highest harmonic of the tone in the fitted periodic part")
     args = parser.parse_args(argv)
     if not args.freq > 0:
         parser.error("--freq must be positive")
@@ -107,12 +125,14 @@ def main(argv=None):
         parser.error("--band must be positive")
     if args.periods < 1:
         parser.error("--periods must be at least 1")
+    if args.harmonics < 1:
+        parser.error("--harmonics must be at least 1")
     names = [name for name, _ in args.edge]
     if len(set(names)) != len(names) or "error" in names:
         parser.error("edge names must be unique and other than 'error'")
 
     try:
-        figures = measure(read_wrdata(args.file), args.signal, args.edge, args.freq, args.band, args.periods)
+        figures = measure(read_wrdata(args.file), args.signal, args.edge, args.freq, args.band, args.periods, args.harmonics)
     except WaveformError as error:
         print(f"settling.py: {error}", file=sys.stderr)
         return 1
