@@ -1,4 +1,4 @@
-* wind_up: recovery of the input common mode from 10 uA pushed into each input, twice the range, with the 1 MHz signal running
+* wind_up: recovery of the input common mode from push_ua pushed into each input (10 uA is twice the range), with the 1 MHz signal running
 .include benches/closed_loop.spice
 .include benches/normal_mode.spice
 
@@ -6,10 +6,12 @@
 iin inn inp sin(0 4u 1meg 0 0 0)
 
 * OVERLOAD
-* 10 uA is pushed into each input from 2 us to 8 us, with 1 ns edges. The gate line stops moving about
-* 2 us after the first edge at every corner, so the return starts from the loop's end of travel.
-ipush_p 0 inp pwl(0 0 2u 0 2.001u 10u 8u 10u 8.001u 0)
-ipush_n 0 inn pwl(0 0 2u 0 2.001u 10u 8u 10u 8.001u 0)
+* push_ua is pushed into each input from 2 us to 8 us, with 1 ns edges. The gate line stops moving about
+* 2 us after the first edge at every corner, so the return starts from the loop's end of travel, or from
+* the clamp where the source is asked for less than its floor.
+.param push_ua=10
+ipush_p 0 inp pwl(0 0 2u 0 2.001u {push_ua*1e-6} 8u {push_ua*1e-6} 8.001u 0)
+ipush_n 0 inn pwl(0 0 2u 0 2.001u {push_ua*1e-6} 8u {push_ua*1e-6} 8.001u 0)
 
 .control
 set num_threads=1

@@ -24,12 +24,13 @@ XRZ g pi vss sky130_fd_pr__res_high_po w=0.69 l=261 $ 120 kOhm
 XCI pi vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pF, zero near 0.8 MHz; a MOS cap would lose its inversion at the ends of the gate range
 
 * WIND-UP CLAMP
-* A small copy of the source compares its current with a fixed sink. Once the source falls below about 3 uA,
-* under the 10 uA floor of the range, the copy loses to the sink, cn falls and XCH holds the gate line there.
+* A small copy of the source compares its current with a fixed sink. Once the source falls below about 2.4 uA
+* (twelve times the sink), under the 10 uA floor of the range, the copy loses to the sink, cn falls and XCH
+* holds the gate line there, so the source stays on and the line has little way back after an overload.
 * The clamp follows the source's own threshold, where a clamp to vcm leaked into the working range at ff, 85 C.
 XCC cn g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of one 12th of the source, 0.8 uA at the floor of the range
 XCR cn vbn vss vss sky130_fd_pr__nfet_01v8_lvt L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.2 uA off the bias line
-XCH vss cn g vdd sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clamp, off while cn sits near vdd
+XCH vss cn g vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clamp, off while cn sits near vdd; low Vt so that it sinks the sense mirror's 2.6 uA at the copy's level at ss_cold
 
 * CURRENT PATHS
 * One PMOS source and one sink meet at the drive node, and two matched poly resistors carry the difference
