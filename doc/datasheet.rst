@@ -357,7 +357,7 @@ The samples come from the runs named under Results, the 200 offsets from ``make 
 PPF gain enhancement
 --------------------
 
-``make ppf-gain`` sweeps the OTA of the run's netlist and a copy without its twelve cross-coupled fingers in the same run, both with the extracted core. The cross-coupled devices are 0.6 of the diode, and the enhancement is close to 10 dB at every corner.
+``make ppf-gain`` (commit c7149d0) sweeps the OTA of the run's netlist and a copy without its twelve cross-coupled fingers in the same run, both with the extracted core. The cross-coupled devices are 0.6 of the diode, and the enhancement is close to 10 dB at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -367,21 +367,21 @@ PPF gain enhancement
      - DC gain with / without (dB)
      - enhancement (dB)
    * - tt
-     - 638.5 / 281.2
-     - 43.91 / 33.74
-     - 10.2
+     - 844.3 / 375.3
+     - 46.26 / 36.15
+     - 10.1
    * - ss_hot
-     - 548.9 / 241.6
-     - 43.12 / 32.32
-     - 10.8
+     - 737.0 / 327.2
+     - 45.57 / 34.71
+     - 10.9
    * - ss_cold
-     - 735.1 / 322.3
-     - 44.00 / 33.27
+     - 961.1 / 425.5
+     - 46.25 / 35.53
      - 10.7
    * - ff_cold
-     - 788.0 / 346.7
-     - 44.75 / 34.87
-     - 9.9
+     - 1023.6 / 454.9
+     - 46.97 / 37.17
+     - 9.8
 
 Model
 -----

@@ -221,7 +221,7 @@ A column carries one sign of current on each bitline, so it also delivers a comm
 
 - Two degenerated NMOS pairs compare inp and inn with vcm, each on a tail of about 1.3 uA. Their sense-side drains share one PMOS diode, whose mirror drives the gate line g against the vcm-side drains, so the line follows the input common mode and the difference cancels. With the gate line held, their transconductance stays within 15 % of its value at vcm from 0.3 V below vcm to 0.4 V above it at ss_hot (a DC sweep of the block on the schematic).
 - Rz (120 kΩ) and Ci (1.6 pF MIM to vdd) make the loop proportional-integral, with its zero near 0.8 MHz at the inputs' common-mode pole. The gate line carries about 0.15 pF (read from the operating point at ss_hot with 10 uA out), so its pole with Rz lies near 8 MHz.
-- A copy of the source (one twelfth of its width) races a 0.2 uA sink. Once the source falls below about 3 uA, under the floor of the range, the copy loses, and XCH holds the gate line there, so the loop does not wind up while more current is pushed in than the range allows. With 15 uA pushed into each input the line stops between 1.34 V and 1.48 V over the four corners and the crossings.
+- A copy of the source (one twelfth of its width) races a 0.2 uA sink. Once the source falls below about 2.4 uA, under the floor of the range, the copy loses, and XCH, a low-Vt PMOS, holds the gate line there, so the loop does not wind up while more current is pushed in than the range allows. With 15 uA pushed into each input the line stops between 1.07 V and 1.47 V over the four corners and the six crossings (wind_up bench, Recovery from overload below).
 - One PMOS source (two units of W = 12 um, L = 1 um over 2 kΩ) and a 20 uA sink floor meet at a drive node. Two matched res_high_po paths of 30 kΩ (four segments of W = 5.73 um, L = 135 um, 3090 um² a path) carry the difference into the inputs. The source runs from 10 uA to 40 uA over the range.
 
 The drive node sits at vcm + I_cm · R, from 0.74 V with 5 uA pushed in to 1.28 V with 10 uA out at ss_hot (operating point of the input_common_mode bench). The 2 kΩ of degeneration drops 0.1 V at the top of the range, which leaves the source 0.33 V across it against a saturation voltage of 0.25 V.
@@ -342,13 +342,15 @@ Settling with the signal removed
 
    All rows come from ``signoff sim signoff/birch_column.toml cm_step --corner tt,ss_hot,ss_cold,ff_cold -j 2`` with the extracted OTA core, the first on the deck of commit ab8bf7a, and the settling row of the table above is the second. The settled levels did not change.
 
-Recovery from twice the range
-   The wind_up bench pushes 10 uA into each input from 2 us to 8 us, twice the range, with the 1 MHz signal running, and then returns to zero column current. The gate line has stopped moving about 2 us after the first edge at every corner. Row column_cm_wind_up_headroom holds both inputs above 0.55 V from the return on, and row column_cm_wind_up_settling holds the input common mode within 5 mV of its level 2 us after the return, judged by ``meas/settling.py`` as above. The planted fault wind_up_clamp_missing leaves XCH out and is aimed at the headroom row.
+Recovery from overload
+   The wind_up bench pushes push_ua into each input from 2 us to 8 us with the 1 MHz signal running, and then returns to zero column current. Rows column_cm_wind_up_headroom and column_cm_wind_up_settling run it at 10 uA (twice the range) and 15 uA (three times), and hold both inputs above 0.55 V from the return on and the input common mode within 5 mV of its level 2 us after the return, judged by ``meas/settling.py`` as above.
+
+   Twice the range lies only just past the loop's own reach. The sink floor is nominally 20 uA, so 10 uA pushed into each input asks the source for almost no current, which it can nearly give. At ss_cold and ff_cold the loop holds the inputs through the overload and the clamp does not act, at tt it moves the gate line by 8 mV and at ss_hot by 37 mV, and without XCH the lowest input moves by at most 40 mV and stays above the row's limit. A row at twice the range alone therefore cannot tell whether the clamp is there. At 15 uA the source is asked for less than nothing at every corner, so the clamp holds the line at each of them, and without it the line runs to within 0.06 V of vdd and the source is off when the current returns.
 
    .. list-table::
       :header-rows: 1
 
-      * - figure, with the clamp / without XCH
+      * - figure at 10 uA / 15 uA pushed in
         - limit
         - tt
         - ss_hot
@@ -356,26 +358,44 @@ Recovery from twice the range
         - ff_cold
       * - lowest input from the return on (V)
         - ≥ 0.55
-        - 0.630 / 0.629
-        - 0.586 / 0.548
-        - 0.653 / 0.653
-        - 0.693 / 0.693
+        - 0.649 / 0.644
+        - 0.616 / 0.610
+        - 0.664 / 0.637
+        - 0.696 / 0.680
+      * - the same without XCH (V)
+        -
+        - 0.642 / 0.159
+        - 0.576 / 0.170
+        - 0.665 / 0.062
+        - 0.696 / 0.151
+      * - the same with the first clamp (V)
+        -
+        - 0.642 / 0.629
+        - 0.607 / 0.582
+        - 0.665 / 0.171
+        - 0.696 / 0.668
       * - settling to 5 mV after the return (us)
         - ≤ 2
-        - 0.98 / 0.98
-        - 1.36 / 1.37
-        - 1.37 / 1.37
-        - 0.73 / 0.73
+        - 1.01 / 1.08
+        - 1.35 / 1.42
+        - 1.17 / 1.32
+        - 0.71 / 0.78
       * - gate line at the end of the overload (V)
         -
-        - 1.371 / 1.372
-        - 1.304 / 1.332
-        - 1.051 / 1.051
-        - 1.396 / 1.396
+        - 1.364 / 1.370
+        - 1.295 / 1.300
+        - 1.051 / 1.074
+        - 1.397 / 1.415
+      * - the same without XCH (V)
+        -
+        - 1.373 / 1.748
+        - 1.332 / 1.659
+        - 1.051 / 1.674
+        - 1.397 / 1.839
 
-   The figures come from ``signoff sim signoff/birch_column.toml wind_up --corner tt,ss_hot,ss_cold,ff_cold -j 2`` with the extracted OTA core, the second of each pair on a copy patched with ``tests/faults/wind_up_clamp_missing.patch``.
+   The figures come from ``signoff sim signoff/birch_column.toml wind_up --corner tt,ss_hot,ss_cold,ff_cold --at push_ua=10,15,20 -j 4`` with the extracted OTA core, on commit c7149d0 (the built clamp), on the same tree with the clamp of commit 58ae876 (the first clamp), and on a copy patched with ``tests/faults/wind_up_clamp_missing.patch`` (without XCH). At 20 uA the built clamp reads at least 0.611 V (ss_hot) and the first clamp 0.135 V (ss_cold). At the six crossings of benches/crossings.toml the built clamp reads at least 0.615 V and settles within 1.48 us at both overloads (``signoff sim benches/crossings.toml input_common_mode wind_up --corner`` with the six crossings ``--samples 0 -j 2``, same commit).
 
-   Twice the range lies only just past the loop's own reach. The sink floor is nominally 20 uA, so 10 uA pushed into each input asks the source for almost no current, which it can nearly give. At ss_cold and ff_cold the loop holds the inputs within 6 mV of vcm through the overload, cn stays above 1.1 V and XCH stays off. At tt XCH moves the gate line by less than 1 mV. Only at ss_hot does the clamp hold the line (cn at 0.36 V, 28 mV below where the line goes without it), and there the fault misses the headroom row by 1.5 mV. The fault is therefore caught at one corner and with a thin margin. The cn levels were read from the same deck with cn saved as well. A larger overload, which would load the clamp at more corners, was not run.
+   The planted fault wind_up_clamp_missing leaves XCH out and fails column_cm_wind_up_headroom at every corner at 15 uA, by 380 mV or more.
 
 Crossings of the range
    At the six crossings of benches/crossings.toml, with 0, 10 uA out and 5 uA in, the input common mode stays within 4.7 mV of vcm and the output common mode within 6.5 mV, and the margins are at least 66.9 degrees (main loop), 98.9 degrees (CMFB) and 71.0 degrees (input loop) (``signoff sim benches/crossings.toml stability input_common_mode --corner C --at icm_ua=0,10,-5 --samples 0`` for the six crossings, on the present circuit with the drawn core).
@@ -985,10 +1005,10 @@ Final report stopped by the hook
 Runs outside CI
 ---------------
 
-The runs below were made before the input common-mode loop took its resistor paths and before the CMFB was resized for matching, with the drawn core unless they say schematic. They were not repeated on the present circuit, except where a section says so.
+Each run below names the circuit that it ran on. Runs on an earlier circuit are marked with its commit and were not repeated on the present one. Figures are with the drawn OTA core unless they say schematic.
 
 ``make crossings``
-   The shortest bench of each block at the six crossings in benches/crossings.toml: ss at −40 C and 1.89 V (ss_cold_hv), ff at 85 C and 1.71 V with res and cap low (ff_hot_lv) and high (ff_hot_lv_rc_high), ff at −40 C and 1.89 V with res and cap high (ff_cold_rc_high), and ss at 85 C (ss_hot_rc_low) and −40 C (ss_cold_rc_low), both 1.71 V with res and cap low. Every row that these benches feed is met.
+   The shortest bench of each block at the six crossings in benches/crossings.toml: ss at −40 C and 1.89 V (ss_cold_hv), ff at 85 C and 1.71 V with res and cap low (ff_hot_lv) and high (ff_hot_lv_rc_high), ff at −40 C and 1.89 V with res and cap high (ff_cold_rc_high), and ss at 85 C (ss_hot_rc_low) and −40 C (ss_cold_rc_low), both 1.71 V with res and cap low. The figures are from ``make crossings JOBS=4`` on commit c7149d0. The margins, bandwidth and DC loop gains are the least over I_cm of 0, 10 uA out and 5 uA in.
 
    .. list-table::
       :header-rows: 1
@@ -997,69 +1017,90 @@ The runs below were made before the input common-mode loop took its resistor pat
         - open-loop gain (dB)
         - PM main, extracted / schematic (deg)
         - PM CMFB (deg)
+        - PM input loop (deg)
+        - DC loop gain main / CMFB / input (dB)
         - bandwidth (MHz)
         - CM error (mV)
         - start-up (mV)
         - I_u (nA)
         - calibration code, residual (nA)
       * - ss_cold_hv
-        - 44.4
-        - 68.2 / 71.4
-        - 108.0
-        - 6.94
-        - 5.8
-        - 6.0
+        - 46.6
+        - 69.3 / 73.2
+        - 98.8
+        - 69.8
+        - 27.69 / 11.11 / 43.63
+        - 6.68
+        - 0.03
+        - 0.26
         - 10.27
         - 32, 10.2
       * - ff_hot_lv
-        - 42.9
-        - 58.5 / 61.7
-        - 114.1
-        - 10.76
-        - 3.2
-        - 3.3
+        - 45.3
+        - 63.2 / 67.2
+        - 113.0
+        - 68.1
+        - 24.02 / **3.23** / **35.04**
+        - 10.82
+        - 3.98
+        - 4.17
         - 10.46
         - 32, 10.3
       * - ff_hot_lv_rc_high
-        - 43.0
-        - 66.8 / 69.8
-        - 114.1
-        - 6.46
-        - 0.2
-        - 0.4
+        - 45.3
+        - 69.2 / 73.1
+        - 109.4
+        - 74.8
+        - 25.86 / 5.16 / **34.70**
+        - 6.20
+        - 4.93
+        - 5.18
         - 10.40
         - 32, 10.3
       * - ff_cold_rc_high
-        - 44.9
-        - 67.9 / 71.1
-        - 113.5
-        - 6.80
-        - 0.6
-        - 0.9
+        - 47.0
+        - 68.8 / 72.8
+        - 103.4
+        - 68.2
+        - 27.99 / 7.79 / 43.39
+        - 6.54
+        - 3.36
+        - 3.59
         - 10.36
-        - 32, 10.2
+        - 32, 10.3
       * - ss_hot_rc_low
-        - 43.1
-        - 57.8 / 61.1
-        - 113.5
-        - 11.02
-        - 4.2
-        - 4.3
+        - 45.5
+        - 62.2 / 66.3
+        - 108.9
+        - 68.2
+        - 24.12 / 5.43 / 41.56
+        - 11.17
+        - 0.68
+        - 0.86
         - 10.30
         - 32, 10.2
       * - ss_cold_rc_low
-        - 44.0
-        - 59.5 / 63.0
-        - 115.3
-        - 12.32
-        - 2.8
-        - 3.0
+        - 46.2
+        - 62.6 / 66.9
+        - 107.2
+        - 67.0
+        - 25.60 / 8.99 / 43.33
+        - 12.25
+        - 0.08
+        - 0.24
         - 10.26
         - 32, 10.2
 
-   On the schematic the main-loop margin is at least 60 degrees at the four corners (63.6 at ff_cold) and at every crossing (61.1 at ss_hot_rc_low, 61.7 at ff_hot_lv). The bandwidth on the schematic is 6.45 MHz at ss_hot and 6.29 MHz at ff_hot_lv_rc_high. The drawn core costs 3.1 to 3.5 degrees of margin and adds 2 % to 4 % of bandwidth. The calibration at the crossings runs with nominal devices, so it ends at the reset code with the circuit's own 10 nA.
+   Every row of the specification that these benches feed is met at every crossing. Two rows of our own are not, and both stand in the pending list:
 
-   The THD mismatch samples of the row thd_mismatch run in ``make crossings`` at ff_hot_lv_rc_high, where THD has the least margin of all corners and crossings. CI runs the same samples at ss_hot, whose worst is −70.8 dBc. The figures below are from one run of ``signoff sim benches/crossings.toml thd --corner ff_hot_lv_rc_high --samples 5 -j 2`` on this landing, with the drawn core. Every sample meets −60 dBc, the worst with 3.2 dB to spare, and none meets the −66 dBc stretch row. The differential output swing is 0.757 V peak to peak. HD3 sets the THD in every sample, although mismatch lifts HD2 by up to 27 dB.
+   - loop_gain_cmfb reads 3.23 dB at ff_hot_lv against its 4 dB. The CMFB drives 22 kΩ into the held inputs, and at 85 C on fast devices its sensors' gain is lowest. By the limit's own derivation (DC loop gains, under Costs of the input loop) three sigma of the output common mode under mismatch would reach about 21 mV there.
+   - loop_gain_input_cm reads 35.04 dB at ff_hot_lv and 34.70 dB at ff_hot_lv_rc_high, both with 5 uA pushed in, against its 37 dB. The limit is derived from 10 uA drawn out, where the inputs would move 0.7 V open loop; with 5 uA pushed in they would move about 0.35 V, and the input common mode reads 4.7 mV at ff_hot_lv_rc_high (row input_common_mode, 10 mV). At 10 uA out the loop keeps at least 42.4 dB at every crossing.
+
+   No design change was tried for either. The CMFB is not rebuilt in this work (design review, P5), and the input loop's gain at 85 C is set by the output resistance of its mirror XLG, whose length would lower the x node's pole towards the loop's crossover.
+
+   On the schematic the main-loop margin is at least 66.3 degrees at the four corners and the crossings (ss_hot_rc_low), and the bandwidth at least 6.02 MHz (ff_hot_lv_rc_high). The drawn core costs 3.9 to 4.3 degrees of margin and adds 2 % to 5 % of bandwidth. The calibration at the crossings runs with nominal devices, so it ends at the reset code with the circuit's own 10 nA.
+
+   The THD mismatch samples of the row thd_mismatch run in ``make crossings`` at ff_hot_lv_rc_high, where THD has the least margin of all corners and crossings. CI runs the same samples at ss_hot. The figures below are from the same run (``signoff sim benches/crossings.toml thd --corner ff_hot_lv_rc_high --samples 5 -j 4``). Every sample meets −60 dBc, the worst with 4.7 dB to spare, and none meets the −66 dBc stretch row. The differential output swing is 0.753 V peak to peak. HD3 sets the THD in every sample, although mismatch lifts HD2 by up to 31 dB. At I_cm of 10 uA out and 5 uA in the nominal device reads −65.11 dBc and −65.03 dBc.
 
    .. list-table::
       :header-rows: 1
@@ -1069,32 +1110,34 @@ The runs below were made before the input common-mode loop took its resistor pat
         - HD2 (dBc)
         - HD3 (dBc)
       * - nominal
-        - −63.91
-        - −104.86
-        - −63.92
+        - −65.08
+        - −108.49
+        - −65.08
       * - 1
-        - −63.89
-        - −88.93
-        - −63.91
+        - −64.83
+        - −78.84
+        - −65.01
       * - 2
-        - −64.58
-        - −106.24
-        - −64.59
+        - −64.68
+        - −82.65
+        - −64.75
       * - 3
-        - −63.24
-        - −85.36
-        - −63.27
+        - −65.05
+        - −97.62
+        - −65.05
       * - 4
-        - −63.79
-        - −80.41
-        - −63.89
+        - −64.85
+        - −88.78
+        - −64.87
       * - 5
-        - −64.67
-        - −77.55
-        - −64.91
+        - −65.09
+        - −77.28
+        - −65.36
+
+   The input-loop benches at the crossings come from ``signoff sim benches/crossings.toml input_common_mode wind_up --corner`` with the six crossings ``--samples 0 -j 2`` on the same commit. The input common mode stays within 4.71 mV of vcm and the output common mode within 6.22 mV at 0, 10 uA out and 5 uA in, and the wind-up rows read as in Recovery from overload.
 
 ``make cf-sweep``
-   Stability and bandwidth with the drawn core and Cf at −15.2 % (plate length 14.4 um) and +15.2 % (19.6 um), in copies of the tree.
+   Stability and bandwidth with the drawn core and Cf at −15.3 % (plate length 13.8 um) and +15.3 % (18.8 um) against the built 16.3 um, in copies of the tree. The figures are from ``make cf-sweep`` on commit c7149d0, the built circuit with the eight-unit input pair and Cf of 0.48 pF.
 
    .. list-table::
       :header-rows: 1
@@ -1103,13 +1146,13 @@ The runs below were made before the input common-mode loop took its resistor pat
         - PM main tt / ss_hot / ss_cold / ff_cold (deg)
         - bandwidth tt / ss_hot / ss_cold / ff_cold (MHz)
       * - −15 %
-        - 60.0 / 63.1 / 64.8 / 56.5
-        - 10.38 / 7.92 / 8.49 / 13.96
+        - 63.3 / 66.0 / 66.5 / 60.0
+        - 10.31 / 7.74 / 8.23 / 14.04
       * - +15 %
-        - 65.9 / 68.2 / 69.1 / 63.0
-        - 7.60 / 5.63 / 5.88 / 10.59
+        - 68.0 / 69.7 / 69.4 / 65.5
+        - 7.28 / 5.39 / 5.66 / 10.23
 
-   Both limits hold at both ends. The margin at ff_cold with low Cf (56.5 degrees) and the bandwidth at ss_hot with high Cf (5.63 MHz) are the thin ends.
+   Both limits hold at both ends. The margin at ff_cold with low Cf (60.0 degrees, 5.0 to spare) and the bandwidth at ss_hot with high Cf (5.39 MHz, 7.7 % to spare) are the thin ends. Before Cf was centred (plate length 17 um, four-unit pair) the high end read 4.89 MHz at ss_hot. The same runs print the other loops: the input loop keeps at least 65.3 degrees and the CMFB at least 104.4 degrees at both ends, over I_cm of 0, 10 uA out and 5 uA in.
 
 ``make alpha-samples``
    The PPF ratio of each half over 10 mismatch samples on the schematic stays inside 0.55 to 0.65 at every corner and crossing, from 0.5559 (oa_n half, ss_cold) to 0.6379 (oa_p half, ss_cold). Its sigma is 0.010 to 0.023, largest at ss_cold. Three sigma at ss_cold would reach 0.53 and 0.67, so the window holds over these samples but not over a 3-sigma bound. Larger load units would narrow it at a cost in phase margin, which the drawn core does not have to spare at ff_hot_lv.
@@ -1199,7 +1242,7 @@ The runs below were made before the input common-mode loop took its resistor pat
    The margin moves little with gm_eff, because the crossover and the Rf·Cf zero move together. It falls below 55 degrees only when the crossover nears the PPF pole.
 
 ``make ppf-gain``
-   The extraction deck's DC sweeps on the run's OTA netlist and on a copy without the twelve cross-coupled fingers, found by connection, in the same run with the extracted core. These figures were rerun on the present circuit.
+   The extraction deck's DC sweeps on the run's OTA netlist and on a copy without the twelve cross-coupled fingers, found by connection, in the same run with the extracted core. The figures are from ``make ppf-gain JOBS=4`` on commit c7149d0, with the eight-unit input pair.
 
    .. list-table::
       :header-rows: 1
@@ -1210,25 +1253,25 @@ The runs below were made before the input common-mode loop took its resistor pat
         - DC gain with / without (dB)
         - enhancement (dB)
       * - tt
-        - 638.5 / 281.2
-        - 245.6 / 172.9
-        - 43.91 / 33.74
-        - 10.17
+        - 844.3 / 375.3
+        - 243.6 / 171.1
+        - 46.26 / 36.15
+        - 10.11
       * - ss_hot
-        - 548.9 / 241.6
-        - 261.0 / 170.9
-        - 43.12 / 32.32
-        - 10.81
+        - 737.0 / 327.2
+        - 257.7 / 166.2
+        - 45.57 / 34.71
+        - 10.86
       * - ss_cold
-        - 735.1 / 322.3
-        - 215.6 / 143.0
-        - 44.00 / 33.27
-        - 10.73
+        - 961.1 / 425.5
+        - 213.7 / 140.5
+        - 46.25 / 35.53
+        - 10.72
       * - ff_cold
-        - 788.0 / 346.7
-        - 219.3 / 159.8
-        - 44.75 / 34.87
-        - 9.88
+        - 1023.6 / 454.9
+        - 218.0 / 158.8
+        - 46.97 / 37.17
+        - 9.80
 
    Without the cross-coupled devices the diodes carry the whole pair current, so the mirrors and the output sinks run at a higher current and r_out falls as well.
 
