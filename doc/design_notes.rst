@@ -466,6 +466,21 @@ Source in triode with 40 kΩ paths
 Positive feedback found a balance
    A sense pair wired with inp and vcm swapped feeds back positively, and .op still lands on the unstable balance with the inputs at vcm, so the DC bench read 0.4 mV of error. The stability bench now reads the loop phase at 1 kHz, and a loop that starts near 180 degrees has its margin printed 360 degrees down (−95 degrees for that slip). The cm_step bench also prints the settled level after each edge, where the same slip sits 322 mV and 539 mV above vcm. The planted fault icmfb_sense_swapped keeps this slip.
 
+Swapped sense pair off its balance
+   Once the sense pairs were four times wider, the slip of icmfb_sense_swapped no longer landed on the balance at every corner: at ff_cold with 10 uA out the operating point put the inputs 841 mV from vcm. The stability bench's measures then found no crossover, and the fault check counts a bench that cannot measure as a crash, not a catch. The fault is now aimed at column_cm_step_level, whose transient leaves any balance: the row reads 581 mV to 932 mV at the four corners from both starting points, and every edge alone settles at least 308 mV from vcm (``signoff sim signoff/birch_column.toml cm_step --corner tt,ss_hot,ss_cold,ff_cold`` in a copy patched with the fault, commit 58ae876).
+
+Clamp too weak at ss_cold
+   The first clamp device was a regular-Vt PMOS of W = 0.42 um. At ss_cold its threshold, not the copy, set where it held the gate line, 1.345 V with 15 uA pushed in, where the source was all but off, and on the return the inputs fell to 0.171 V before the loop came back. XCH is now a low-Vt PMOS of W = 1 um, which sinks the sense mirror's 2.6 uA at the copy's level, and the inputs stay above 0.637 V there (Recovery from overload).
+
+A fault that the row stopped catching
+   The wind-up fault was first caught at ss_hot alone, by 1.5 mV. After the input pair grew to eight units the same fault read 0.576 V there, above the row's 0.55 V, so the fault check would have failed. The row was not tightened to catch it. It now also runs at three times the range, where the clamp has to act at every corner and its absence costs at least 380 mV of headroom.
+
+Settling read a steady harmonic as ringing
+   With only the 1 MHz tone removed, the steady 2 MHz ripple of the signal (5.2 mV at ss_cold on the circuit with the eight-unit pair) filled the whole 5 mV band, and column_cm_step_settling read 4.83 us there. ``meas/settling.py`` now fits the tone and its harmonics to 3 MHz over the last two periods and removes that periodic steady state. A decaying ringing is not periodic, so a ringing at 2 MHz after an edge stays in the judged waveform, and tests/test_meas_settling.py holds a case of it.
+
+Cf sweep without the compiled model
+   ``make cf-sweep`` built the layout in its copies but not the compiled Verilog-A, and every bench loads it, so each run of the sweep failed to start. The target now builds ``gds osdi`` in each copy.
+
 Sense mirror in triode at ff, 85 C, 1.71 V
    At the crossings of benches/crossings.toml the input common mode sat 11.8 mV from vcm with no column current at ff_hot_lv, and 26.1 mV with 5 uA pushed in at ff_hot_lv_rc_high. The sense mirror XLX, XLG (W = 1 um, L = 4 um) ran at a saturation voltage of 0.49 V, and with the gate line at 1.28 V it had 0.43 V across it, so its output conductance took most of the amplifier's gain. Both are now W = 4 um, L = 4 um, at about 0.25 V. The error is at most 4.8 mV over the four corners and the six crossings at 0, 10 uA out and 5 uA in (``signoff sim benches/crossings.toml input_common_mode --corner C --at icm_ua=0,10,-5,-15 --samples 0`` for every corner and crossing), where the same error had been between 2.6 mV and 8.3 mV at the four corners before. The x node's pole moved down to about 10 MHz, and the loop keeps at least 68.5 degrees (same runs of the stability bench).
 
@@ -490,7 +505,7 @@ DC loop gains
    The stability bench prints each loop's gain at 1 kHz, where all three are flat, and rows of our own hold them at every corner and at I_cm of 0, 10 uA out and 5 uA in. Each limit comes from what that loop must hold.
 
    - Main loop, at least 20 dB. Rf is sized so that R_t is 40.04 kΩ at tt, where the loop gain is 26.0 dB (T = 20). R_t follows T/(1 + T), so it reaches the 38 kΩ limit of its row when T falls to 19.4 dB.
-   - Output CMFB, at least 4 dB. Before the input loop we gave this loop 23 dB (Amplifier, Second operating point with the tail in triode). Each output now drives Rf/2, 22 kΩ, into the held inputs, and the loop reads 5.8 dB at ff_cold to 10.8 dB at ss_cold. The output common mode is therefore set mostly by the replica's match, and its row under mismatch now runs at every corner. Over 100 samples at tt its sigma is 5.5 mV at T = 6.4 dB, so the open-loop spread is 17.1 mV. Three sigma stays within the 20 mV of the row while 1 + T is at least 2.57, which is 3.9 dB. We did not rebuild the CMFB. A gain of 20 dB needs an amplifier of about 5 after the sensors with its pole near 40 MHz, 33 uA to 67 uA a column, and a slower one would cross over on top of the input loop.
+   - Output CMFB, at least 4 dB. Before the input loop we gave this loop 23 dB (Amplifier, Second operating point with the tail in triode). Each output now drives Rf/2, 22 kΩ, into the held inputs, and the loop reads 5.8 dB at ff_cold to 10.8 dB at ss_cold. The output common mode is therefore set mostly by the replica's match, and its row under mismatch now runs at every corner. Over 100 samples at tt its sigma is 5.5 mV at T = 6.4 dB (``make offset-spread``), so the open-loop spread is 17.1 mV. Three sigma stays within the 20 mV of the row while 1 + T is at least 2.57, which is 3.9 dB. We did not rebuild the CMFB. A gain of 20 dB needs an amplifier of about 5 after the sensors with its pole near 40 MHz, 33 uA to 67 uA a column, and a slower one would cross over on top of the input loop.
    - Input common-mode loop, at least 37 dB. Each input sees Rf plus the CMFB's own impedance, about 70 kΩ at DC, so 10 uA drawn out of each input would move them 0.7 V open loop. The loop must bring that within the 10 mV of the input common-mode row, so 1 + T must be at least 70.
 
    .. list-table:: DC loop gains (dB), least over I_cm of 0, 10 uA out and 5 uA in
@@ -524,7 +539,7 @@ DC loop gains
    The input loop's gain is lowest with 5 uA pushed in, where its source carries the least current, and highest with 10 uA drawn out.
 
 Trim coverage
-   The OTA's offset voltage now reaches the input as a current through both Rf and the paths, about 2.5 times what Rf alone would give. Over the 10 samples of the calibration bench at tt the offset before calibration had a sigma of 180.5 nA, and over 100 samples of the operating point 165 nA (``signoff sim benches/offset_spread.toml offset_spread --corner tt --samples 100``). The trim range of ±651 nA covered 3.9 sigma, and a product column needs 4.5, so that a bank of hundreds of columns is trimmed whole. The row trim_coverage holds the sigma of the 10 samples to 651/4.5, 144 nA.
+   The OTA's offset voltage now reaches the input as a current through both Rf and the paths, about 2.5 times what Rf alone would give. Over the 10 samples of the calibration bench at tt the offset before calibration had a sigma of 180.5 nA, and over 100 samples of the operating point 165 nA (an operating-point deck like ``benches/offset_spread.sp``, with the offset referred to 40 kΩ in place of the corner's own R_t). The trim range of ±651 nA covered 3.9 sigma, and a product column needs 4.5, so that a bank of hundreds of columns is trimmed whole. The row trim_coverage holds the sigma of the 10 samples to 651/4.5, 144 nA.
 
    The threshold coefficients of the kit (10.89 mV·um for pfet_01v8_lvt against 5.456 mV·um for nfet_01v8_lvt) make the PPF loads the largest source, followed by the input pair. A seventh bit costs at least 0.5 us and does not fit in the 5 us of calibration, so we measured four other candidates, each in a copy of the tree with only its change.
 
@@ -580,19 +595,19 @@ Trim coverage
         - 28.1
         - 65.5 / 62.6
 
-   The figures come from ``signoff sim signoff/birch_column.toml BENCH`` in each copy: calibration with ``--corner tt --samples 10`` (its rows read at both ends of the I_cm range), noise and bandwidth with ``--corner tt,ss_hot --at icm_ua=10``, and stability with ``--corner tt,ss_hot,ff_cold``. The 100 samples come from ``benches/offset_spread.toml`` in the same copies.
+   The figures come from ``signoff sim signoff/birch_column.toml BENCH`` in each copy: calibration with ``--corner tt --samples 10`` (its rows read at both ends of the I_cm range), noise and bandwidth with ``--corner tt,ss_hot --at icm_ua=10``, and stability with ``--corner tt,ss_hot,ff_cold``. The 100 samples come from the same operating-point deck in each copy, with the offset referred to 40 kΩ.
 
    - The larger unit leaves the offset as it is and covers 5.5 sigma, but the residue grows with the step. After a change of I_cm one sample reads 34.8 nA against the 40 nA row.
-   - The 40 kΩ paths take away only a quarter of the noise gain, lift the drive node by another 0.1 V at ss_hot with 10 uA out, and cost 8 degrees of the input loop's margin at ff_cold (60.9 degrees). The offset after a change of I_cm also grows, to 26.9 nA.
+   - The 40 kΩ paths take away only a quarter of the noise gain, raise the drive node's level (its I_cm · R term grows by a third, which put the 40 kΩ paths of the first cut in triode; see Source in triode with 40 kΩ paths), and cost 8 degrees of the input loop's margin at ff_cold (60.9 degrees). The offset after a change of I_cm also grows, to 26.9 nA.
    - Doubling the input pair raises gm1 from about 360 uS to 490 uS at the same 35 uA, which halves the pair's own contribution (twice the area) and divides the loads' contribution by the gain of gm1. It lowers the noise, widens the bandwidth and raises the main loop's gain, at a cost of 3 degrees of margin at ff_cold. Its sigma over 100 samples is 117 nA, 5.6 sigma of the range.
 
-   We built the eight-unit pair alone, because the paths of 40 kΩ bring little more coverage for their cost in headroom and in the input loop's margin. The pair's larger gm also lowered the feedthrough 1/gm_eff, so R_t rose to 40.96 kΩ, and Rf is now 132 squares (R_t 40.04 kΩ). Over 100 samples of the built circuit the sigma is 116 nA at tt and 109 nA to 121 nA at the other corners (``make offset-spread``), and the row's 10 samples read 50.2 nA. The 10 samples happen to fall low, so we judge the coverage by the 100 (5.6 sigma at tt), and the row keeps its margin against the row's own uncertainty.
+   We built the eight-unit pair alone, because the paths of 40 kΩ bring little more coverage for their cost in headroom and in the input loop's margin. The pair's larger gm also lowered the feedthrough 1/gm_eff, so R_t rose to 40.96 kΩ, and Rf is now 132 squares (R_t 40.04 kΩ). Over 100 samples of the built circuit, referred to each corner's own R_t, the sigma is 115 nA at tt, 103 nA at ss_hot, 109 nA at ss_cold and 130 nA at ff_cold (``make offset-spread`` on commit c7149d0), so the range covers 5.7, 6.3, 6.0 and 5.0 sigma. The row's 10 samples read 50.2 nA. They happen to fall low, so we judge the coverage by the 100, and the row keeps its margin against the row's own uncertainty.
 
 Bandwidth centring
    With Cf 15 % high the bandwidth at ss_hot was 4.89 MHz before the pair was doubled. Cf is now 0.48 pF (plate length 16.3 um against 17 um), chosen so that both ends of ``make cf-sweep`` hold their limits with about the same share to spare. With the built circuit the thin ends are 5.39 MHz at ss_hot with Cf high and 59.98 degrees at ff_cold with Cf low (table in Runs outside CI).
 
 Sense tails of the input loop
-   The sense tails XT1 and XT2 had 0.196 V against a saturation voltage of 0.172 V at ss_hot with 10 uA out, and went into triode when the inputs fell. The tails still carry the same current off the bias line (1.3 uA at tt), and the sense pairs are four times wider (W = 16 um, L = 1 um). Their gate-source voltage falls by about 55 mV, so the tails sit at 0.247 V at ss_hot with 10 uA out, 0.076 V above their saturation voltage (an operating point of the closed loop on the schematic). The input loop's margin at ff_cold with 10 uA out fell from 69.0 to 65.3 degrees, and the input common mode under mismatch is held by its own row (20 mV over 10 samples at tt, worst 12.0 mV, and 22.2 mV at most over 100 samples at ss_cold in ``make offset-spread``).
+   The sense tails XT1 and XT2 had 0.196 V against a saturation voltage of 0.172 V at ss_hot with 10 uA out, and went into triode when the inputs fell. The tails still carry the same current off the bias line (1.3 uA at tt), and the sense pairs are four times wider (W = 16 um, L = 1 um). Their gate-source voltage falls by about 55 mV, so the tails sit at 0.247 V at ss_hot with 10 uA out (sense_tail_v of ``signoff sim signoff/birch_column.toml input_common_mode --corner ss_hot``), 0.076 V above their saturation voltage (read with an @m probe in an operating point of the closed loop on the schematic, in a deck that is not kept). The input loop's margin at ff_cold with 10 uA out fell from 69.0 to 65.3 degrees, and the input common mode under mismatch is held by its own row (20 mV over 10 samples at tt, worst 12.0 mV, and 22.2 mV at most over 100 samples at ss_cold in ``make offset-spread``).
 
 Comparator
 ----------

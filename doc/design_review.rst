@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and read only the requirements, the locked limits and the plan. A second reading of the plan later added cases S1 to S3. The landed circuit was then run at corners, crossings and mismatch draws that CI did not use (L1 to L8), and the plan for the drawn core and the model was read once more (F1 to F5). The logic bench around the model later found a fault in the calibration schedule (M1). The landing of the drawn core, the model and the logic flow was run on cases outside CI and read (L9 to L14), and the plan beyond the specification was read before its design (C1 to C4). A later reading of the landed input loop added L19 and L21. Each row gives the failing case, its severity, what we changed, and the test or run that now covers it.
+The plan was reviewed before design work by reviewers who had no part in it and read only the requirements, the locked limits and the plan. A second reading of the plan later added cases S1 to S3. The landed circuit was then run at corners, crossings and mismatch draws that CI did not use (L1 to L8), and the plan for the drawn core and the model was read once more (F1 to F5). The logic bench around the model later found a fault in the calibration schedule (M1). The landing of the drawn core, the model and the logic flow was run on cases outside CI and read (L9 to L14), and the plan beyond the specification was read before its design (C1 to C4). The landing of the input common-mode loop was run on cases outside CI and read (L15 to L22; L23 belongs to the drawing work), and the plan for the loop's costs, the bank and the second range was read with one schematic trial (P5 here; P1 to P4 belong to the bank and the range). Each row gives the failing case, its severity, what we changed, and the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +195,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - L16
      - The 60 kΩ of the input loop's paths multiplies the OTA's offset, so the trim range of ±651 nA covered 3.6 sigma of the offset before calibration (180.5 nA over 10 samples at tt, 165 nA over 100).
      - serious
-     - Four candidates were measured (design notes, Costs of the input loop). The input pair has eight units in place of four, which raises gm1 from 360 uS to 490 uS, and the sigma over 100 samples is 116 nA, 5.6 sigma of the range.
+     - Four candidates were measured (design notes, Costs of the input loop). The input pair has eight units in place of four, which raises gm1 from 360 uS to 490 uS. Over 100 samples the sigma is 115 nA at tt, 5.7 sigma of the range, and at most 130 nA (ff_cold), 5.0 sigma, at the other corners.
      - Row trim_coverage (sigma over 10 samples at tt at most 144 nA), and ``make offset-spread`` (100 samples at every corner, outside CI).
    * - L17
      - With Cf 15 % high the bandwidth at ss_hot was 4.89 MHz, while the notes said that both ends of the Cf sweep held. The tables of ``make cf-sweep`` and ``make crossings`` predated the input loop.
@@ -208,10 +208,10 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The tails keep their current, and the sense pairs are four times wider, so the tails sit at 0.247 V there.
      - Row phase_margin_input_cm and the column_cm_step rows at every corner. The bench input_common_mode prints the tail voltage.
    * - L19
-     - Returning from 10 uA pushed into each input, twice the range, the inputs dipped to 0.586 V at ss_hot, and no row or fault touched the wind-up clamp.
+     - Returning from 10 uA pushed into each input, twice the range, the inputs dipped to 0.586 V at ss_hot, and no row or fault touched the wind-up clamp. Twice the range lies just past the loop's own reach, so the clamp acts there at ss_hot only, and the first clamp (a regular-Vt XCH of W = 0.42 um) could not sink the sense mirror's current at ss_cold: at 15 uA pushed in the inputs fell to 0.171 V there.
      - moderate
-     - The bench wind_up holds 10 uA pushed into each input for 6 us with the 1 MHz signal running and returns to zero column current. The inputs must stay above 0.55 V from the return on and settle within 5 mV in 2 us, with only the 1 MHz tone removed. The clamp holds the gate line in this case at ss_hot only, where the fault reads 0.548 V.
-     - Rows column_cm_wind_up_headroom and column_cm_wind_up_settling at every corner, and the planted fault wind_up_clamp_missing (XCH left out), caught by column_cm_wind_up_headroom at ss_hot.
+     - XCH is a low-Vt device that holds the gate line at the copy's level at every corner. The bench wind_up holds push_ua in each input for 6 us with the 1 MHz signal running and returns to zero column current, at 10 uA (twice the range) and 15 uA (three times, where the clamp acts at every corner). The inputs must stay above 0.55 V from the return on and settle within 5 mV in 2 us, with the signal's periodic steady state removed. With the clamp the lowest input is 0.610 V (ss_hot, 15 uA); without XCH it falls to between 0.062 V and 0.170 V at 15 uA.
+     - Rows column_cm_wind_up_headroom and column_cm_wind_up_settling at every corner and both overloads, and the planted fault wind_up_clamp_missing (XCH left out), caught by column_cm_wind_up_headroom at every corner at 15 uA.
    * - L20
      - The input common mode under mismatch had no row. Samples outside the project's seeds read −11.6 mV at tt with 10 uA out and +16.8 mV at ss_cold with 5 uA in.
      - moderate
@@ -220,8 +220,13 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - L21
      - column_cm_step_settling judged a 1 us average of the input common mode, which nulls 1, 2 and 3 MHz, while the input loop crosses over at 1.2 MHz to 3.1 MHz, so ringing near crossover was hidden.
      - moderate
-     - ``meas/settling.py`` fits the 1 MHz tone with the level over the last 2 us before the next edge, removes the tone only, and reads the last exit from the 5 mV band after each edge. The 2 MHz ripple of the signal stays in and takes up to 4.98 mV of the band at ss_cold.
-     - Row column_cm_step_settling, and tests/test_meas_settling.py (damped 2 MHz ringing with a known band exit, a ringing to 2.5 us that the 1 us average reads as 0.65 us, unequal edges in both orders, unreadable inputs).
+     - ``meas/settling.py`` fits the level and the signal's periodic steady state (the 1 MHz tone and its harmonics to 3 MHz) over the last two periods before the next edge, subtracts it, and reads the last exit from the 5 mV band after each edge. A decaying ringing is not periodic, so it stays in the judged waveform even at a harmonic's frequency. With the tone alone removed, the steady 2 MHz ripple of the signal took up to 5.2 mV of the band at ss_cold and was read as not settled.
+     - Rows column_cm_step_settling and column_cm_wind_up_settling, and tests/test_meas_settling.py (a damped 2.5 MHz ringing with a known band exit, a ringing that the 1 us average reads as settled, a steady 2 MHz harmonic removed, a ripple off the harmonics kept, a decaying ringing at 2 MHz kept, unequal edges in both orders, unreadable inputs).
+   * - L22
+     - The model had ten shape terms beside its offset where it had two, three of them added for ff_cold's swings, and holds with kinks at the edges of the fitted ranges.
+     - moderate
+     - Each term was taken out in turn with the others refitted, and a term stays only where that costs more than 0.5 dB of THD agreement at some corner. Seven stay, each with its physical reason beside its equation; k_od, k_out_cm and k_cm are gone. The even terms leave their fitted ranges along a tanh of matching value and slope.
+     - Row model_thd_corners at every corner, the locked row model_thd_agreement at tt, tests/test_model.py, and the study of the design notes (Model, Shape terms), made with ``model/extract.py --without``.
    * - P5
      - A CMFB of 20 dB needs a gain of about 5 after the sensors, with its pole near 40 MHz, at 33 uA to 67 uA a column, where the bank leaves 6.7 uA. A slow amplifier would cross over on the input loop's band.
      - moderate
