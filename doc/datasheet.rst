@@ -213,7 +213,7 @@ Each bitline of a column carries one sign of current, so the column also deliver
 
 I_cm must have settled before cal_en rises, because calibration trims the offset at the I_cm of that moment. A change of I_cm after calibration moves the offset by the paths' mismatch times the change.
 
-Each cell gives the figure at 10 uA out / 5 uA in. The step rows start once from zero (a step to 10 uA out and back) and once from 5 uA in (to 5 uA out and back), with the 1 MHz signal running. The figures come from ``signoff run signoff/birch_column.toml`` with the extracted OTA core. At zero I_cm the figures are those of the Results table.
+Each cell gives the figure at 10 uA out / 5 uA in. The step rows start once from zero (a step to 10 uA out and back) and once from 5 uA in (to 5 uA out and back), with the 1 MHz signal running, and give the one from zero first. The figures come from ``signoff run signoff/birch_column.toml`` on commit c7149d0 with the extracted OTA core. At zero I_cm the figures are those of the Results table.
 
 .. list-table::
    :header-rows: 1
@@ -226,80 +226,146 @@ Each cell gives the figure at 10 uA out / 5 uA in. The step rows start once from
      - ff_cold
    * - input common-mode error (mV)
      - ≤ 10
-     - 2.7 / 1.9
-     - 3.5 / 2.0
-     - 3.7 / 0.8
-     - 2.1 / 1.6
+     - 2.5 / 1.8
+     - 3.3 / 2.0
+     - 3.4 / 0.8
+     - 1.9 / 1.5
+   * - input common-mode error over 10 mismatch samples, worst (mV)
+     - ≤ 20 at tt (own row)
+     - 11.9 / 12.0
+     - 
+     - 
+     - 
    * - output common-mode error (mV)
      - ≤ 10
-     - 3.1 / 1.8
-     - 2.4 / 0.8
-     - 1.1 / 0.1
-     - 3.6 / 2.5
+     - 2.9 / 1.7
+     - 2.1 / 0.6
+     - 0.9 / 0.0
+     - 3.5 / 2.4
    * - THD, 1 MHz, 16 uA pp (dBc)
      - ≤ −60
-     - −78.3 / −78.2
-     - −71.8 / −71.6
-     - −80.1 / −79.6
-     - −85.2 / −84.9
+     - −79.3 / −79.1
+     - −73.2 / −73.0
+     - −82.6 / −82.3
+     - −85.3 / −85.1
    * - bandwidth (MHz)
      - ≥ 5
-     - 7.64 / 7.64
-     - 5.73 / 5.73
-     - 6.12 / 6.12
-     - 10.57 / 10.57
+     - 8.62 / 8.62
+     - 6.39 / 6.39
+     - 6.73 / 6.73
+     - 12.02 / 12.02
    * - phase margin, main loop (deg)
      - ≥ 55
-     - 70.3 / 70.3
-     - 72.7 / 72.7
-     - 72.4 / 72.4
-     - 67.3 / 67.3
+     - 66.1 / 66.1
+     - 68.3 / 68.3
+     - 68.4 / 68.3
+     - 63.2 / 63.2
    * - phase margin, CMFB loop (deg)
      - ≥ 55
-     - 106.5 / 106.8
-     - 106.5 / 106.5
-     - 104.7 / 105.0
-     - 107.2 / 107.6
+     - 106.0 / 106.8
+     - 106.1 / 106.5
+     - 104.7 / 105.1
+     - 106.6 / 107.6
    * - phase margin, input common-mode loop (deg)
      - ≥ 55
-     - 71.6 / 81.8
-     - 81.4 / 83.8
-     - 75.3 / 84.4
-     - 69.0 / 79.0
+     - 68.5 / 80.0
+     - 79.1 / 82.4
+     - 71.7 / 82.2
+     - 65.3 / 76.7
    * - noise at 10 uA out, 1 kHz to 5 MHz (nA rms)
      - ≤ 8 at tt and ss_hot
-     - 4.33
-     - 4.59
-     -
-     -
+     - 3.98
+     - 4.18
+     - 
+     - 
    * - I_cm step, lowest input (V)
      - ≥ 0.6
-     - 0.732 / 0.715
-     - 0.704 / 0.683
-     - 0.740 / 0.727
-     - 0.758 / 0.746
-   * - I_cm step, settling to 5 mV with the 1 MHz signal removed (us)
+     - 0.732 / 0.717
+     - 0.707 / 0.689
+     - 0.740 / 0.728
+     - 0.757 / 0.745
+   * - I_cm step, settling to 5 mV with the signal's periodic part removed (us)
      - ≤ 2
-     - 0.85 / 0.92
-     - 1.18 / 1.22
-     - 1.33 / 1.56
-     - 0.60 / 0.65
+     - 0.83 / 0.91
+     - 1.16 / 1.24
+     - 1.01 / 1.07
+     - 0.58 / 0.63
    * - I_cm step, settled level from vcm (mV)
      - ≤ 10
-     - 2.7 / 1.9
-     - 3.5 / 2.0
-     - 3.8 / 2.4
-     - 2.1 / 1.6
+     - 2.5 / 1.8
+     - 3.3 / 2.0
+     - 3.4 / 2.2
+     - 1.9 / 1.5
    * - offset after calibration at zero, read at the ends, worst of 10 samples (nA)
      - ≤ 40 at tt
-     - 15.6 / 17.9
-     -
-     -
-     -
+     - 16.0 / 13.1
+     - 
+     - 
+     - 
 
-The settling row comes from ``signoff sim signoff/birch_column.toml cm_step`` with the extracted OTA core, since the bench removes the 1 MHz signal in place of a 1 us average (see the design notes).
+The settling rows remove the signal's periodic steady state, the 1 MHz tone and its harmonics to 3 MHz fitted over the last two periods before the next edge, and keep any ringing that decays.
 
-A column held at 10 uA pushed into each input, twice the range, recovers when the current returns to zero. With the 1 MHz signal running, the lowest input after the return is 0.630 V at tt, 0.586 V at ss_hot, 0.653 V at ss_cold and 0.693 V at ff_cold (at least 0.55 V), and the input common mode is within 5 mV of its level after 0.98 us, 1.36 us, 1.37 us and 0.73 us (at most 2 us), from ``signoff sim signoff/birch_column.toml wind_up`` with the extracted OTA core.
+Loop gains
+~~~~~~~~~~
+
+Each output reaches an input held by the input loop through Rf, so the loops' DC gains are held by rows of their own, each with a limit from what that loop must hold: R_t above 38 kΩ for the main loop, three sigma of the output common mode under mismatch within 20 mV for the CMFB, and 0.7 V of open-loop shift brought within 10 mV for the input loop. Each figure is the gain at 1 kHz, the least over I_cm of 0, 10 uA out and 5 uA in, from ``signoff run signoff/birch_column.toml`` on commit c7149d0 with the extracted OTA core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DC loop gain
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - main (dB)
+     - ≥ 20 (own row)
+     - 25.97
+     - 25.96
+     - 27.41
+     - 26.18
+   * - output CMFB (dB)
+     - ≥ 4 (own row)
+     - 6.44
+     - 7.22
+     - 10.75
+     - 5.83
+   * - input common mode (dB)
+     - ≥ 37 (own row)
+     - 42.37
+     - 41.56
+     - 43.48
+     - 43.43
+
+The CMFB's gain is low because it drives Rf/2 into a held node; the output common mode rests mostly on the replica's match, and its row under mismatch runs at every corner. Outside the four corners, at ff, 85 C, 1.71 V (``make crossings``, commit c7149d0), the CMFB reads 3.23 dB and the input loop 35.04 dB with 5 uA pushed in (34.70 dB with res and cap high), under the limits of their rows; the rows that those limits protect, the output and input common mode, are met there (11.1 mV of 20 over 10 samples, and 4.7 mV of 10). Both stand in the pending list.
+
+Overload
+~~~~~~~~
+
+A column held at 10 uA pushed into each input (twice the range) or 15 uA (three times) recovers when the current returns to zero, with the 1 MHz signal running. A clamp holds the input loop's gate line once its source falls below about 2.4 uA, so the source never turns off. Each cell gives 10 uA / 15 uA, from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - lowest input after the return (V)
+     - ≥ 0.55 (own row)
+     - 0.649 / 0.644
+     - 0.616 / 0.610
+     - 0.664 / 0.637
+     - 0.696 / 0.680
+   * - settling to 5 mV after the return (us)
+     - ≤ 2 (own row)
+     - 1.01 / 1.08
+     - 1.35 / 1.42
+     - 1.17 / 1.32
+     - 0.71 / 0.78
 
 Calibration
 -----------
@@ -451,7 +517,7 @@ sar_cal passes a reset test in Icarus with no unknown output, 25 cases of its ow
 Layout
 ------
 
-The OTA core measures 79.3 um × 86.7 um (6876 um²). The input pair is a cross-coupled quad with dummies on its own diffusion, the sensors and sinks are two rows each, mirrored about the centre line, and the PPF diodes and cross-coupled devices are interdigitated about one centroid with the output mirrors. Every matched net is drawn as the mirror image of its partner, and guard rings close the NMOS rows and the n-well. Magic extracts 47.0 fF on d1, 46.8 fF on d2, 33.0 fF on oa_p and 32.7 fF on oa_n. ``signoff run signoff/ota.toml`` finds no DRC error in Magic or KLayout and an LVS match.
+The OTA core measures 79.3 um × 86.7 um (6876 um²). The input pair is a cross-coupled quad with dummies on its own diffusion, the sensors and sinks are two rows each, mirrored about the centre line, and the PPF diodes and cross-coupled devices are interdigitated about one centroid with the output mirrors. Every matched net is drawn as the mirror image of its partner, and guard rings close the NMOS rows and the n-well. Magic extracts 50.2 fF on d1, 50.0 fF on d2, 33.0 fF on oa_p and 32.7 fF on oa_n with the eight-unit input pair. ``signoff run signoff/ota.toml`` finds no DRC error in Magic or KLayout and an LVS match.
 
 .. image:: ota_layout.png
 

@@ -64,7 +64,7 @@ Trunks paired the nets but not their neighbours
 No guard ring
    The rows had their own taps but nothing closed the NMOS area or the n-well. The two rings above now do.
 
-The table and the figures after it are those of the landing of these repairs, before the full-scale CMFB replica. With the replica, d1 and d2 carry 47.0 fF and 46.8 fF, oa_p and oa_n 33.0 fF and 32.7 fF, and the largest mirror difference is 0.26 fF (oa_p to vss) (``python3 layout/caps.py`` on the netlist of ``signoff run signoff/ota.toml`` on the present circuit). The table gives Magic's wiring capacitance of each matched net in the extracted layout, without the devices' own capacitance, read by ``python3 layout/caps.py build/signoff/ota/netlists/ota.spice``. Before is ``signoff run signoff/ota.toml`` on commit 0873a7a with that commit's netlist, in a scratch worktree, and after is the same run on this landing. The mirror difference is the largest difference between a coupling of the first net of the pair and the mirror image of that coupling on the second.
+The table and the figures after it are those of the landing of these repairs, before the full-scale CMFB replica. With the replica and the eight-unit input pair, d1 and d2 carry 50.2 fF and 50.0 fF, oa_p and oa_n 33.0 fF and 32.7 fF, vip and vin 26.6 fF and 26.5 fF, and the largest mirror difference is 0.26 fF (oa_p to vss) (``python3 layout/caps.py`` on the netlist of ``signoff run signoff/ota.toml`` on commit c7149d0). The table gives Magic's wiring capacitance of each matched net in the extracted layout, without the devices' own capacitance, read by ``python3 layout/caps.py build/signoff/ota/netlists/ota.spice``. Before is ``signoff run signoff/ota.toml`` on commit 0873a7a with that commit's netlist, in a scratch worktree, and after is the same run on this landing. The mirror difference is the largest difference between a coupling of the first net of the pair and the mirror image of that coupling on the second.
 
 .. list-table::
    :header-rows: 1
@@ -227,7 +227,7 @@ A column carries one sign of current on each bitline, so it also delivers a comm
 The drive node sits at vcm + I_cm · R, from 0.74 V with 5 uA pushed in to 1.28 V with 10 uA out at ss_hot (operating point of the input_common_mode bench). The 2 kΩ of degeneration drops 0.1 V at the top of the range, which leaves the source 0.33 V across it against a saturation voltage of 0.25 V.
 
 Results at the ends of the range
-   Each cell gives the figure at 10 uA out / 5 uA in, from ``signoff run signoff/birch_column.toml`` on the present circuit with the extracted OTA core. The step rows start once from zero and once from 5 uA in.
+   Each cell gives the figure at 10 uA out / 5 uA in, from ``signoff run signoff/birch_column.toml`` on commit c7149d0 with the extracted OTA core. The step rows start once from zero and once from 5 uA in, in that order.
 
    .. list-table::
       :header-rows: 1
@@ -240,76 +240,76 @@ Results at the ends of the range
         - ff_cold
       * - input common-mode error (mV)
         - ≤ 10
-        - 2.7 / 1.9
-        - 3.5 / 2.0
-        - 3.7 / 0.8
-        - 2.1 / 1.6
+        - 2.5 / 1.8
+        - 3.3 / 2.0
+        - 3.4 / 0.8
+        - 1.9 / 1.5
       * - output common-mode error (mV)
         - ≤ 10
-        - 3.1 / 1.8
-        - 2.4 / 0.8
-        - 1.1 / 0.1
-        - 3.6 / 2.5
+        - 2.9 / 1.7
+        - 2.1 / 0.6
+        - 0.9 / 0.0
+        - 3.5 / 2.4
       * - THD, 1 MHz, 16 uA pp (dBc)
         - ≤ −60
-        - −78.3 / −78.2
-        - −71.8 / −71.6
-        - −80.1 / −79.6
-        - −85.2 / −84.9
+        - −79.3 / −79.1
+        - −73.2 / −73.0
+        - −82.6 / −82.3
+        - −85.3 / −85.1
       * - bandwidth (MHz)
         - ≥ 5
-        - 7.64 / 7.64
-        - 5.73 / 5.73
-        - 6.12 / 6.12
-        - 10.57 / 10.57
+        - 8.62 / 8.62
+        - 6.39 / 6.39
+        - 6.73 / 6.73
+        - 12.02 / 12.02
       * - phase margin, main loop (deg)
         - ≥ 55
-        - 70.3 / 70.3
-        - 72.7 / 72.7
-        - 72.4 / 72.4
-        - 67.3 / 67.3
+        - 66.1 / 66.1
+        - 68.3 / 68.3
+        - 68.4 / 68.3
+        - 63.2 / 63.2
       * - phase margin, CMFB loop (deg)
         - ≥ 55
-        - 106.5 / 106.8
-        - 106.5 / 106.5
-        - 104.7 / 105.0
-        - 107.2 / 107.6
+        - 106.0 / 106.8
+        - 106.1 / 106.5
+        - 104.7 / 105.1
+        - 106.6 / 107.6
       * - phase margin, input common-mode loop (deg)
         - ≥ 55
-        - 71.6 / 81.8
-        - 81.4 / 83.8
-        - 75.3 / 84.4
-        - 69.0 / 79.0
+        - 68.5 / 80.0
+        - 79.1 / 82.4
+        - 71.7 / 82.2
+        - 65.3 / 76.7
       * - noise at 10 uA out, 1 kHz to 5 MHz (nA rms)
         - ≤ 8 at tt and ss_hot
-        - 4.33
-        - 4.59
-        -
-        -
+        - 3.98
+        - 4.18
+        - 
+        - 
       * - I_cm step, lowest input (V)
         - ≥ 0.6
-        - 0.732 / 0.715
-        - 0.704 / 0.683
-        - 0.740 / 0.727
-        - 0.758 / 0.746
-      * - I_cm step, settling to 5 mV with 1 MHz removed (us)
+        - 0.732 / 0.717
+        - 0.707 / 0.689
+        - 0.740 / 0.728
+        - 0.757 / 0.745
+      * - I_cm step, settling to 5 mV, periodic part removed (us)
         - ≤ 2
-        - 0.85 / 0.92
-        - 1.18 / 1.22
-        - 1.33 / 1.56
-        - 0.60 / 0.65
+        - 0.83 / 0.91
+        - 1.16 / 1.24
+        - 1.01 / 1.07
+        - 0.58 / 0.63
       * - I_cm step, settled level from vcm (mV)
         - ≤ 10
-        - 2.7 / 1.9
-        - 3.5 / 2.0
-        - 3.8 / 2.4
-        - 2.1 / 1.6
+        - 2.5 / 1.8
+        - 3.3 / 2.0
+        - 3.4 / 2.2
+        - 1.9 / 1.5
       * - offset after calibration at zero, read at the ends, worst of 10 samples (nA)
         - ≤ 40 at tt
-        - 15.6 / 17.9
-        -
-        -
-        -
+        - 16.0 / 13.1
+        - 
+        - 
+        - 
 
 Settling with the signal removed
    The cm_step bench writes the input common mode, (v(inp) + v(inn))/2 − v(vcm), on a 1 ns grid, and ``meas/settling.py`` judges each edge. It fits a level and the 1 MHz sine and cosine by least squares over the last 2 us before the next edge (or the end of the run), where the loop's response has died, subtracts that tone from the whole stretch after the edge, and reads the last time at which the rest lies more than 5 mV from the fitted level. The tone is fitted after the edge and not before it, because the signal's share of the common mode moves with the operating point. Only 1 MHz is removed, so ringing near the loop's crossover (1.2 MHz to 3.1 MHz) stays in the judged waveform. The 1 us average that this replaces nulled 1, 2 and 3 MHz, and it also smeared each edge over half a microsecond.
@@ -499,7 +499,7 @@ Start-up guard no longer needed in the column
 Costs of the input loop
 -----------------------
 
-The input loop holds both inputs at vcm through two 30 kΩ paths, so 60 kΩ sits between the inputs and each output reaches a held node through Rf. This section records what that did to the other loops and how we recovered it. Figures are from the circuit with the drawn OTA core and the other blocks from their schematics, unless they say otherwise. Those of the built circuit come from ``signoff run signoff/birch_column.toml`` on commit d681b68.
+The input loop holds both inputs at vcm through two 30 kΩ paths, so 60 kΩ sits between the inputs and each output reaches a held node through Rf. This section records what that did to the other loops and how we recovered it. Figures are from the circuit with the drawn OTA core and the other blocks from their schematics, unless they say otherwise. Those of the built circuit come from ``signoff run signoff/birch_column.toml`` on commit c7149d0, whose circuit differs from that of commit d681b68 only in the wind-up clamp.
 
 DC loop gains
    The stability bench prints each loop's gain at 1 kHz, where all three are flat, and rows of our own hold them at every corner and at I_cm of 0, 10 uA out and 5 uA in. Each limit comes from what that loop must hold.
@@ -1170,7 +1170,7 @@ Each run below names the circuit that it ran on. Runs on an earlier circuit are 
    Both limits hold at both ends. The margin at ff_cold with low Cf (60.0 degrees, 5.0 to spare) and the bandwidth at ss_hot with high Cf (5.39 MHz, 7.7 % to spare) are the thin ends. Before Cf was centred (plate length 17 um, four-unit pair) the high end read 4.89 MHz at ss_hot. The same runs print the other loops: the input loop keeps at least 65.3 degrees and the CMFB at least 104.4 degrees at both ends, over I_cm of 0, 10 uA out and 5 uA in.
 
 ``make alpha-samples``
-   The PPF ratio of each half over 10 mismatch samples on the schematic stays inside 0.55 to 0.65 at every corner and crossing, from 0.5559 (oa_n half, ss_cold) to 0.6379 (oa_p half, ss_cold). Its sigma is 0.010 to 0.023, largest at ss_cold. Three sigma at ss_cold would reach 0.53 and 0.67, so the window holds over these samples but not over a 3-sigma bound. Larger load units would narrow it at a cost in phase margin, which the drawn core does not have to spare at ff_hot_lv.
+   The PPF ratio of each half over 10 mismatch samples on the schematic stays inside 0.55 to 0.65 at every corner and crossing, from 0.5629 (alpha_p, ss_cold) to 0.6460 (alpha_n, ss_cold). Its sigma is 0.006 to 0.029, largest at ss_cold and ss_cold_rc_low for alpha_n. Three sigma at ss_cold would reach about 0.51 and 0.69, so the window holds over these samples but not over a 3-sigma bound. Larger load units would narrow it at a cost in phase margin. The figures are from ``make alpha-samples JOBS=2`` on commit c7149d0.
 
 ``make cal-directed``
    Calibration at tt, ss_hot and ff_cold with a DC column current standing in for an offset, and meas/cal_readback.py reading each injected offset back before calibration as the signed offset of the case minus that of the zero case, referred to the R_t measured in the same transient. This run is with the 48-cycle schedule. All 30 cases read back within 0.011 % (the limit is 5 %). R_t is 40.12 kΩ at tt, 46.64 kΩ at ss_hot and 33.67 kΩ at ff_cold. The residual after calibration is at most 9.9 nA at tt, 10.7 nA at ss_hot and 8.8 nA at ff_cold, and every case ends at the code nearest its offset.
@@ -1294,7 +1294,9 @@ Each run below names the circuit that it ran on. Runs on an earlier circuit are 
    Both power-up benches at every corner. The run with the logic in reset, the run with cal held low and the run with the bias current 20 us late all settle to the static common-mode error: 1.9 mV at tt, 6.5 mV at ss_hot, 5.1 mV at ss_cold and 2.4 mV at ff_cold.
 
 ``make blocks``
-   The DAC unit bench over 10 seeds gives a major-carry step of 19.0 nA mean with 2.78 nA sigma of I_d (limit 5 nA). A 200-seed run of the same deck gave 3.0 nA.
+   The DAC unit bench over 10 seeds gives a major-carry step of 19.0 nA mean with 2.78 nA sigma of I_d (limit 5 nA), and the comparator bench decides ±1 mV correctly with a delay of 0.72 ns at tt (``make blocks`` on commit c7149d0 with the bench repaired, below). A 200-seed run of the same DAC deck gave 3.0 nA on an earlier DAC, before its common-mode return units were removed, and was not repeated.
+
+   The DAC deck still wired the return units' port after the units left the cell, so ngspice refused the instance and the target failed. That port is gone from the deck.
 
 Records on the model
 --------------------

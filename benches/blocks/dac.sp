@@ -34,8 +34,7 @@ Vtrim4_b trim4_b 0 {supply}
 Vtrim5_b trim5_b 0 {supply}
 
 Xdac vdd 0 iref inp inn cal cal_b trim0 trim1 trim2 trim3 trim4 trim5
-+ trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b cm dac
-Vcm cm 0 0.8
++ trim0_b trim1_b trim2_b trim3_b trim4_b trim5_b dac
 
 .control
 set num_threads=1

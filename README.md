@@ -41,40 +41,41 @@ The analog top (`cells/birch_column.spice`) takes `cal`, `equalize`, `strobe` an
 
 ## Results
 
-The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives these results with the Verilog-A model's figures beside them, the calibration, the PPF gain enhancement and the plots. Each cell here gives the schematic figure, then the figure with the extracted OTA core. The schematic figures come from `signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit model input_common_mode cm_step --schematic`, and the extracted ones from `signoff run signoff/birch_column.toml`, both on the committed circuit with estimated wire loads between blocks, 1 pF on each output and the 2 pF column model. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, −40 C, res and cap high) and ff_cold (1.89 V, −40 C, res and cap low).
+The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives these results with the Verilog-A model's figures beside them, the calibration, the PPF gain enhancement and the plots. Each cell here gives the schematic figure, then the figure with the extracted OTA core. The schematic figures come from `signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit model input_common_mode cm_step wind_up --schematic`, and the extracted ones from `signoff run signoff/birch_column.toml`, both on commit c7149d0 (the row output_common_mode_mismatch at ss_hot, ss_cold and ff_cold from `signoff sim signoff/birch_column.toml common_mode`, with and without `--schematic`, on the same circuit) with estimated wire loads between blocks, 1 pF on each output and the 2 pF column model. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, −40 C, res and cap high) and ff_cold (1.89 V, −40 C, res and cap low).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| transimpedance (kΩ) | 38 to 42 at tt | 39.98 / 39.98 | | | |
-| transfer linearity (% of 0.8 V) | ≤ 0.25 | 0.119 / 0.120 | 0.191 / 0.193 | 0.139 / 0.140 | 0.072 / 0.073 |
-| open-loop gain (dB) | ≥ 40 | 43.9 / 43.9 | 43.1 / 43.1 | 44.0 / 44.0 | 44.8 / 44.8 |
-| THD, 1 MHz, 16 uA pp (dBc) | ≤ −60 (stretch −66) | −78.2 / −78.2 | −71.6 / −71.7 | −81.5 / −80.0 | −85.3 / −85.0 |
-| THD over 5 mismatch samples (dBc) | ≤ −60 | | −69.3 / −69.0 (worst) | | |
-| bandwidth (MHz) | ≥ 5 | 7.41 / 7.64 | 5.58 / 5.73 | 5.98 / 6.12 | 10.19 / 10.57 |
-| phase margin, main loop (deg) | ≥ 55 | 74.0 / 70.3 | 76.2 / 72.7 | 76.3 / 72.4 | 71.1 / 67.3 |
-| phase margin, CMFB loop (deg) | ≥ 55 | 106.7 / 106.6 | 106.5 / 106.3 | 105.4 / 104.8 | 107.4 / 107.3 |
-| offset after calibration, 10 samples (nA) | ≤ 40 at tt | 16.0 / 17.2 (worst) | | | |
-| offset before calibration, 10 samples (nA) | reported | 301.4 / 366.8 (worst) | | | |
+| transimpedance (kΩ) | 38 to 42 at tt | 40.04 / 40.04 | | | |
+| transfer linearity (% of 0.8 V) | ≤ 0.25 | 0.106 / 0.107 | 0.169 / 0.170 | 0.125 / 0.126 | 0.065 / 0.066 |
+| open-loop gain (dB) | ≥ 40 | 46.3 / 46.3 | 45.6 / 45.6 | 46.3 / 46.3 | 47.0 / 47.0 |
+| THD, 1 MHz, 16 uA pp (dBc) | ≤ −60 (stretch −66) | −79.4 / −79.2 | −73.1 / −73.1 | −84.2 / −82.5 | −85.5 / −85.2 |
+| THD over 5 mismatch samples (dBc) | ≤ −60 | | −71.9 / −72.9 (worst) | | |
+| bandwidth (MHz) | ≥ 5 | 8.30 / 8.62 | 6.19 / 6.39 | 6.55 / 6.73 | 11.49 / 12.02 |
+| phase margin, main loop (deg) | ≥ 55 | 70.2 / 66.1 | 72.3 / 68.3 | 72.6 / 68.4 | 67.4 / 63.2 |
+| phase margin, CMFB loop (deg) | ≥ 55 | 106.5 / 106.3 | 106.3 / 106.0 | 105.5 / 104.9 | 107.2 / 107.1 |
+| offset after calibration, 10 samples (nA) | ≤ 40 at tt | 14.6 / 9.9 (worst) | | | |
+| offset before calibration, 10 samples (nA) | reported | 342.7 / 93.0 (worst) | | | |
+| trim coverage: σ of the offset before calibration, 10 samples (nA) | ≤ 144 at tt (own row) | 124.2 / 50.1 | | | |
 | calibration time (us) | ≤ 5 | 4.83 / 4.83 | 4.83 / 4.83 | 4.83 / 4.83 | 4.83 / 4.83 |
-| noise, 1 kHz to 5 MHz (nA rms) | ≤ 8 (stretch 6) | 4.33 / 4.33 | 4.59 / 4.59 | | |
-| supply current (uA) | ≤ 300 at tt | 179.3 / 179.3 | | | |
-| start-up, output error (mV) | ≤ 50 | 2.5 / 2.5 | 1.7 / 1.7 | 0.7 / 0.7 | 3.1 / 3.1 |
-| start-up with the bias 20 us late (mV) | ≤ 50 (own row) | 2.5 / 2.5 | 1.7 / 1.7 | 0.7 / 0.7 | 3.1 / 3.1 |
-| output common-mode error (mV) | ≤ 10 (own row) | 2.3 / 2.3 | 1.5 / 1.5 | 0.5 / 0.5 | 3.0 / 3.0 |
-| output common-mode error, 10 samples (mV) | ≤ 20 at tt (own row) | 7.9 / 11.1 (worst) | | | |
-| DAC unit current (nA) | 9.82 to 10.84 (own row) | 10.33 | 10.27 | 10.25 | 10.40 |
+| noise, 1 kHz to 5 MHz (nA rms) | ≤ 8 (stretch 6) | 3.98 / 3.98 | 4.18 / 4.18 | | |
+| supply current (uA) | ≤ 300 at tt | 181.0 / 181.0 | | | |
+| start-up, output error (mV) | ≤ 50 | 2.4 / 2.4 | 1.4 / 1.4 | 0.5 / 0.5 | 3.0 / 3.0 |
+| start-up with the bias 20 us late (mV) | ≤ 50 (own row) | 2.4 / 2.4 | 1.4 / 1.4 | 0.5 / 0.5 | 3.0 / 3.0 |
+| output common-mode error (mV) | ≤ 10 (own row) | 2.2 / 2.2 | 1.2 / 1.2 | 0.3 / 0.3 | 2.9 / 2.9 |
+| output common-mode error, 10 samples, worst (mV) | ≤ 20 (own row) | 9.2 / 7.4 | 9.6 / 6.4 | 9.5 / 5.1 | 9.8 / 8.2 |
+| DAC unit current (nA) | 9.82 to 10.84 (own row) | 10.33 | 10.27 | 10.25 | 10.41 |
 | logic levels, error (mV) | ≤ 10 (own row) | 0.34 | 0.34 | 0.34 | 0.34 |
 | logic reset, unknown outputs | 0 | 0 | | | |
 | logic bench around the model, failures of 28 cases | 0 | 0 | | | |
 | logic setup slack, worst of slow and fast (ns) | ≥ 0 | 76.38 | | | |
 | logic hold slack, worst of slow and fast (ns) | ≥ 0 | 0.167 | | | |
 | logic route violations | 0 | 0 | | | |
-| model THD against the transistors (dB) | ≤ 3 (own row at every corner) | 0.68 / 0.81 | 0.61 / 0.77 | 3.27 / 2.05 | 0.42 / 0.40 |
+| model THD against the transistors (dB) | ≤ 3 (own row at every corner) | 0.37 / 0.37 | 0.92 / 1.04 | 1.90 / 2.41 | 0.36 / 0.17 |
 | model fit: α = gm7/gm3 | 0.55 to 0.65 (own row) | 0.600 / 0.600 | 0.600 / 0.600 | 0.600 / 0.600 | 0.600 / 0.600 |
-| model fit: I_u (nA) | 9.82 to 10.84 (own row) | 10.33 | 10.27 | 10.25 | 10.40 |
-| model fit: gm_eff (uS) | 300 to 1790 (own row) | 638.5 / 638.5 | 548.8 / 548.8 | 735.0 / 735.0 | 788.0 / 788.0 |
+| model fit: I_u (nA) | 9.82 to 10.84 (own row) | 10.33 | 10.27 | 10.25 | 10.41 |
+| model fit: gm_eff (uS) | 300 to 1790 (own row) | 844.3 / 844.3 | 737.0 / 737.0 | 961.1 / 961.1 | 1023.6 / 1023.6 |
 
-The DAC unit, the logic levels, the logic bench and the logic's flow do not involve the OTA's layout, so each has one figure. The flow's hold slack comes from `signoff sim signoff/birch_column.toml sar_flow --corner tt`, run after comp took its minimum input delay from the comparator's measured delay. The model's THD and gm_eff rows come from `signoff sim signoff/birch_column.toml model` at the four corners, with and without `--schematic`. The flow's figures are the worse of its own slow and fast Liberty corners (`doc/design_notes.rst`, Logic flow). The mismatch samples draw differently on the schematic and on the extracted core, whose fingers are separate devices, so the sampled rows differ between the two columns by more than the others. Every row is held on the extracted core. On the schematic the model's THD differs from the transistors' by 3.27 dB at ss_cold, over the 3 dB that the row holds on the extracted core (`doc/design_notes.rst`, Model).
+The DAC unit, the logic levels, the logic bench and the logic's flow do not involve the OTA's layout, so each has one figure. The flow's hold slack comes from `signoff sim signoff/birch_column.toml sar_flow --corner tt`, run after comp took its minimum input delay from the comparator's measured delay. The model's THD and gm_eff rows come from `signoff sim signoff/birch_column.toml model` at the four corners, with and without `--schematic`. The flow's figures are the worse of its own slow and fast Liberty corners (`doc/design_notes.rst`, Logic flow). The mismatch samples draw differently on the schematic and on the extracted core, whose fingers are separate devices, so the sampled rows differ between the two columns by more than the others. Every row is held on the extracted core. The trim coverage row shows the difference most: over the row's 10 samples its σ is 124.2 nA on the schematic and 50.1 nA extracted, and over 100 samples at tt 135 nA on the schematic and 115 nA extracted (`make offset-spread`, and the same run with `--schematic`, commit c7149d0), 4.8 σ and 5.7 σ of the ±651 nA range.
 
 The drawn core has its own configuration, `signoff/ota.toml`, with zero DRC errors in Magic and KLayout, an LVS match, and the OTA's gain and start-up alone on the extracted netlist (`signoff run signoff/ota.toml`, schematic figures from `signoff sim signoff/ota.toml ota_gain ota_power_up --schematic`). The start-up row closes the OTA through Rf and Cf with no other path at its inputs, because in the column the input common-mode loop pulls the inputs up at power-up and starts the loop by itself:
 
@@ -83,7 +84,7 @@ The drawn core has its own configuration, `signoff/ota.toml`, with zero DRC erro
 | OTA gain alone (dB), schematic / extracted | ≥ 40 | 43.9 / 43.9 | 43.1 / 43.1 | 44.0 / 44.0 | 44.8 / 44.8 |
 | OTA alone, start-up error (mV), schematic / extracted | ≤ 50 (own row) | 3.3 / 3.3 | 2.0 / 2.0 | 0.3 / 0.3 | 4.3 / 4.3 |
 
-The core is 79.3 um × 86.7 um (6876 um²), with a substrate ring round the NMOS rows and an n-tap ring in the n-well. Its matched nets are drawn as mirror images of each other (Design notes, Drawn core). Magic extracts 47.0 fF on d1, 46.8 fF on d2, 33.0 fF on oa_p and 32.7 fF on oa_n (`python3 layout/caps.py` on the netlist of `signoff run signoff/ota.toml`). `doc/ota_layout.png` shows it.
+The core is 79.3 um × 86.7 um (6876 um²), with a substrate ring round the NMOS rows and an n-tap ring in the n-well. Its matched nets are drawn as mirror images of each other (Design notes, Drawn core). Magic extracts 50.2 fF on d1, 50.0 fF on d2, 33.0 fF on oa_p and 32.7 fF on oa_n with the eight-unit input pair (`python3 layout/caps.py` on the netlist of `signoff run signoff/ota.toml`). `doc/ota_layout.png` shows it.
 
 ![OTA core](doc/ota_layout.png)
 
@@ -95,26 +96,49 @@ The Verilog-A model (`model/birch_column.va`) replaces the OTA and the trim DAC 
 
 Each bitline of a column carries one sign of current, so the column also delivers a common-mode current I_cm = (I(inp) + I(inn))/2. The input common-mode loop (`cells/icmfb.spice`) supplies it and holds the inputs at vcm from 10 uA drawn out of each input to 5 uA pushed into each. I_cm must have settled before cal_en rises, because calibration trims the offset at the I_cm of that moment. A later change of I_cm moves the offset only by the mismatch of the loop's two matched poly paths.
 
-The figures below are at the two ends of the range, each cell giving 10 uA out / 5 uA in, from `signoff run signoff/birch_column.toml` with the extracted OTA core. The step rows start once from zero (a step to 10 uA out and back) and once from 5 uA in (to 5 uA out and back), with the 1 MHz signal running. At zero I_cm the figures are those of the table above.
+The figures below are at the two ends of the range, each cell giving 10 uA out / 5 uA in, from `signoff run signoff/birch_column.toml` on commit c7149d0 with the extracted OTA core. The step rows start once from zero (a step to 10 uA out and back) and once from 5 uA in (to 5 uA out and back), with the 1 MHz signal running, and each cell gives the one from zero first. The return rows push 10 uA (twice the range) and 15 uA (three times) into each input and return to zero. At zero I_cm the figures are those of the table above.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| input common-mode error (mV) | ≤ 10 | 2.7 / 1.9 | 3.5 / 2.0 | 3.7 / 0.8 | 2.1 / 1.6 |
-| output common-mode error (mV) | ≤ 10 | 3.1 / 1.8 | 2.4 / 0.8 | 1.1 / 0.1 | 3.6 / 2.5 |
-| THD, 1 MHz, 16 uA pp (dBc) | ≤ −60 | −78.3 / −78.2 | −71.8 / −71.6 | −80.1 / −79.6 | −85.2 / −84.9 |
-| bandwidth (MHz) | ≥ 5 | 7.64 / 7.64 | 5.73 / 5.73 | 6.12 / 6.12 | 10.57 / 10.57 |
-| phase margin, main loop (deg) | ≥ 55 | 70.3 / 70.3 | 72.7 / 72.7 | 72.4 / 72.4 | 67.3 / 67.3 |
-| phase margin, CMFB loop (deg) | ≥ 55 | 106.5 / 106.8 | 106.5 / 106.5 | 104.7 / 105.0 | 107.2 / 107.6 |
-| phase margin, input common-mode loop (deg) | ≥ 55 | 71.6 / 81.8 | 81.4 / 83.8 | 75.3 / 84.4 | 69.0 / 79.0 |
-| noise at 10 uA out, 1 kHz to 5 MHz (nA rms) | ≤ 8 at tt and ss_hot | 4.33 | 4.59 |  |  |
-| I_cm step, lowest input (V) | ≥ 0.6 | 0.732 / 0.715 | 0.704 / 0.683 | 0.740 / 0.727 | 0.758 / 0.746 |
-| I_cm step, settling to 5 mV with the 1 MHz signal removed (us) | ≤ 2 | 0.85 / 0.92 | 1.18 / 1.22 | 1.33 / 1.56 | 0.60 / 0.65 |
-| I_cm step, settled level from vcm (mV) | ≤ 10 | 2.7 / 1.9 | 3.5 / 2.0 | 3.8 / 2.4 | 2.1 / 1.6 |
-| offset after calibration at zero, read at the ends, worst of 10 samples (nA) | ≤ 40 at tt | 15.6 / 17.9 |  |  |  |
-| return from 10 uA pushed into each input, lowest input (V) | ≥ 0.55 | 0.630 | 0.586 | 0.653 | 0.693 |
-| return from 10 uA pushed into each input, settling to 5 mV (us) | ≤ 2 | 0.98 | 1.36 | 1.37 | 0.73 |
+| input common-mode error (mV) | ≤ 10 | 2.5 / 1.8 | 3.3 / 2.0 | 3.4 / 0.8 | 1.9 / 1.5 |
+| input common-mode error, 10 samples, worst (mV) | ≤ 20 at tt (own row) | 11.9 / 12.0 | | | |
+| output common-mode error (mV) | ≤ 10 | 2.9 / 1.7 | 2.1 / 0.6 | 0.9 / 0.0 | 3.5 / 2.4 |
+| THD, 1 MHz, 16 uA pp (dBc) | ≤ −60 | −79.3 / −79.1 | −73.2 / −73.0 | −82.6 / −82.3 | −85.3 / −85.1 |
+| bandwidth (MHz) | ≥ 5 | 8.62 / 8.62 | 6.39 / 6.39 | 6.73 / 6.73 | 12.02 / 12.02 |
+| phase margin, main loop (deg) | ≥ 55 | 66.1 / 66.1 | 68.3 / 68.3 | 68.4 / 68.3 | 63.2 / 63.2 |
+| phase margin, CMFB loop (deg) | ≥ 55 | 106.0 / 106.8 | 106.1 / 106.5 | 104.7 / 105.1 | 106.6 / 107.6 |
+| phase margin, input common-mode loop (deg) | ≥ 55 | 68.5 / 80.0 | 79.1 / 82.4 | 71.7 / 82.2 | 65.3 / 76.7 |
+| noise at 10 uA out, 1 kHz to 5 MHz (nA rms) | ≤ 8 at tt and ss_hot | 3.98 | 4.18 |  |  |
+| I_cm step, lowest input (V) | ≥ 0.6 | 0.732 / 0.717 | 0.707 / 0.689 | 0.740 / 0.728 | 0.757 / 0.745 |
+| I_cm step, settling to 5 mV with the signal's periodic part removed (us) | ≤ 2 | 0.83 / 0.91 | 1.16 / 1.24 | 1.01 / 1.07 | 0.58 / 0.63 |
+| I_cm step, settled level from vcm (mV) | ≤ 10 | 2.5 / 1.8 | 3.3 / 2.0 | 3.4 / 2.2 | 1.9 / 1.5 |
+| offset after calibration at zero, read at the ends, worst of 10 samples (nA) | ≤ 40 at tt | 16.0 / 13.1 |  |  |  |
+| return from 10 uA / 15 uA pushed into each input, lowest input (V) | ≥ 0.55 (own row) | 0.649 / 0.644 | 0.616 / 0.610 | 0.664 / 0.637 | 0.696 / 0.680 |
+| return from 10 uA / 15 uA pushed into each input, settling to 5 mV (us) | ≤ 2 (own row) | 1.01 / 1.08 | 1.35 / 1.42 | 1.17 / 1.32 | 0.71 / 0.78 |
 
-The settling row and the two return rows come from `signoff sim signoff/birch_column.toml cm_step wind_up` with the extracted OTA core.
+The settling rows remove the signal's periodic steady state, the 1 MHz tone and its harmonics to 3 MHz fitted over the last two periods before the next edge, and keep any ringing that decays (`meas/settling.py`).
+
+## Loop gains and trim coverage
+
+The input common-mode loop holds both inputs through two 30 kΩ paths, so each output reaches a held node through Rf and 60 kΩ sits between the inputs. Rows of the project's own hold what that costs. Each loop's DC gain, read at 1 kHz by the stability bench, is the least over I_cm of 0, 10 uA out and 5 uA in, from `signoff run signoff/birch_column.toml` on commit c7149d0 with the extracted OTA core. Each limit comes from what the loop must hold (`doc/design_notes.rst`, Costs of the input loop).
+
+| loop | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| main, DC loop gain (dB) | ≥ 20: R_t stays above 38 kΩ | 25.97 | 25.96 | 27.41 | 26.18 |
+| output CMFB, DC loop gain (dB) | ≥ 4: 3 σ of the output common mode within 20 mV | 6.44 | 7.22 | 10.75 | 5.83 |
+| input common mode, DC loop gain (dB) | ≥ 37: 0.7 V of open-loop shift within 10 mV | 42.37 | 41.56 | 43.48 | 43.43 |
+
+The CMFB's gain fell from about 23 dB before the input loop, because each output now drives Rf/2 into a held node; the output common mode rests mostly on the replica's match, and its row under mismatch runs at every corner. At the crossings of `make crossings` two of these rows miss and stand in `signoff/pending`: the CMFB reads 3.23 dB at ff, 85 C, 1.71 V, and the input loop 34.70 dB with 5 uA pushed in at ff, 85 C, 1.71 V with res and cap high (commit c7149d0).
+
+The offset of the OTA reaches the input through Rf and through the paths. The trim range is ±651 nA, and the row trim_coverage holds the σ of the offset before calibration over the 10 samples of the calibration bench at tt to 651/4.5 = 144 nA.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|
+| σ of the offset before calibration, 10 samples (nA) | 50.1 | | | | `signoff run signoff/birch_column.toml`, commit c7149d0 |
+| σ of the offset before calibration, 100 samples (nA) | 115 | 103 | 109 | 130 | `make offset-spread`, commit c7149d0 |
+| trim coverage over the 100 samples (σ) | 5.7 | 6.3 | 6.0 | 5.0 | same run |
+
+Both are from the extracted OTA core. The input pair of eight units in place of four brought the σ down from 180.5 nA over the 10 samples; the other candidates measured are in the design notes.
 
 ## Running it
 
