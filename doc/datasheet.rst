@@ -1,7 +1,7 @@
 birch_column datasheet
 ======================
 
-birch_column is a fully differential transimpedance amplifier for SKY130 that reads one column of an analog in-memory-compute array. It turns a differential column current of up to ±10 uA into ±0.4 V around a common-mode reference, with a transimpedance of 40 kΩ and THD below −70 dBc at 1 MHz. The amplifier is a single-stage OTA whose gain comes from partial positive feedback (PPF) in cross-coupled PMOS loads. At power-up a successive-approximation search trims the offset through a 6-bit current DAC at the inputs, with the open-loop OTA as the preamplifier of a StrongARM comparator.
+birch_column is a fully differential transimpedance amplifier for SKY130 that reads one column of an analog in-memory-compute array. It turns a differential column current of up to ±10 uA into ±0.4 V around a common-mode reference, with a transimpedance of 40 kΩ and THD below −70 dBc at 1 MHz at the four corners (−64.7 dBc at the least favourable crossing of the supply, temperature and process ranges). The amplifier is a single-stage OTA whose gain comes from partial positive feedback (PPF) in cross-coupled PMOS loads. At power-up a successive-approximation search trims the offset through a 6-bit current DAC at the inputs, with the open-loop OTA as the preamplifier of a StrongARM comparator.
 
 Every analog block is a transistor-level SPICE subcircuit on the kit's devices. The OTA core with its CMFB sensors, replica and start-up guard is drawn by a klayout.db script, and every figure marked extracted below was simulated with that extracted core. The calibration logic is synthesisable SystemVerilog, run in ngspice through d_cosim and taken through the kit's OpenROAD flow. A Verilog-A model of the OTA and the trim DAC is fitted at each corner from block runs of the same netlist.
 
@@ -98,9 +98,9 @@ Results
 
 Each cell gives the schematic figure, the figure with the extracted OTA core, and the model's figure where the model has one. The blocks other than the OTA core are simulated from their schematics with estimated wire loads in both columns.
 
-- Schematic: ``signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit model input_common_mode cm_step --schematic``, which runs each row's corners and samples.
-- Extracted: ``signoff run signoff/birch_column.toml``.
-- Model: the Verilog-A model fitted at the corner on the extracted core. THD comes from the model bench of the signoff run, bandwidth and phase margin from ``make gm-window`` (the runs at the fitted gm_eff), the DC gain is gm_eff · r_out of the fit, and the transimpedance and INL at tt from ``make records-linearity`` (the bench's triangle).
+- Schematic: ``signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit model input_common_mode cm_step wind_up --schematic``, which runs each row's corners and samples, on commit c7149d0.
+- Extracted: ``signoff run signoff/birch_column.toml`` on commit c7149d0.
+- Model: the Verilog-A model fitted at the corner on the extracted core. THD comes from the model bench of the signoff run, bandwidth and phase margin from ``make gm-window`` (the runs at the fitted gm_eff), the DC gain is gm_eff · r_out of the fit, and the transimpedance and INL at tt from ``make records-linearity`` (the bench's triangle), each on commit c7149d0.
 
 .. list-table::
    :header-rows: 1
@@ -113,82 +113,82 @@ Each cell gives the schematic figure, the figure with the extracted OTA core, an
      - ff_cold
    * - transimpedance (kΩ)
      - 38 to 42 at tt
-     - 39.99 / 39.99 / 39.99
-     - 46.45 / 46.45
-     - 44.54 / 44.54
-     - 33.62 / 33.62
+     - 40.04 / 40.04 / 40.05
+     - 46.59 / 46.59
+     - 44.39 / 44.39
+     - 33.60 / 33.60
    * - transfer INL (% of 0.8 V)
      - ≤ 0.25
-     - 0.119 / 0.120 / 0.119
-     - 0.191 / 0.193
-     - 0.139 / 0.140
-     - 0.072 / 0.073
+     - 0.106 / 0.107 / 0.110
+     - 0.169 / 0.170
+     - 0.125 / 0.126
+     - 0.065 / 0.066
    * - open-loop gain (dB)
      - ≥ 40
-     - 43.9 / 43.9 / 43.9
-     - 43.1 / 43.1 / 43.1
-     - 44.0 / 44.0 / 44.0
-     - 44.8 / 44.8 / 44.8
+     - 46.3 / 46.3 / 46.3
+     - 45.6 / 45.6 / 45.6
+     - 46.3 / 46.3 / 46.3
+     - 47.0 / 47.0 / 47.0
    * - THD, 1 MHz, 16 uA pp (dBc)
      - ≤ −60 (stretch −66)
-     - −78.2 / −78.2 / −77.4
-     - −71.6 / −71.7 / −71.0
-     - −81.5 / −80.0 / −77.9
-     - −85.3 / −85.0 / −84.6
+     - −79.4 / −79.2 / −78.8
+     - −73.1 / −73.1 / −72.1
+     - −84.2 / −82.5 / −80.1
+     - −85.5 / −85.2 / −85.0
    * - THD over 5 mismatch samples, worst (dBc)
      - ≤ −60
-     -
-     - −69.3 / −69.0
-     -
-     -
+     - 
+     - −71.9 / −72.9
+     - 
+     - 
    * - bandwidth (MHz)
      - ≥ 5
-     - 7.41 / 7.64 / 7.66
-     - 5.58 / 5.73 / 5.74
-     - 5.98 / 6.12 / 6.13
-     - 10.19 / 10.57 / 10.59
+     - 8.30 / 8.62 / 8.67
+     - 6.19 / 6.39 / 6.41
+     - 6.55 / 6.73 / 6.74
+     - 11.49 / 12.02 / 12.09
    * - phase margin, main loop (deg)
      - ≥ 55
-     - 74.0 / 70.3 / 70.1
-     - 76.2 / 72.7 / 72.4
-     - 76.3 / 72.4 / 72.3
-     - 71.1 / 67.3 / 67.0
+     - 70.2 / 66.1 / 65.7
+     - 72.3 / 68.3 / 67.9
+     - 72.6 / 68.4 / 68.1
+     - 67.4 / 63.2 / 62.7
    * - phase margin, CMFB loop (deg)
      - ≥ 55
-     - 106.7 / 106.6
      - 106.5 / 106.3
-     - 105.4 / 104.8
-     - 107.4 / 107.3
+     - 106.3 / 106.0
+     - 105.5 / 104.9
+     - 107.2 / 107.1
    * - noise, 1 kHz to 5 MHz (nA rms)
      - ≤ 8 (stretch 6)
-     - 4.33 / 4.33
-     - 4.59 / 4.59
-     - 3.55
-     - 3.99
+     - 3.98 / 3.98
+     - 4.18 / 4.18
+     - 3.30
+     - 3.70
    * - supply current (uA)
      - ≤ 300 at tt
-     - 179.3 / 179.3
-     - 175.2
-     - 173.5
-     - 183.4
+     - 181.0 / 181.0
+     - 177.7
+     - 175.3
+     - 184.7
    * - start-up, output error (mV)
      - ≤ 50
-     - 2.5 / 2.5
-     - 1.7 / 1.7
-     - 0.7 / 0.7
-     - 3.1 / 3.1
-   * - output common-mode error (mV)
-     - ≤ 10 (own row)
-     - 2.3 / 2.3
-     - 1.5 / 1.5
+     - 2.4 / 2.4
+     - 1.4 / 1.4
      - 0.5 / 0.5
      - 3.0 / 3.0
+   * - output common-mode error (mV)
+     - ≤ 10 (own row)
+     - 2.2 / 2.2
+     - 1.2 / 1.2
+     - 0.3 / 0.3
+     - 2.9 / 2.9
    * - output common-mode error over 10 mismatch samples, worst (mV)
-     - ≤ 20 at tt (own row)
-     - 7.9 / 11.1
-     -
-     -
-     -
+     - ≤ 20 (own row)
+     - 9.2 / 7.4
+     - 9.6 / 6.4
+     - 9.5 / 5.1
+     - 9.8 / 8.2
    * - calibration time (us)
      - ≤ 5
      - 4.83 / 4.83
@@ -200,11 +200,11 @@ Each cell gives the schematic figure, the figure with the extracted OTA core, an
      - 10.33 / 10.33 / 10.33
      - 10.27 / 10.27 / 10.27
      - 10.25 / 10.25 / 10.25
-     - 10.40 / 10.40 / 10.40
+     - 10.41 / 10.41 / 10.41
 
-The noise rows are held at tt and ss_hot and the supply row at tt, so the signoff run has no figure elsewhere. The noise at ss_cold and ff_cold comes from ``signoff sim signoff/birch_column.toml noise --corner ss_cold,ff_cold --schematic``. The supply current at ss_hot, ss_cold and ff_cold comes from ``signoff sim signoff/birch_column.toml supply`` with the extracted core, after the bench was changed to start the comparator's latch off its saddle (see the design notes).
+The noise rows are held at tt and ss_hot and the supply row at tt, so the signoff run has no figure elsewhere. The noise at ss_cold and ff_cold comes from ``signoff sim signoff/birch_column.toml noise --corner ss_cold,ff_cold --schematic``, and the supply current at ss_hot, ss_cold and ff_cold from ``signoff sim signoff/birch_column.toml supply --corner ss_hot,ss_cold,ff_cold`` with the extracted core, both on commit c7149d0. The transimpedance away from tt is the transfer bench's slope, which only tt holds to a limit. The output common mode under mismatch at ss_hot, ss_cold and ff_cold comes from ``signoff sim signoff/birch_column.toml common_mode`` on the same commit, with and without ``--schematic``.
 
-The model's THD agrees with the transistors' within 0.81 dB at tt, 0.77 dB at ss_hot, 2.05 dB at ss_cold and 0.40 dB at ff_cold on the extracted core (the rows model_thd_agreement at tt and model_thd_corners at every corner, at most 3 dB). The model gives the higher THD at every corner. On the schematic OTA the difference at ss_cold is 3.27 dB, over the 3 dB that the row holds on the extracted core.
+The model's THD agrees with the transistors' within 0.37 dB at tt, 1.04 dB at ss_hot, 2.41 dB at ss_cold and 0.17 dB at ff_cold on the extracted core (the rows model_thd_agreement at tt and model_thd_corners at every corner, at most 3 dB), and within 0.37 dB, 0.92 dB, 1.90 dB and 0.36 dB on the schematic OTA. The model gives the higher THD at every corner.
 
 Column common-mode current
 --------------------------
@@ -392,7 +392,7 @@ After reset the trim code is 100000 and the calibration gates hold outp and outn
 
 The trials after the larger trim steps are longer, because a step into bit k's trial moves I_d by 2^k I_u and the inputs settle through Rf into the 2 pF column with a time constant of about 120 ns.
 
-A set bit sinks its units from inn and a cleared bit from inp, and a centring unit sinks from inp during calibration only. In normal operation the trim adds (2 · code − 63) · I_u to I_d. With I_u of 10.33 nA at tt a code step is 20.7 nA of I_d, and the range is ±651 nA, about ±26 mV at the outputs. The input common-mode loop's two 30 kΩ paths bring the OTA's offset voltage to the input through 60 kΩ as well as through Rf, so the offset before calibration reaches 367 nA over the 10 samples at tt, 56 % of the range.
+A set bit sinks its units from inn and a cleared bit from inp, and a centring unit sinks from inp during calibration only. In normal operation the trim adds (2 · code − 63) · I_u to I_d. With I_u of 10.33 nA at tt a code step is 20.7 nA of I_d, and the range is ±651 nA, about ±26 mV at the outputs. The input common-mode loop's two 30 kΩ paths bring the OTA's offset voltage to the input through 60 kΩ as well as through Rf. With the input pair of eight units the σ of the offset before calibration is 115 nA over 100 samples at tt, so the range covers 5.7 σ, and at least 5.0 σ at every corner (130 nA at ff_cold; ``make offset-spread`` on commit c7149d0, extracted core). On the schematic the same 100 samples at tt read 135 nA, 4.8 σ. The row trim_coverage holds the σ of the 10 samples of the calibration bench at tt to 144 nA, the range over 4.5.
 
 .. list-table::
    :header-rows: 1
@@ -402,23 +402,31 @@ A set bit sinks its units from inn and a cleared bit from inp, and a centring un
      - extracted
      - model
    * - offset before calibration over 10 samples at tt, worst (nA)
-     - 301.4
-     - 366.8
+     - 342.7
+     - 93.0
+     -
+   * - σ of the offset before calibration over 10 samples at tt (nA), at most 144
+     - 124.2
+     - 50.1
+     -
+   * - σ of the offset before calibration over 100 samples at tt (nA)
+     - 135
+     - 115
      -
    * - offset after calibration over 10 samples at tt, worst (nA)
-     - 16.0
-     - 17.2
+     - 14.6
+     - 9.9
      -
-   * - offset after calibration over 200 offsets of 180.5 nA sigma, worst / mean (nA)
+   * - offset after calibration over 200 offsets of 130 nA sigma, worst / mean (nA)
      -
      -
-     - 10.3 / 5.0
+     - 10.3 / 5.3
    * - logic bench, 28 offsets beside every bit's threshold, failures
      -
      -
      - 0
 
-The samples come from the runs named under Results, the 200 offsets from ``make records-calibration`` (sigma of the extracted core's samples at tt, seed 1), and the logic bench from the signoff run. In the model record every code is the ideal one, and none leaves more than 10.3 nA. ``make cal-directed`` on the transistors with the drawn core puts offsets beside the bit thresholds and at the major carry at tt, ss_hot and ff_cold, and every case ends at the code nearest its offset with at most 9.9 nA left.
+The samples come from the runs named under Results, the 100 samples from ``make offset-spread`` and the same run with ``--schematic``, the 200 offsets from ``make records-calibration OFFSET_SIGMA_NA=130`` (the largest 100-sample σ over the corners, seed 1), and the logic bench from the signoff run, all on commit c7149d0. In the model record every code is the ideal one, and none leaves more than 10.3 nA. ``make cal-directed`` on the transistors with the drawn core puts offsets beside the bit thresholds and at the major carry at tt, ss_hot and ff_cold, and every case ends at the code nearest its offset with at most 9.9 nA left.
 
 PPF gain enhancement
 --------------------
@@ -452,46 +460,46 @@ PPF gain enhancement
 Model
 -----
 
-``model/birch_column.va`` contains two modules, compiled with OpenVAF. The OTA is a transconductor with a cubic input term and a transconductance that falls with the output swing, a PPF node whose conductance is gm_diode (1 − α) + g_node, an output conductance with its own swing terms, output and input capacitances and an input offset. Its output common mode has a conductance, an offset and a fall with the swing of its own, and the output conductance and gm_eff follow it. The copy of the top keeps the input common-mode loop's two poly paths and leaves out its control. The trim DAC sinks (2 · code − 63) · I_u, or (2 · code − 64) · I_u during calibration. The model replaces the OTA and the DAC in a copy of the top, and the kit's Rf, Cf, gates, comparator and logic buffers stay in place.
+``model/birch_column.va`` contains two modules, compiled with OpenVAF. The OTA is a transconductor with a cubic input term and a transconductance that falls with the output swing, a PPF node whose conductance is gm_diode (1 − α) + g_node, an output conductance with its own swing terms, output and input capacitances and an input offset. Its output common mode has a conductance, an offset and a fall with the swing of its own, and gm_eff follows it. Seven shape terms stand beside the offset, each kept because the THD agreement loses more than 0.5 dB at some corner without it, and every even term leaves its fitted range along a tanh of matching value and slope. The copy of the top keeps the input common-mode loop's two poly paths and leaves out its control. The trim DAC sinks (2 · code − 63) · I_u, or (2 · code − 64) · I_u during calibration. The model replaces the OTA and the DAC in a copy of the top, and the kit's Rf, Cf, gates, comparator and logic buffers stay in place.
 
 .. list-table::
    :header-rows: 1
 
-   * - fitted figure (extracted core, model bench of ``signoff run signoff/birch_column.toml``)
+   * - fitted figure (extracted core, model bench of ``signoff run signoff/birch_column.toml``, commit c7149d0)
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
    * - gm_eff (uS), row window 300 to 1790
-     - 638.5
-     - 548.8
-     - 735.0
-     - 788.0
+     - 844.3
+     - 737.0
+     - 961.1
+     - 1023.6
    * - α = gm7/gm3, row window 0.55 to 0.65
      - 0.600
      - 0.600
      - 0.600
      - 0.600
    * - PPF pole (MHz)
-     - 51.8
-     - 47.2
-     - 61.3
-     - 58.4
+     - 48.4
+     - 44.0
+     - 57.0
+     - 54.8
    * - r_out (kΩ)
-     - 245.6
-     - 261.0
-     - 215.6
-     - 219.3
+     - 243.6
+     - 257.7
+     - 213.7
+     - 218.0
    * - common-mode conductance g_cm (uS per output)
-     - 56.4
-     - 52.7
-     - 83.2
-     - 63.0
+     - 57.4
+     - 54.2
+     - 85.1
+     - 63.8
    * - I_u (nA), row window 9.82 to 10.84
      - 10.33
      - 10.27
      - 10.25
-     - 10.40
+     - 10.41
 
 The gm_eff window is the narrowest range over the four corners in which the model keeps 5 MHz of bandwidth and 55 degrees of main-loop margin. The other fitted figures are in the design notes.
 

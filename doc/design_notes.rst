@@ -478,6 +478,9 @@ A fault that the row stopped catching
 Settling read a steady harmonic as ringing
    With only the 1 MHz tone removed, the steady 2 MHz ripple of the signal (5.2 mV at ss_cold on the circuit with the eight-unit pair) filled the whole 5 mV band, and column_cm_step_settling read 4.83 us there. ``meas/settling.py`` now fits the tone and its harmonics to 3 MHz over the last two periods and removes that periodic steady state. A decaying ringing is not periodic, so a ringing at 2 MHz after an edge stays in the judged waveform, and tests/test_meas_settling.py holds a case of it.
 
+The output common mode under mismatch ran at tt alone
+   To run output_common_mode_mismatch at every corner, its line ``corners = ["tt"]`` was taken out. A row with samples runs them at the typical corner unless it names its corners, so the row still ran at tt alone, and the signoff run's table showed it. The row now names all four corners. Its worst sample reads 7.4 mV at tt, 6.4 mV at ss_hot, 5.1 mV at ss_cold and 8.2 mV at ff_cold on the extracted core, and 9.2 mV to 9.8 mV on the schematic (``signoff sim signoff/birch_column.toml common_mode --corner tt,ss_hot,ss_cold,ff_cold``, with and without ``--schematic``, commit c7149d0).
+
 Cf sweep without the compiled model
    ``make cf-sweep`` built the layout in its copies but not the compiled Verilog-A, and every bench loads it, so each run of the sweep failed to start. The target now builds ``gds osdi`` in each copy.
 
@@ -1301,7 +1304,7 @@ Each run below names the circuit that it ran on. Runs on an earlier circuit are 
 Records on the model
 --------------------
 
-The runs below take too long for CI with the transistor OTA and run on the Verilog-A model in its place. Each bench of ``benches/records.toml`` first fits the model at tt in its own run, with model/extract.py on the extracted OTA core (the ``ota`` cell carries its layout key, and the bench's netlist holds the drawn core), and then runs one long deck on ``model/birch_column.spice``. The comparator, the gates, the feedback network and the logic buffers stay in transistors there, and the logic runs in Icarus. Every figure in this section comes from that model, fitted at tt (gm_eff = 638.5 uS, I_u = 10.33 nA), and not from the transistors.
+The runs below take too long for CI with the transistor OTA and run on the Verilog-A model in its place. Each bench of ``benches/records.toml`` first fits the model at tt in its own run, with model/extract.py on the extracted OTA core (the ``ota`` cell carries its layout key, and the bench's netlist holds the drawn core), and then runs one long deck on ``model/birch_column.spice``. The comparator, the gates, the feedback network and the logic buffers stay in transistors there, and the logic runs in Icarus. Every figure in this section comes from that model, fitted at tt (gm_eff = 844.3 uS, I_u = 10.33 nA), and not from the transistors.
 
 .. list-table::
    :header-rows: 1
@@ -1311,15 +1314,15 @@ The runs below take too long for CI with the transistor OTA and run on the Veril
      - wall time
    * - ``make records-linearity``
      - ``signoff sim benches/records.toml linearity --corner tt -j 1 --out build/records/linearity``
-     - 37 s
+     - 57 s
    * - ``make records-spectrum``
      - ``signoff sim benches/records.toml spectrum --corner tt -j 1 --out build/records/spectrum``
-     - 49 s
+     - 53 s
    * - ``make records-calibration``
      - ``signoff sim signoff/birch_column.toml calibration --corner tt --samples 10 -j 2 --out build/records/mismatch``, then ``signoff sim benches/records.toml calibration_offsets --corner tt --at offset_sigma_na=180.504 -j 1 --out build/records/calibration``
-     - 314 s, then 341 s
+     - 297 s with OFFSET_SIGMA_NA set
 
-Each target writes its output and wall time to ``build/records_*.txt``, and the calibration record writes its cases to ``build/records_calibration_cases.csv`` as well. ``make records`` runs all three. No run failed. The figures below were rerun on the present circuit, with the model fitted with its output common-mode block. They come from the ten-term model and were not rerun after the model was cut to seven shape terms (see Model, Shape terms).
+Each target writes its output and wall time to ``build/records_*.txt``, and the calibration record writes its cases to ``build/records_calibration_cases.csv`` as well. ``make records`` runs all three. No run failed. The figures below come from the three targets on commit c7149d0, with the seven-term model and the eight-unit input pair.
 
 ``make records-linearity``
    A DC sweep of the column current over ±10 uA of I_d in 2001 points (``model/linearity.sp``), closed loop in normal operation at code 32. The transimpedance is the slope of the line fit in meas/transfer.py, and the INL is the largest deviation from that line over 0.8 V. The same card also runs through the transfer bench's triangle.
@@ -1331,13 +1334,13 @@ Each target writes its output and wall time to ``build/records_*.txt``, and the 
         - DC sweep
         - triangle
       * - transimpedance (kΩ)
-        - 39.994
-        - 39.993
+        - 40.047
+        - 40.046
       * - INL (% of 0.8 V)
-        - 0.011, largest at +10 uA
-        - 0.119
+        - 0.013, largest at +10 uA
+        - 0.110
 
-   The transistors give 39.99 kΩ and 0.120 % in the transfer row. With the same card the static INL is about 11 times smaller than the triangle's. Most of the row's INL is therefore the triangle's dynamic error, not the static curve. The model's own nonlinearity is its two fitted cubic terms and the fall of gm_eff with the output swing, and the static figure is only as good as those fits.
+   The transistors give 40.04 kΩ and 0.107 % in the transfer row. With the same card the static INL is about 9 times smaller than the triangle's. Most of the row's INL is therefore the triangle's dynamic error, not the static curve. The model's own nonlinearity is its two fitted cubic terms and the fall of gm_eff with the output swing, and the static figure is only as good as those fits.
 
 ``make records-spectrum``
    The stimulus of ``benches/thd.sp`` (1 MHz, 16 uA peak to peak of I_d) runs for 68 us at the bench's 1 ns step, and meas/thd.py measures the last 64 periods. The noise floor is the median power of the FFT bins between DC and the ninth harmonic, with the harmonic bins left out, per bin and against the fundamental.
@@ -1349,19 +1352,19 @@ Each target writes its output and wall time to ``build/records_*.txt``, and the 
         - HD2 (dBc)
         - HD3 (dBc)
         - noise floor (dBc per bin)
-      * - −77.41
-        - −120.56
-        - −77.41
-        - −166.3
+      * - −78.83
+        - −121.23
+        - −78.85
+        - −168.2
 
-   The ``model`` bench gives −77.41 dBc over 4 periods with the same fit and −78.22 dBc on the transistors. The longer record moves the model's figure by less than 0.01 dB. The floor lies 89 dB under HD3.
+   The ``model`` bench gives −78.83 dBc over 4 periods with the same fit and −79.20 dBc on the transistors. The longer record moves the model's figure by less than 0.01 dB. The floor lies 89 dB under HD3.
 
 ``make records-calibration``
-   The offsets come from a normal distribution whose sigma is 180.5 nA, the sample sigma of offset_before_signed_na over the 10 mismatch samples of the calibration bench at tt with the drawn core. The target runs those samples first, and setting OFFSET_SIGMA_NA skips them. The sigma was 39.18 nA before the input common-mode loop's resistor paths, which bring the OTA's offset voltage to the input through 60 kΩ as well as through Rf. 200 offsets are drawn with seed 1 (−489.4 nA to +518.3 nA), inside the trim range of ±651 nA, and each is calibrated by ``benches/calibration.sp`` on the model in its own ngspice run.
+   The offsets come from a normal distribution. By default its sigma is the sample sigma of offset_before_signed_na over the 10 mismatch samples of the calibration bench at tt with the drawn core; the target runs those samples first, and setting OFFSET_SIGMA_NA skips them. With the eight-unit input pair those 10 samples read 50.1 nA, lower than the 100 samples of ``make offset-spread`` (115 nA at tt, 130 nA at ff_cold), so this run takes OFFSET_SIGMA_NA=130, the largest of the 100-sample sigmas. 200 offsets are drawn with seed 1 (−352.5 nA to +373.3 nA), inside the trim range of ±651 nA, and each is calibrated by ``benches/calibration.sp`` on the model in its own ngspice run.
 
-   The ideal code for an offset I of I_d is the code c from 0 to 63 with the smallest magnitude of I + (2c − 63) I_u, which follows the trim polarity in model/birch_column.va (a set bit sinks its units from inn). The sign was checked by hand on the first draw of the earlier record, and again on this one: an offset of 62.38 nA leaves 9.92 nA at code 28, against 10.74 nA at code 29, and the run ended at code 28 with 9.920 nA.
+   The ideal code for an offset I of I_d is the code c from 0 to 63 with the smallest magnitude of I + (2c − 63) I_u, which follows the trim polarity in model/birch_column.va (a set bit sinks its units from inn). The sign was checked by hand on the first draw of the earlier records, and again on this one: an offset of 44.93 nA leaves 6.72 nA at code 29, against 13.94 nA at code 30 and 27.4 nA at code 28, and the run ended at code 29 with 6.719 nA.
 
-   The run below is ``make records-calibration`` on the present circuit (314 s for the samples, then 341 s).
+   The run below is ``make records-calibration OFFSET_SIGMA_NA=130`` on commit c7149d0, with the seven-term model fitted at tt (297 s). The table of the records before it, with a sigma of 180.5 nA on the four-unit pair and the ten-term model, read a worst residual of 10.27 nA and a mean of 5.00 nA, with every code ideal.
 
    .. list-table::
       :header-rows: 1
@@ -1371,9 +1374,9 @@ Each target writes its output and wall time to ``build/records_*.txt``, and the 
       * - runs, failed
         - 200, 0
       * - residual after calibration, worst (nA)
-        - 10.27, at an offset of −41.25 nA
+        - 10.29, at an offset of −144.56 nA
       * - residual after calibration, mean (nA)
-        - 5.00
+        - 5.32
       * - residuals above 40 nA
         - 0
       * - codes other than the ideal
