@@ -77,12 +77,12 @@ The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives these results wit
 
 The DAC unit, the logic levels, the logic bench and the logic's flow do not involve the OTA's layout, so each has one figure. The flow's hold slack comes from `signoff sim signoff/birch_column.toml sar_flow --corner tt`, run after comp took its minimum input delay from the comparator's measured delay. The model's THD and gm_eff rows come from `signoff sim signoff/birch_column.toml model` at the four corners, with and without `--schematic`. The flow's figures are the worse of its own slow and fast Liberty corners (`doc/design_notes.rst`, Logic flow). The mismatch samples draw differently on the schematic and on the extracted core, whose fingers are separate devices, so the sampled rows differ between the two columns by more than the others. Every row is held on the extracted core. The trim coverage row shows the difference most: over the row's 10 samples its σ is 124.2 nA on the schematic and 50.1 nA extracted, and over 100 samples at tt 135 nA on the schematic and 115 nA extracted (`make offset-spread`, and the same run with `--schematic`, commit c7149d0), 4.8 σ and 5.7 σ of the ±651 nA range.
 
-The drawn core has its own configuration, `signoff/ota.toml`, with zero DRC errors in Magic and KLayout, an LVS match, and the OTA's gain and start-up alone on the extracted netlist (`signoff run signoff/ota.toml`, schematic figures from `signoff sim signoff/ota.toml ota_gain ota_power_up --schematic`). The start-up row closes the OTA through Rf and Cf with no other path at its inputs, because in the column the input common-mode loop pulls the inputs up at power-up and starts the loop by itself:
+The drawn core has its own configuration, `signoff/ota.toml`, with zero DRC errors in Magic and KLayout, an LVS match, and the OTA's gain and start-up alone on the extracted netlist (`signoff run signoff/ota.toml`, schematic figures from `signoff sim signoff/ota.toml ota_gain ota_power_up --schematic`, both on commit c7149d0). The start-up row closes the OTA through Rf and Cf with no other path at its inputs, because in the column the input common-mode loop pulls the inputs up at power-up and starts the loop by itself:
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| OTA gain alone (dB), schematic / extracted | ≥ 40 | 43.9 / 43.9 | 43.1 / 43.1 | 44.0 / 44.0 | 44.8 / 44.8 |
-| OTA alone, start-up error (mV), schematic / extracted | ≤ 50 (own row) | 3.3 / 3.3 | 2.0 / 2.0 | 0.3 / 0.3 | 4.3 / 4.3 |
+| OTA gain alone (dB), schematic / extracted | ≥ 40 | 46.3 / 46.3 | 45.6 / 45.6 | 46.2 / 46.2 | 47.0 / 47.0 |
+| OTA alone, start-up error (mV), schematic / extracted | ≤ 50 (own row) | 3.1 / 3.1 | 1.6 / 1.6 | 0.2 / 0.2 | 4.2 / 4.2 |
 
 The core is 79.3 um × 86.7 um (6876 um²), with a substrate ring round the NMOS rows and an n-tap ring in the n-well. Its matched nets are drawn as mirror images of each other (Design notes, Drawn core). Magic extracts 50.2 fF on d1, 50.0 fF on d2, 33.0 fF on oa_p and 32.7 fF on oa_n with the eight-unit input pair (`python3 layout/caps.py` on the netlist of `signoff run signoff/ota.toml`). `doc/ota_layout.png` shows it.
 
@@ -165,6 +165,8 @@ Runs outside CI, each recorded in `doc/design_notes.rst`:
 | `make alpha-samples` | the PPF ratio of each half of the load over 10 mismatch samples at every corner and crossing, on the schematic |
 | `make gm-window` | gm_eff of the fitted model from 0.1 to 4 times its value at every corner, for the window of bandwidth and phase margin that the row model_transconductance holds |
 | `make ppf-gain` | the OTA's DC gain with and without its cross-coupled loads, in one run of the same netlist at every corner |
+| `make offset-spread` | the offset before calibration and both common-mode levels over 100 mismatch samples of the operating point at every corner, for the trim coverage |
+| `signoff sim benches/crossings.toml input_common_mode wind_up --corner C --samples 0` | the input loop's level and its recovery from overload at the crossings |
 | `make records` | on the model fitted at tt: the DC transfer in 2001 points, THD over 64 periods, and 200 calibrations at offsets drawn with the transistors' mismatch sigma (`records-linearity`, `records-spectrum`, `records-calibration`) |
 | `signoff sim benches/path_match.toml path_match --corner tt --samples 10` | the match of the input common-mode loop's two poly paths against two large cascoded PMOS sources, over 10 mismatch samples |
 
