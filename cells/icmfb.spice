@@ -14,7 +14,7 @@ XA2 x sense_n sa2 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 
 XB2 g vcm sb2 vss sky130_fd_pr__nfet_01v8_lvt L=1 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XA1
 XRA2 sa2 tail2 vss sky130_fd_pr__res_high_po w=0.35 l=280 $ matched to XRA1
 XRB2 sb2 tail2 vss sky130_fd_pr__res_high_po w=0.35 l=280 $ matched to XRA1
-XLX x x vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode of the sense side, Vdsat near 0.2 V at ff, 85 C; the area also halves the mirror's share of the input common mode's spread
+XLX x x vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ diode of the sense side, Vdsat near 0.2 V at ff, 85 C; the area divides the mirror's own share of the input common mode's spread by the square root of 2
 XLG g x vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror into the gate line; with the line at 1.28 V at 1.71 V it keeps 0.43 V against its 0.2 V Vdsat, and the loop's DC gain with it
 
 * PROPORTIONAL-INTEGRAL NETWORK

@@ -213,7 +213,7 @@ Each bitline of a column carries one sign of current, so the column also deliver
 
 I_cm must have settled before cal_en rises, because calibration trims the offset at the I_cm of that moment. A change of I_cm after calibration moves the offset by the paths' mismatch times the change.
 
-Each cell gives the figure at 10 uA out / 5 uA in. The step rows start once from zero (a step to 10 uA out and back) and once from 5 uA in (to 5 uA out and back), with the 1 MHz signal running, and give the one from zero first. The figures come from ``signoff run signoff/birch_column.toml`` on commit c7149d0 with the extracted OTA core. At zero I_cm the figures are those of the Results table.
+Each cell gives the figure at 10 uA out / 5 uA in. The step rows start once from zero (a step to 10 uA out and back) and once from 5 uA in (to 5 uA out and back), with the 1 MHz signal running, and give the one from zero first. The figures come from ``signoff run signoff/birch_column.toml`` on commit 3414324 with the extracted OTA core. At zero I_cm the figures are those of the Results table.
 
 .. list-table::
    :header-rows: 1
@@ -226,22 +226,22 @@ Each cell gives the figure at 10 uA out / 5 uA in. The step rows start once from
      - ff_cold
    * - input common-mode error (mV)
      - ≤ 10
-     - 2.5 / 1.8
-     - 3.3 / 2.0
-     - 3.4 / 0.8
-     - 1.9 / 1.5
-   * - input common-mode error over 10 mismatch samples, worst (mV)
+     - 4.2 / 0.4
+     - 5.3 / 0.4
+     - 5.1 / 0.3
+     - 3.3 / 0.5
+   * - input common-mode error, 10 samples, worst (mV)
      - ≤ 20 at tt (own row)
-     - 11.9 / 12.0
+     - 13.4 / 10.3
      - 
      - 
      - 
    * - output common-mode error (mV)
      - ≤ 10
-     - 2.9 / 1.7
-     - 2.1 / 0.6
-     - 0.9 / 0.0
-     - 3.5 / 2.4
+     - 3.5 / 2.1
+     - 2.7 / 1.1
+     - 1.3 / 0.2
+     - 3.9 / 2.8
    * - THD, 1 MHz, 16 uA pp (dBc)
      - ≤ −60
      - −79.3 / −79.1
@@ -256,22 +256,22 @@ Each cell gives the figure at 10 uA out / 5 uA in. The step rows start once from
      - 12.02 / 12.02
    * - phase margin, main loop (deg)
      - ≥ 55
-     - 66.1 / 66.1
+     - 66.2 / 66.1
      - 68.3 / 68.3
      - 68.4 / 68.3
      - 63.2 / 63.2
    * - phase margin, CMFB loop (deg)
      - ≥ 55
-     - 106.0 / 106.8
-     - 106.1 / 106.5
-     - 104.7 / 105.1
-     - 106.6 / 107.6
+     - 105.8 / 106.7
+     - 105.9 / 106.4
+     - 104.6 / 105.2
+     - 106.3 / 107.5
    * - phase margin, input common-mode loop (deg)
      - ≥ 55
-     - 68.5 / 80.0
-     - 79.1 / 82.4
-     - 71.7 / 82.2
-     - 65.3 / 76.7
+     - 67.0 / 79.0
+     - 77.4 / 81.5
+     - 70.7 / 81.6
+     - 64.0 / 75.8
    * - noise at 10 uA out, 1 kHz to 5 MHz (nA rms)
      - ≤ 8 at tt and ss_hot
      - 3.98
@@ -280,25 +280,25 @@ Each cell gives the figure at 10 uA out / 5 uA in. The step rows start once from
      - 
    * - I_cm step, lowest input (V)
      - ≥ 0.6
-     - 0.732 / 0.717
-     - 0.707 / 0.689
-     - 0.740 / 0.728
-     - 0.757 / 0.745
+     - 0.727 / 0.712
+     - 0.702 / 0.683
+     - 0.736 / 0.725
+     - 0.753 / 0.742
    * - I_cm step, settling to 5 mV with the signal's periodic part removed (us)
      - ≤ 2
      - 0.83 / 0.91
      - 1.16 / 1.24
-     - 1.01 / 1.07
+     - 1.00 / 1.06
      - 0.58 / 0.63
    * - I_cm step, settled level from vcm (mV)
      - ≤ 10
-     - 2.5 / 1.8
-     - 3.3 / 2.0
-     - 3.4 / 2.2
-     - 1.9 / 1.5
+     - 4.2 / 2.9
+     - 5.3 / 3.7
+     - 5.1 / 3.7
+     - 3.3 / 2.3
    * - offset after calibration at zero, read at the ends, worst of 10 samples (nA)
      - ≤ 40 at tt
-     - 16.0 / 13.1
+     - 16.0 / 12.9
      - 
      - 
      - 
@@ -308,7 +308,7 @@ The settling rows remove the signal's periodic steady state, the 1 MHz tone and 
 Loop gains
 ~~~~~~~~~~
 
-Each output reaches an input held by the input loop through Rf, so the loops' DC gains are held by rows of their own, each with a limit from what that loop must hold: R_t above 38 kΩ for the main loop, three sigma of the output common mode under mismatch within 20 mV for the CMFB, and 0.7 V of open-loop shift brought within 10 mV for the input loop. Each figure is the gain at 1 kHz, the least over I_cm of 0, 10 uA out and 5 uA in, from ``signoff run signoff/birch_column.toml`` on commit c7149d0 with the extracted OTA core.
+Each output reaches an input held by the input loop through Rf, so the loops' DC gains are held by rows of their own, each with a limit from what that loop must hold: R_t above 38 kΩ for the main loop, three sigma of the output common mode under mismatch within 20 mV for the CMFB, and 0.7 V of open-loop shift brought within 10 mV for the input loop. Each figure is the gain at 1 kHz, the least over I_cm of 0, 10 uA out and 5 uA in, from ``signoff run signoff/birch_column.toml`` on commit 3414324 with the extracted OTA core.
 
 .. list-table::
    :header-rows: 1
@@ -324,21 +324,21 @@ Each output reaches an input held by the input loop through Rf, so the loops' DC
      - 25.97
      - 25.96
      - 27.41
-     - 26.18
+     - 26.17
    * - output CMFB (dB)
      - ≥ 4 (own row)
-     - 6.44
-     - 7.22
-     - 10.75
-     - 5.83
+     - 6.45
+     - 7.23
+     - 10.76
+     - 5.84
    * - input common mode (dB)
      - ≥ 37 (own row)
-     - 42.37
-     - 41.56
-     - 43.48
-     - 43.43
+     - 41.89
+     - 41.30
+     - 42.25
+     - 42.64
 
-The CMFB's gain is low because it drives Rf/2 into a held node; the output common mode rests mostly on the replica's match, and its row under mismatch runs at every corner. Outside the four corners, at ff, 85 C, 1.71 V (``make crossings``, commit c7149d0), the CMFB reads 3.23 dB and the input loop 35.04 dB with 5 uA pushed in (34.70 dB with res and cap high), under the limits of their rows; the rows that those limits protect, the output and input common mode, are met there (11.1 mV of 20 over 10 samples, and 4.7 mV of 10). Both stand in the pending list.
+The CMFB's gain is low because it drives Rf/2 into a held node; the output common mode rests mostly on the replica's match, and its row under mismatch runs at every corner. Outside the four corners, at ff, 85 C, 1.71 V (``make crossings``, commit 3414324), the CMFB reads 3.25 dB, under the limit of its row; the row that the limit protects, the output common mode under mismatch, is met there (11.1 mV of 20 over 10 samples, commit c7149d0). It stands in the pending list. The input loop keeps at least 37.92 dB at every crossing.
 
 Overload
 ~~~~~~~~
@@ -356,15 +356,15 @@ A column held at 10 uA pushed into each input (twice the range) or 15 uA (three 
      - ff_cold
    * - lowest input after the return (V)
      - ≥ 0.55 (own row)
-     - 0.649 / 0.644
-     - 0.616 / 0.610
-     - 0.664 / 0.637
-     - 0.696 / 0.680
+     - 0.645 / 0.639
+     - 0.610 / 0.604
+     - 0.660 / 0.633
+     - 0.692 / 0.677
    * - settling to 5 mV after the return (us)
      - ≤ 2 (own row)
-     - 1.01 / 1.08
+     - 1.00 / 1.08
      - 1.35 / 1.42
-     - 1.17 / 1.32
+     - 1.17 / 1.31
      - 0.71 / 0.78
 
 Calibration
@@ -426,7 +426,7 @@ A set bit sinks its units from inn and a cleared bit from inp, and a centring un
      -
      - 0
 
-The samples come from the runs named under Results, the 100 samples from ``make offset-spread`` and the same run with ``--schematic``, the 200 offsets from ``make records-calibration OFFSET_SIGMA_NA=130`` (the largest 100-sample σ over the corners, seed 1), and the logic bench from the signoff run, all on commit c7149d0. In the model record every code is the ideal one, and none leaves more than 10.3 nA. ``make cal-directed`` on the transistors with the drawn core puts offsets beside the bit thresholds and at the major carry at tt, ss_hot and ff_cold, and every case ends at the code nearest its offset with at most 9.9 nA left.
+The samples come from the runs named under Results, the 100 samples from ``make offset-spread`` and the same run with ``--schematic``, the 200 offsets from ``make records-calibration OFFSET_SIGMA_NA=130`` (the largest 100-sample σ over the corners, seed 1), and the logic bench from the signoff run, all on commit c7149d0. In the model record every code is the ideal one, and none leaves more than 10.3 nA. ``make cal-directed`` on the transistors with the drawn core puts offsets beside the bit thresholds and at the major carry at tt, ss_hot and ff_cold, and every case ends at the code nearest its offset with at most 9.9 nA left (commit c7149d0, before the input loop's sense mirror was widened).
 
 PPF gain enhancement
 --------------------

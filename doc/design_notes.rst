@@ -227,7 +227,7 @@ A column carries one sign of current on each bitline, so it also delivers a comm
 The drive node sits at vcm + I_cm · R, from 0.74 V with 5 uA pushed in to 1.28 V with 10 uA out at ss_hot (operating point of the input_common_mode bench). The 2 kΩ of degeneration drops 0.1 V at the top of the range, which leaves the source 0.33 V across it against a saturation voltage of 0.25 V.
 
 Results at the ends of the range
-   Each cell gives the figure at 10 uA out / 5 uA in, from ``signoff run signoff/birch_column.toml`` on commit c7149d0 with the extracted OTA core. The step rows start once from zero and once from 5 uA in, in that order.
+   Each cell gives the figure at 10 uA out / 5 uA in, from ``signoff run signoff/birch_column.toml`` on commit 3414324 with the extracted OTA core. The step rows start once from zero and once from 5 uA in, in that order.
 
    .. list-table::
       :header-rows: 1
@@ -240,16 +240,22 @@ Results at the ends of the range
         - ff_cold
       * - input common-mode error (mV)
         - ≤ 10
-        - 2.5 / 1.8
-        - 3.3 / 2.0
-        - 3.4 / 0.8
-        - 1.9 / 1.5
+        - 4.2 / 0.4
+        - 5.3 / 0.4
+        - 5.1 / 0.3
+        - 3.3 / 0.5
+      * - input common-mode error, 10 samples, worst (mV)
+        - ≤ 20 at tt (own row)
+        - 13.4 / 10.3
+        - 
+        - 
+        - 
       * - output common-mode error (mV)
         - ≤ 10
-        - 2.9 / 1.7
-        - 2.1 / 0.6
-        - 0.9 / 0.0
-        - 3.5 / 2.4
+        - 3.5 / 2.1
+        - 2.7 / 1.1
+        - 1.3 / 0.2
+        - 3.9 / 2.8
       * - THD, 1 MHz, 16 uA pp (dBc)
         - ≤ −60
         - −79.3 / −79.1
@@ -264,22 +270,22 @@ Results at the ends of the range
         - 12.02 / 12.02
       * - phase margin, main loop (deg)
         - ≥ 55
-        - 66.1 / 66.1
+        - 66.2 / 66.1
         - 68.3 / 68.3
         - 68.4 / 68.3
         - 63.2 / 63.2
       * - phase margin, CMFB loop (deg)
         - ≥ 55
-        - 106.0 / 106.8
-        - 106.1 / 106.5
-        - 104.7 / 105.1
-        - 106.6 / 107.6
+        - 105.8 / 106.7
+        - 105.9 / 106.4
+        - 104.6 / 105.2
+        - 106.3 / 107.5
       * - phase margin, input common-mode loop (deg)
         - ≥ 55
-        - 68.5 / 80.0
-        - 79.1 / 82.4
-        - 71.7 / 82.2
-        - 65.3 / 76.7
+        - 67.0 / 79.0
+        - 77.4 / 81.5
+        - 70.7 / 81.6
+        - 64.0 / 75.8
       * - noise at 10 uA out, 1 kHz to 5 MHz (nA rms)
         - ≤ 8 at tt and ss_hot
         - 3.98
@@ -288,28 +294,40 @@ Results at the ends of the range
         - 
       * - I_cm step, lowest input (V)
         - ≥ 0.6
-        - 0.732 / 0.717
-        - 0.707 / 0.689
-        - 0.740 / 0.728
-        - 0.757 / 0.745
-      * - I_cm step, settling to 5 mV, periodic part removed (us)
+        - 0.727 / 0.712
+        - 0.702 / 0.683
+        - 0.736 / 0.725
+        - 0.753 / 0.742
+      * - I_cm step, settling to 5 mV with the signal's periodic part removed (us)
         - ≤ 2
         - 0.83 / 0.91
         - 1.16 / 1.24
-        - 1.01 / 1.07
+        - 1.00 / 1.06
         - 0.58 / 0.63
       * - I_cm step, settled level from vcm (mV)
         - ≤ 10
-        - 2.5 / 1.8
-        - 3.3 / 2.0
-        - 3.4 / 2.2
-        - 1.9 / 1.5
+        - 4.2 / 2.9
+        - 5.3 / 3.7
+        - 5.1 / 3.7
+        - 3.3 / 2.3
       * - offset after calibration at zero, read at the ends, worst of 10 samples (nA)
         - ≤ 40 at tt
-        - 16.0 / 13.1
+        - 16.0 / 12.9
         - 
         - 
         - 
+      * - return from 10 uA / 15 uA pushed into each input, lowest input (V)
+        - ≥ 0.55 (own row)
+        - 0.645 / 0.639
+        - 0.610 / 0.604
+        - 0.660 / 0.633
+        - 0.692 / 0.677
+      * - return from 10 uA / 15 uA pushed into each input, settling to 5 mV (us)
+        - ≤ 2 (own row)
+        - 1.00 / 1.08
+        - 1.35 / 1.42
+        - 1.17 / 1.31
+        - 0.71 / 0.78
 
 Settling with the signal removed
    The cm_step bench writes the input common mode, (v(inp) + v(inn))/2 − v(vcm), on a 1 ns grid, and ``meas/settling.py`` judges each edge. It fits a level and the 1 MHz sine and cosine by least squares over the last 2 us before the next edge (or the end of the run), where the loop's response has died, subtracts that tone from the whole stretch after the edge, and reads the last time at which the rest lies more than 5 mV from the fitted level. The tone is fitted after the edge and not before it, because the signal's share of the common mode moves with the operating point. Only 1 MHz is removed, so ringing near the loop's crossover (1.2 MHz to 3.1 MHz) stays in the judged waveform. The 1 us average that this replaces nulled 1, 2 and 3 MHz, and it also smeared each edge over half a microsecond.
@@ -345,7 +363,7 @@ Settling with the signal removed
 Recovery from overload
    The wind_up bench pushes push_ua into each input from 2 us to 8 us with the 1 MHz signal running, and then returns to zero column current. Rows column_cm_wind_up_headroom and column_cm_wind_up_settling run it at 10 uA (twice the range) and 15 uA (three times), and hold both inputs above 0.55 V from the return on and the input common mode within 5 mV of its level 2 us after the return, judged by ``meas/settling.py`` as above.
 
-   Twice the range lies only just past the loop's own reach. The sink floor is nominally 20 uA, so 10 uA pushed into each input asks the source for almost no current, which it can nearly give. At ss_cold and ff_cold the loop holds the inputs through the overload and the clamp does not act, at tt it moves the gate line by 8 mV and at ss_hot by 37 mV, and without XCH the lowest input moves by at most 40 mV and stays above the row's limit. A row at twice the range alone therefore cannot tell whether the clamp is there. At 15 uA the source is asked for less than nothing at every corner, so the clamp holds the line at each of them, and without it the line runs to within 0.06 V of vdd and the source is off when the current returns.
+   Twice the range lies only just past the loop's own reach. The sink floor is nominally 20 uA, so 10 uA pushed into each input asks the source for almost no current, which it can nearly give. At ss_cold and ff_cold the loop holds the inputs through the overload and the clamp does not act, at tt it moves the gate line by 11 mV and at ss_hot by 42 mV, and without XCH the lowest input moves by at most 47 mV and stays above the row's limit (0.563 V at ss_hot). A row at twice the range alone therefore cannot tell whether the clamp is there. At 15 uA the source is asked for less than nothing at every corner, so the clamp holds the line at each of them, and without it the line runs to within 0.06 V of vdd and the source is off when the current returns.
 
    .. list-table::
       :header-rows: 1
@@ -358,17 +376,17 @@ Recovery from overload
         - ff_cold
       * - lowest input from the return on (V)
         - ≥ 0.55
-        - 0.649 / 0.644
-        - 0.616 / 0.610
-        - 0.664 / 0.637
-        - 0.696 / 0.680
+        - 0.645 / 0.639
+        - 0.610 / 0.604
+        - 0.660 / 0.633
+        - 0.692 / 0.677
       * - the same without XCH (V)
         -
-        - 0.642 / 0.159
-        - 0.576 / 0.170
-        - 0.665 / 0.062
-        - 0.696 / 0.151
-      * - the same with the first clamp (V)
+        - 0.635 / 0.141
+        - 0.563 / 0.156
+        - 0.660 / 0.062
+        - 0.693 / 0.134
+      * - the same with the first clamp, commit 58ae876 (V)
         -
         - 0.642 / 0.629
         - 0.607 / 0.582
@@ -376,26 +394,26 @@ Recovery from overload
         - 0.696 / 0.668
       * - settling to 5 mV after the return (us)
         - ≤ 2
-        - 1.01 / 1.08
+        - 1.00 / 1.08
         - 1.35 / 1.42
-        - 1.17 / 1.32
+        - 1.17 / 1.31
         - 0.71 / 0.78
       * - gate line at the end of the overload (V)
         -
         - 1.364 / 1.370
         - 1.295 / 1.300
-        - 1.051 / 1.074
-        - 1.397 / 1.415
+        - 1.052 / 1.074
+        - 1.398 / 1.415
       * - the same without XCH (V)
         -
-        - 1.373 / 1.748
-        - 1.332 / 1.659
-        - 1.051 / 1.674
-        - 1.397 / 1.839
+        - 1.375 / 1.761
+        - 1.338 / 1.672
+        - 1.052 / 1.683
+        - 1.398 / 1.851
 
-   The figures come from ``signoff sim signoff/birch_column.toml wind_up --corner tt,ss_hot,ss_cold,ff_cold --at push_ua=10,15,20 -j 4`` with the extracted OTA core, on commit c7149d0 (the built clamp), on the same tree with the clamp of commit 58ae876 (the first clamp), and on a copy patched with ``tests/faults/wind_up_clamp_missing.patch`` (without XCH). At 20 uA the built clamp reads at least 0.611 V (ss_hot) and the first clamp 0.135 V (ss_cold). At the six crossings of benches/crossings.toml the built clamp reads at least 0.615 V and settles within 1.48 us at both overloads (``signoff sim benches/crossings.toml input_common_mode wind_up --corner`` with the six crossings ``--samples 0 -j 2``, same commit).
+   The figures with the built clamp come from ``signoff run signoff/birch_column.toml`` on commit 3414324, and those without XCH from ``signoff sim signoff/birch_column.toml wind_up --corner tt,ss_hot,ss_cold,ff_cold -j 2`` in a copy of the same commit patched with ``tests/faults/wind_up_clamp_missing.patch``, both with the extracted OTA core. The first clamp's row is ``signoff sim signoff/birch_column.toml wind_up --corner tt,ss_hot,ss_cold,ff_cold --at push_ua=10,15,20 -j 4`` on commit 58ae876 (a regular-Vt XCH and the sense mirror at W = 4 um); at 20 uA it read 0.135 V at ss_cold, where the built clamp read at least 0.611 V on a copy of commit c7149d0. At the six crossings of benches/crossings.toml the built clamp reads at least 0.607 V and settles within 1.48 us at both overloads (``signoff sim benches/crossings.toml input_common_mode wind_up --corner`` with the six crossings ``--samples 0 -j 2``, commit 3414324).
 
-   The planted fault wind_up_clamp_missing leaves XCH out and fails column_cm_wind_up_headroom at every corner at 15 uA, by 380 mV or more.
+   The planted fault wind_up_clamp_missing leaves XCH out and fails column_cm_wind_up_headroom at every corner at 15 uA, by 394 mV or more.
 
 Crossings of the range
    At the six crossings of benches/crossings.toml, with 0, 10 uA out and 5 uA in, the input common mode stays within 4.7 mV of vcm and the output common mode within 6.5 mV, and the margins are at least 66.9 degrees (main loop), 98.9 degrees (CMFB) and 71.0 degrees (input loop) (``signoff sim benches/crossings.toml stability input_common_mode --corner C --at icm_ua=0,10,-5 --samples 0`` for the six crossings, on the present circuit with the drawn core).
@@ -467,13 +485,13 @@ Positive feedback found a balance
    A sense pair wired with inp and vcm swapped feeds back positively, and .op still lands on the unstable balance with the inputs at vcm, so the DC bench read 0.4 mV of error. The stability bench now reads the loop phase at 1 kHz, and a loop that starts near 180 degrees has its margin printed 360 degrees down (−95 degrees for that slip). The cm_step bench also prints the settled level after each edge, where the same slip sits 322 mV and 539 mV above vcm. The planted fault icmfb_sense_swapped keeps this slip.
 
 Swapped sense pair off its balance
-   Once the sense pairs were four times wider, the slip of icmfb_sense_swapped no longer landed on the balance at every corner: at ff_cold with 10 uA out the operating point put the inputs 841 mV from vcm. The stability bench's measures then found no crossover, and the fault check counts a bench that cannot measure as a crash, not a catch. The fault is now aimed at column_cm_step_level, whose transient leaves any balance: the row reads 581 mV to 932 mV at the four corners from both starting points, and every edge alone settles at least 308 mV from vcm (``signoff sim signoff/birch_column.toml cm_step --corner tt,ss_hot,ss_cold,ff_cold`` in a copy patched with the fault, commit 58ae876).
+   Once the sense pairs were four times wider, the slip of icmfb_sense_swapped no longer landed on the balance at every corner: at ff_cold with 10 uA out the operating point put the inputs 841 mV from vcm. The stability bench's measures then found no crossover, and the fault check counts a bench that cannot measure as a crash, not a catch. The fault is now aimed at column_cm_step_level, whose transient leaves any balance: the row reads 764 mV to 930 mV at the four corners from both starting points, and every edge alone settles at least 539 mV from vcm (``signoff sim signoff/birch_column.toml cm_step --corner tt,ss_hot,ss_cold,ff_cold`` in a copy patched with the fault, commit 3414324).
 
 Clamp too weak at ss_cold
-   The first clamp device was a regular-Vt PMOS of W = 0.42 um. At ss_cold its threshold, not the copy, set where it held the gate line, 1.345 V with 15 uA pushed in, where the source was all but off, and on the return the inputs fell to 0.171 V before the loop came back. XCH is now a low-Vt PMOS of W = 1 um, which sinks the sense mirror's 2.6 uA at the copy's level, and the inputs stay above 0.637 V there (Recovery from overload).
+   The first clamp device was a regular-Vt PMOS of W = 0.42 um. At ss_cold its threshold, not the copy, set where it held the gate line, 1.345 V with 15 uA pushed in, where the source was all but off, and on the return the inputs fell to 0.171 V before the loop came back. XCH is now a low-Vt PMOS of W = 1 um, which sinks the sense mirror's 2.6 uA at the copy's level, and the inputs stay above 0.633 V there (Recovery from overload).
 
 A fault that the row stopped catching
-   The wind-up fault was first caught at ss_hot alone, by 1.5 mV. After the input pair grew to eight units the same fault read 0.576 V there, above the row's 0.55 V, so the fault check would have failed. The row was not tightened to catch it. It now also runs at three times the range, where the clamp has to act at every corner and its absence costs at least 380 mV of headroom.
+   The wind-up fault was first caught at ss_hot alone, by 1.5 mV. After the input pair grew to eight units the same fault read 0.576 V there, above the row's 0.55 V, so the fault check would have failed. The row was not tightened to catch it. It now also runs at three times the range, where the clamp has to act at every corner and its absence costs at least 394 mV of headroom.
 
 Settling read a steady harmonic as ringing
    With only the 1 MHz tone removed, the steady 2 MHz ripple of the signal (5.2 mV at ss_cold on the circuit with the eight-unit pair) filled the whole 5 mV band, and column_cm_step_settling read 4.83 us there. ``meas/settling.py`` now fits the tone and its harmonics to 3 MHz over the last two periods and removes that periodic steady state. A decaying ringing is not periodic, so a ringing at 2 MHz after an edge stays in the judged waveform, and tests/test_meas_settling.py holds a case of it.
@@ -485,7 +503,32 @@ Cf sweep without the compiled model
    ``make cf-sweep`` built the layout in its copies but not the compiled Verilog-A, and every bench loads it, so each run of the sweep failed to start. The target now builds ``gds osdi`` in each copy.
 
 Sense mirror in triode at ff, 85 C, 1.71 V
-   At the crossings of benches/crossings.toml the input common mode sat 11.8 mV from vcm with no column current at ff_hot_lv, and 26.1 mV with 5 uA pushed in at ff_hot_lv_rc_high. The sense mirror XLX, XLG (W = 1 um, L = 4 um) ran at a saturation voltage of 0.49 V, and with the gate line at 1.28 V it had 0.43 V across it, so its output conductance took most of the amplifier's gain. Both are now W = 4 um, L = 4 um, at about 0.25 V. The error is at most 4.8 mV over the four corners and the six crossings at 0, 10 uA out and 5 uA in (``signoff sim benches/crossings.toml input_common_mode --corner C --at icm_ua=0,10,-5,-15 --samples 0`` for every corner and crossing), where the same error had been between 2.6 mV and 8.3 mV at the four corners before. The x node's pole moved down to about 10 MHz, and the loop keeps at least 68.5 degrees (same runs of the stability bench).
+   At the crossings of benches/crossings.toml the input common mode sat 11.8 mV from vcm with no column current at ff_hot_lv, and 26.1 mV with 5 uA pushed in at ff_hot_lv_rc_high. The sense mirror XLX, XLG (W = 1 um, L = 4 um) ran at a saturation voltage of 0.49 V, and with the gate line at 1.28 V it had 0.43 V across it, so its output conductance took most of the amplifier's gain. Both became W = 4 um, L = 4 um, at about 0.25 V, and later W = 8 um (see Input loop's gain at ff, 85 C, 1.71 V). The error is at most 4.8 mV over the four corners and the six crossings at 0, 10 uA out and 5 uA in (``signoff sim benches/crossings.toml input_common_mode --corner C --at icm_ua=0,10,-5,-15 --samples 0`` for every corner and crossing), where the same error had been between 2.6 mV and 8.3 mV at the four corners before. The x node's pole moved down to about 10 MHz, and the loop keeps at least 68.5 degrees (same runs of the stability bench).
+
+Input loop's gain at ff, 85 C, 1.71 V
+   ``make crossings`` on commit c7149d0 read the input loop's DC gain as 35.04 dB at ff_hot_lv and 34.70 dB at ff_hot_lv_rc_high with 5 uA pushed in, under the 37 dB of row loop_gain_input_cm, while every corner held at least 41.56 dB. There the gate line sits at 1.28 V against 1.71 V, and an operating point of the closed loop on the schematic (an @m probe in a deck that is not kept) read the mirror XLG at 0.43 V against a saturation voltage of 0.27 V, with an output conductance of 0.19 uS against 0.046 uS at tt. XLG's conductance is most of the gate line's load at DC, so it sets the loop's gain. We tried two widths of XLX and XLG at L = 4 um, each in a copy of the tree with only that change (``signoff sim benches/crossings.toml stability --corner`` with the crossings and corners ``--samples 0``):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - XLX, XLG
+        - least DC gain at the crossings (dB)
+        - least DC gain at the four corners (dB)
+        - least input-loop margin (deg)
+      * - W = 4 um (commit c7149d0)
+        - 34.70
+        - 41.56
+        - 65.3 (ff_cold, 10 uA out)
+      * - W = 6 um
+        - 37.16
+        - not run
+        - 64.6 (ff_cold, 10 uA out)
+      * - W = 8 um (built)
+        - 37.92
+        - 41.30
+        - 64.0 (ff_cold, 10 uA out)
+
+   At W = 8 um XLG's saturation voltage is 0.20 V there and its output conductance 0.11 uS. The larger x node costs 1.3 degrees of the input loop's margin. The wider mirror also moves the input common mode's systematic error by about +1.5 mV: with 10 uA out it is now 3.3 mV to 5.3 mV over the corners (3.4 mV at most before), and with 5 uA in at most 0.5 mV (2.0 mV before), within the 10 mV of the row (``signoff run signoff/birch_column.toml`` on commits c7149d0 and 3414324). The CMFB's gain at ff_hot_lv (3.23 dB against its 4 dB) is not a matter of this loop and stays open (design review, P5).
 
 Clamp to vcm
    The first clamp held the gate line a regular-Vt threshold above vcm, a level that follows the clamp device and not the source that it guards. The clamp now compares a copy of the source's current with a sink, so it engages at the same source current at every corner. Inside the range the change moved no figure of the input_common_mode bench at ff_hot_lv or ff_hot_lv_rc_high.
@@ -502,7 +545,7 @@ Start-up guard no longer needed in the column
 Costs of the input loop
 -----------------------
 
-The input loop holds both inputs at vcm through two 30 kΩ paths, so 60 kΩ sits between the inputs and each output reaches a held node through Rf. This section records what that did to the other loops and how we recovered it. Figures are from the circuit with the drawn OTA core and the other blocks from their schematics, unless they say otherwise. Those of the built circuit come from ``signoff run signoff/birch_column.toml`` on commit c7149d0, whose circuit differs from that of commit d681b68 only in the wind-up clamp.
+The input loop holds both inputs at vcm through two 30 kΩ paths, so 60 kΩ sits between the inputs and each output reaches a held node through Rf. This section records what that did to the other loops and how we recovered it. Figures are from the circuit with the drawn OTA core and the other blocks from their schematics, unless they say otherwise. Those of the built circuit come from ``signoff run signoff/birch_column.toml`` on commit 3414324, whose circuit differs from that of commit d681b68 in the wind-up clamp and the input loop's sense mirror.
 
 DC loop gains
    The stability bench prints each loop's gain at 1 kHz, where all three are flat, and rows of our own hold them at every corner and at I_cm of 0, 10 uA out and 5 uA in. Each limit comes from what that loop must hold.
@@ -525,19 +568,19 @@ DC loop gains
         - 25.97
         - 25.96
         - 27.41
-        - 26.18
+        - 26.17
       * - output CMFB
         - ≥ 4
-        - 6.44
-        - 7.22
-        - 10.75
-        - 5.83
+        - 6.45
+        - 7.23
+        - 10.76
+        - 5.84
       * - input common mode
         - ≥ 37
-        - 42.37
-        - 41.56
-        - 43.48
-        - 43.43
+        - 41.89
+        - 41.30
+        - 42.25
+        - 42.64
 
    The input loop's gain is lowest with 5 uA pushed in, where its source carries the least current, and highest with 10 uA drawn out.
 
@@ -604,13 +647,13 @@ Trim coverage
    - The 40 kΩ paths take away only a quarter of the noise gain, raise the drive node's level (its I_cm · R term grows by a third, which put the 40 kΩ paths of the first cut in triode; see Source in triode with 40 kΩ paths), and cost 8 degrees of the input loop's margin at ff_cold (60.9 degrees). The offset after a change of I_cm also grows, to 26.9 nA.
    - Doubling the input pair raises gm1 from about 360 uS to 490 uS at the same 35 uA, which halves the pair's own contribution (twice the area) and divides the loads' contribution by the gain of gm1. It lowers the noise, widens the bandwidth and raises the main loop's gain, at a cost of 3 degrees of margin at ff_cold. Its sigma over 100 samples is 117 nA, 5.6 sigma of the range.
 
-   We built the eight-unit pair alone, because the paths of 40 kΩ bring little more coverage for their cost in headroom and in the input loop's margin. The pair's larger gm also lowered the feedthrough 1/gm_eff, so R_t rose to 40.96 kΩ, and Rf is now 132 squares (R_t 40.04 kΩ). Over 100 samples of the built circuit, referred to each corner's own R_t, the sigma is 115 nA at tt, 103 nA at ss_hot, 109 nA at ss_cold and 130 nA at ff_cold (``make offset-spread`` on commit c7149d0), so the range covers 5.7, 6.3, 6.0 and 5.0 sigma. The row's 10 samples read 50.2 nA. They happen to fall low, so we judge the coverage by the 100, and the row keeps its margin against the row's own uncertainty.
+   We built the eight-unit pair alone, because the paths of 40 kΩ bring little more coverage for their cost in headroom and in the input loop's margin. The pair's larger gm also lowered the feedthrough 1/gm_eff, so R_t rose to 40.96 kΩ, and Rf is now 132 squares (R_t 40.04 kΩ). Over 100 samples of the built circuit, referred to each corner's own R_t, the sigma is 115 nA at tt, 103 nA at ss_hot, 109 nA at ss_cold and 130 nA at ff_cold (``make offset-spread`` on commits c7149d0 and 3414324 alike), so the range covers 5.7, 6.3, 6.0 and 5.0 sigma. The row's 10 samples read 50.2 nA. They happen to fall low, so we judge the coverage by the 100, and the row keeps its margin against the row's own uncertainty.
 
 Bandwidth centring
    With Cf 15 % high the bandwidth at ss_hot was 4.89 MHz before the pair was doubled. Cf is now 0.48 pF (plate length 16.3 um against 17 um), chosen so that both ends of ``make cf-sweep`` hold their limits with about the same share to spare. With the built circuit the thin ends are 5.39 MHz at ss_hot with Cf high and 59.98 degrees at ff_cold with Cf low (table in Runs outside CI).
 
 Sense tails of the input loop
-   The sense tails XT1 and XT2 had 0.196 V against a saturation voltage of 0.172 V at ss_hot with 10 uA out, and went into triode when the inputs fell. The tails still carry the same current off the bias line (1.3 uA at tt), and the sense pairs are four times wider (W = 16 um, L = 1 um). Their gate-source voltage falls by about 55 mV, so the tails sit at 0.247 V at ss_hot with 10 uA out (sense_tail_v of ``signoff sim signoff/birch_column.toml input_common_mode --corner ss_hot``), 0.076 V above their saturation voltage (read with an @m probe in an operating point of the closed loop on the schematic, in a deck that is not kept). The input loop's margin at ff_cold with 10 uA out fell from 69.0 to 65.3 degrees, and the input common mode under mismatch is held by its own row (20 mV over 10 samples at tt, worst 12.0 mV, and 22.2 mV at most over 100 samples at ss_cold in ``make offset-spread``).
+   The sense tails XT1 and XT2 had 0.196 V against a saturation voltage of 0.172 V at ss_hot with 10 uA out, and went into triode when the inputs fell. The tails still carry the same current off the bias line (1.3 uA at tt), and the sense pairs are four times wider (W = 16 um, L = 1 um). Their gate-source voltage falls by about 55 mV, so the tails sit at 0.247 V at ss_hot with 10 uA out (sense_tail_v of ``signoff sim signoff/birch_column.toml input_common_mode --corner ss_hot``), 0.076 V above their saturation voltage (read with an @m probe in an operating point of the closed loop on the schematic, in a deck that is not kept). The input loop's margin at ff_cold with 10 uA out fell from 69.0 to 65.3 degrees, and the input common mode under mismatch is held by its own row (20 mV over 10 samples at tt, worst 13.4 mV, and 22.6 mV at most over 100 samples at ss_cold in ``make offset-spread``, both on commit 3414324).
 
 Comparator
 ----------
@@ -1026,7 +1069,7 @@ Runs outside CI
 Each run below names the circuit that it ran on. Runs on an earlier circuit are marked with its commit and were not repeated on the present one. Figures are with the drawn OTA core unless they say schematic.
 
 ``make crossings``
-   The shortest bench of each block at the six crossings in benches/crossings.toml: ss at −40 C and 1.89 V (ss_cold_hv), ff at 85 C and 1.71 V with res and cap low (ff_hot_lv) and high (ff_hot_lv_rc_high), ff at −40 C and 1.89 V with res and cap high (ff_cold_rc_high), and ss at 85 C (ss_hot_rc_low) and −40 C (ss_cold_rc_low), both 1.71 V with res and cap low. The figures are from ``make crossings JOBS=4`` on commit c7149d0. The margins, bandwidth and DC loop gains are the least over I_cm of 0, 10 uA out and 5 uA in.
+   The shortest bench of each block at the six crossings in benches/crossings.toml: ss at −40 C and 1.89 V (ss_cold_hv), ff at 85 C and 1.71 V with res and cap low (ff_hot_lv) and high (ff_hot_lv_rc_high), ff at −40 C and 1.89 V with res and cap high (ff_cold_rc_high), and ss at 85 C (ss_hot_rc_low) and −40 C (ss_cold_rc_low), both 1.71 V with res and cap low. The figures are from ``make crossings JOBS=3`` on commit 3414324. The margins, bandwidth and DC loop gains are the least over I_cm of 0, 10 uA out and 5 uA in.
 
    .. list-table::
       :header-rows: 1
@@ -1044,81 +1087,78 @@ Each run below names the circuit that it ran on. Runs on an earlier circuit are 
         - calibration code, residual (nA)
       * - ss_cold_hv
         - 46.6
-        - 69.3 / 73.2
+        - 69.4 / 73.3
         - 98.8
-        - 69.8
-        - 27.69 / 11.11 / 43.63
+        - 68.8
+        - 27.69 / 11.12 / 42.34
         - 6.68
-        - 0.03
-        - 0.26
+        - 0.21
+        - 0.44
         - 10.27
         - 32, 10.2
       * - ff_hot_lv
         - 45.3
         - 63.2 / 67.2
-        - 113.0
-        - 68.1
-        - 24.02 / **3.23** / **35.04**
+        - 112.4
+        - 66.2
+        - 24.02 / **3.25** / 38.26
         - 10.82
-        - 3.98
-        - 4.17
+        - 4.84
+        - 5.02
         - 10.46
         - 32, 10.3
       * - ff_hot_lv_rc_high
         - 45.3
         - 69.2 / 73.1
-        - 109.4
-        - 74.8
-        - 25.86 / 5.16 / **34.70**
+        - 109.0
+        - 73.2
+        - 25.86 / 5.17 / 37.92
         - 6.20
-        - 4.93
-        - 5.18
+        - 5.71
+        - 5.96
         - 10.40
         - 32, 10.3
       * - ff_cold_rc_high
         - 47.0
-        - 68.8 / 72.8
-        - 103.4
-        - 68.2
-        - 27.99 / 7.79 / 43.39
+        - 68.8 / 72.9
+        - 103.1
+        - 67.0
+        - 27.99 / 7.80 / 42.48
         - 6.54
-        - 3.36
-        - 3.59
+        - 3.71
+        - 3.94
         - 10.36
         - 32, 10.3
       * - ss_hot_rc_low
         - 45.5
         - 62.2 / 66.3
-        - 108.9
-        - 68.2
-        - 24.12 / 5.43 / 41.56
+        - 108.6
+        - 66.7
+        - 24.11 / 5.44 / 41.36
         - 11.17
-        - 0.68
-        - 0.86
+        - 1.22
+        - 1.39
         - 10.30
         - 32, 10.2
       * - ss_cold_rc_low
-        - 46.2
+        - 46.3
         - 62.6 / 66.9
         - 107.2
-        - 67.0
-        - 25.60 / 8.99 / 43.33
+        - 66.0
+        - 25.60 / 9.00 / 42.25
         - 12.25
-        - 0.08
-        - 0.24
+        - 0.39
+        - 0.56
         - 10.26
         - 32, 10.2
 
-   Every row of the specification that these benches feed is met at every crossing. Two rows of our own are not, and both stand in the pending list:
+   Every row of the specification that these benches feed is met at every crossing. One row of our own is not, and it stands in the pending list: loop_gain_cmfb reads 3.25 dB at ff_hot_lv against its 4 dB. The CMFB drives 22 kΩ into the held inputs, and at 85 C on fast devices its sensors' gain is lowest. By the limit's own derivation (DC loop gains, under Costs of the input loop) three sigma of the output common mode under mismatch would reach about 21 mV there, while the 10 samples of output_common_mode_mismatch read at most 9.75 mV at ff_hot_lv and 11.10 mV at ff_hot_lv_rc_high (``signoff sim benches/crossings.toml common_mode --corner ff_hot_lv,ff_hot_lv_rc_high -j 2`` on commit c7149d0, whose output common mode the sense mirror barely moves). The CMFB is not rebuilt in this work (design review, P5), and no design change was tried for it.
 
-   - loop_gain_cmfb reads 3.23 dB at ff_hot_lv against its 4 dB. The CMFB drives 22 kΩ into the held inputs, and at 85 C on fast devices its sensors' gain is lowest. By the limit's own derivation (DC loop gains, under Costs of the input loop) three sigma of the output common mode under mismatch would reach about 21 mV there.
-   - loop_gain_input_cm reads 35.04 dB at ff_hot_lv and 34.70 dB at ff_hot_lv_rc_high, both with 5 uA pushed in, against its 37 dB. The limit is derived from 10 uA drawn out, where the inputs would move 0.7 V open loop; with 5 uA pushed in they would move about 0.35 V, and the input common mode reads 4.7 mV at ff_hot_lv_rc_high (row input_common_mode, 10 mV). At 10 uA out the loop keeps at least 42.4 dB at every crossing.
-
-   No design change was tried for either. The CMFB is not rebuilt in this work (design review, P5), and the input loop's gain at 85 C is set by the output resistance of its mirror XLG, whose length would lower the x node's pole towards the loop's crossover.
+   On commit c7149d0 the input loop's DC gain also missed, 34.70 dB at ff_hot_lv_rc_high with 5 uA pushed in; the wider sense mirror brought it to 37.92 dB (see Input loop's gain at ff, 85 C, 1.71 V).
 
    On the schematic the main-loop margin is at least 66.3 degrees at the four corners and the crossings (ss_hot_rc_low), and the bandwidth at least 6.02 MHz (ff_hot_lv_rc_high). The drawn core costs 3.9 to 4.3 degrees of margin and adds 2 % to 5 % of bandwidth. The calibration at the crossings runs with nominal devices, so it ends at the reset code with the circuit's own 10 nA.
 
-   The THD mismatch samples of the row thd_mismatch run in ``make crossings`` at ff_hot_lv_rc_high, where THD has the least margin of all corners and crossings. CI runs the same samples at ss_hot. The figures below are from the same run (``signoff sim benches/crossings.toml thd --corner ff_hot_lv_rc_high --samples 5 -j 4``). Every sample meets −60 dBc, the worst with 4.7 dB to spare, and none meets the −66 dBc stretch row. The differential output swing is 0.753 V peak to peak. HD3 sets the THD in every sample, although mismatch lifts HD2 by up to 31 dB. At I_cm of 10 uA out and 5 uA in the nominal device reads −65.11 dBc and −65.03 dBc.
+   The THD mismatch samples of the row thd_mismatch run in ``make crossings`` at ff_hot_lv_rc_high, where THD has the least margin of all corners and crossings. CI runs the same samples at ss_hot. The figures below are from the same run (``signoff sim benches/crossings.toml thd --corner ff_hot_lv_rc_high --samples 5 -j 3``). Every sample meets −60 dBc, the worst with 4.7 dB to spare, and none meets the −66 dBc stretch row. The differential output swing is 0.753 V peak to peak. HD3 sets the THD in every sample, although mismatch lifts HD2 by up to 31 dB. At I_cm of 10 uA out and 5 uA in the nominal device reads −65.13 dBc and −65.06 dBc.
 
    .. list-table::
       :header-rows: 1
@@ -1128,31 +1168,31 @@ Each run below names the circuit that it ran on. Runs on an earlier circuit are 
         - HD2 (dBc)
         - HD3 (dBc)
       * - nominal
-        - −65.08
-        - −108.49
-        - −65.08
+        - −65.10
+        - −108.52
+        - −65.10
       * - 1
-        - −64.83
-        - −78.84
-        - −65.01
-      * - 2
-        - −64.68
-        - −82.65
-        - −64.75
-      * - 3
-        - −65.05
-        - −97.62
-        - −65.05
-      * - 4
         - −64.85
+        - −78.82
+        - −65.03
+      * - 2
+        - −64.70
+        - −82.64
+        - −64.77
+      * - 3
+        - −65.07
+        - −97.69
+        - −65.07
+      * - 4
+        - −64.88
         - −88.78
-        - −64.87
+        - −64.90
       * - 5
-        - −65.09
-        - −77.28
-        - −65.36
+        - −65.11
+        - −77.29
+        - −65.38
 
-   The input-loop benches at the crossings come from ``signoff sim benches/crossings.toml input_common_mode wind_up --corner`` with the six crossings ``--samples 0 -j 2`` on the same commit. The input common mode stays within 4.71 mV of vcm and the output common mode within 6.22 mV at 0, 10 uA out and 5 uA in, and the wind-up rows read as in Recovery from overload.
+   The input-loop benches at the crossings come from ``signoff sim benches/crossings.toml input_common_mode wind_up --corner`` with the six crossings ``--samples 0 -j 2`` on the same commit. The input common mode stays within 5.67 mV of vcm and the output common mode within 6.97 mV at 0, 10 uA out and 5 uA in, and the wind-up rows read as in Recovery from overload.
 
 ``make cf-sweep``
    Stability and bandwidth with the drawn core and Cf at −15.3 % (plate length 13.8 um) and +15.3 % (18.8 um) against the built 16.3 um, in copies of the tree. The figures are from ``make cf-sweep`` on commit c7149d0, the built circuit with the eight-unit input pair and Cf of 0.48 pF.
@@ -1176,9 +1216,7 @@ Each run below names the circuit that it ran on. Runs on an earlier circuit are 
    The PPF ratio of each half over 10 mismatch samples on the schematic stays inside 0.55 to 0.65 at every corner and crossing, from 0.5629 (alpha_p, ss_cold) to 0.6460 (alpha_n, ss_cold). Its sigma is 0.006 to 0.029, largest at ss_cold and ss_cold_rc_low for alpha_n. Three sigma at ss_cold would reach about 0.51 and 0.69, so the window holds over these samples but not over a 3-sigma bound. Larger load units would narrow it at a cost in phase margin. The figures are from ``make alpha-samples JOBS=2`` on commit c7149d0.
 
 ``make cal-directed``
-   Calibration at tt, ss_hot and ff_cold with a DC column current standing in for an offset, and meas/cal_readback.py reading each injected offset back before calibration as the signed offset of the case minus that of the zero case, referred to the R_t measured in the same transient. This run is with the 48-cycle schedule. All 30 cases read back within 0.011 % (the limit is 5 %). R_t is 40.12 kΩ at tt, 46.64 kΩ at ss_hot and 33.67 kΩ at ff_cold. The residual after calibration is at most 9.9 nA at tt, 10.7 nA at ss_hot and 8.8 nA at ff_cold, and every case ends at the code nearest its offset.
-
-   Rerun on the present circuit, every case ends at the code nearest its offset, the read-back lies within 0.021 % of each injected offset, and no case leaves more than 9.9 nA (``make cal-directed``, drawn core). The figures below it are from the earlier circuit.
+   Calibration at tt, ss_hot and ff_cold with a DC column current standing in for an offset, and meas/cal_readback.py reading each injected offset back before calibration as the signed offset of the case minus that of the zero case, referred to the R_t measured in the same transient. The figures are from ``make cal-directed`` on commit c7149d0 (eight-unit input pair, before the sense mirror was widened), with the 48-cycle schedule and the drawn core. All 30 cases read back within 0.020 % (the limit is 5 %). R_t is 40.05 kΩ at tt, 46.61 kΩ at ss_hot and 33.60 kΩ at ff_cold. The residual after calibration is at most 9.7 nA at tt, 9.9 nA at ss_hot and 8.6 nA at ff_cold, and every case ends at the code nearest its offset: at ss_hot −165 nA ends at code 40 and +165 nA at code 23, each one step past the code that the same offsets take at tt, because I_u is 10.27 nA there and the next code leaves less.
 
    .. list-table::
       :header-rows: 1
@@ -1188,21 +1226,21 @@ Each run below names the circuit that it ran on. Runs on an earlier circuit are 
         - ss_hot code, residual (nA)
         - ff_cold code, residual (nA)
       * - −325
-        - 47, 4.5
-        - 47, 6.1
-        - 47, 2.2
+        - 47, 4.1
+        - 47, 5.9
+        - 47, 1.7
       * - −315
-        - 47, 5.5
-        - 47, 3.9
-        - 47, 7.8
+        - 47, 5.9
+        - 47, 4.1
+        - 47, 8.3
       * - −165
-        - 39, 9.9
-        - 39, 10.7
-        - 39, 8.8
+        - 39, 9.7
+        - 40, 9.9
+        - 39, 8.6
       * - −155
-        - 39, 0.1
-        - 39, 0.7
-        - 39, 1.2
+        - 39, 0.3
+        - 39, 0.6
+        - 39, 1.4
       * - −5
         - 32, 5.2
         - 32, 5.2
@@ -1212,21 +1250,21 @@ Each run below names the circuit that it ran on. Runs on an earlier circuit are 
         - 31, 5.2
         - 31, 5.3
       * - +155
-        - 24, 0.1
-        - 24, 0.7
-        - 24, 1.2
+        - 24, 0.3
+        - 24, 0.6
+        - 24, 1.5
       * - +165
-        - 24, 9.9
-        - 24, 10.7
-        - 24, 8.8
+        - 24, 9.7
+        - 23, 9.9
+        - 24, 8.5
       * - +315
-        - 16, 5.5
-        - 16, 3.9
-        - 16, 7.8
+        - 16, 5.9
+        - 16, 4.2
+        - 16, 8.3
       * - +325
-        - 16, 4.5
-        - 16, 6.1
-        - 16, 2.2
+        - 16, 4.1
+        - 16, 5.8
+        - 16, 1.7
 
    With the earlier 44-cycle schedule the ±325 nA cases at tt and ss_hot ended at codes 48 and 15, which left 16.0 nA and 14.3 nA. The logic bench traced this to the input settling after the bit-4 step (see Logic bench above).
 
@@ -1294,7 +1332,7 @@ Each run below names the circuit that it ran on. Runs on an earlier circuit are 
    Without the cross-coupled devices the diodes carry the whole pair current, so the mirrors and the output sinks run at a higher current and r_out falls as well.
 
 ``make power-up-cal-low``
-   Both power-up benches at every corner. The run with the logic in reset, the run with cal held low and the run with the bias current 20 us late all settle to the static common-mode error: 1.9 mV at tt, 6.5 mV at ss_hot, 5.1 mV at ss_cold and 2.4 mV at ff_cold.
+   Both power-up benches at every corner. The run with the logic in reset, the run with cal held low and the run with the bias current 20 us late all settle to the static common-mode error: 2.4 mV at tt, 1.4 mV at ss_hot, 0.5 mV at ss_cold and 3.0 mV at ff_cold (``make power-up-cal-low`` on commit c7149d0, before the sense mirror was widened; the signoff run on commit 3414324 reads 2.8 mV, 1.9 mV, 0.8 mV and 3.4 mV in the start-up rows).
 
 ``make blocks``
    The DAC unit bench over 10 seeds gives a major-carry step of 19.0 nA mean with 2.78 nA sigma of I_d (limit 5 nA), and the comparator bench decides ±1 mV correctly with a delay of 0.72 ns at tt (``make blocks`` on commit c7149d0 with the bench repaired, below). A 200-seed run of the same DAC deck gave 3.0 nA on an earlier DAC, before its common-mode return units were removed, and was not repeated.

@@ -210,12 +210,12 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - L19
      - Returning from 10 uA pushed into each input, twice the range, the inputs dipped to 0.586 V at ss_hot, and no row or fault touched the wind-up clamp. Twice the range lies just past the loop's own reach, so the clamp acts there at ss_hot only, and the first clamp (a regular-Vt XCH of W = 0.42 um) could not sink the sense mirror's current at ss_cold: at 15 uA pushed in the inputs fell to 0.171 V there.
      - moderate
-     - XCH is a low-Vt device that holds the gate line at the copy's level at every corner. The bench wind_up holds push_ua in each input for 6 us with the 1 MHz signal running and returns to zero column current, at 10 uA (twice the range) and 15 uA (three times, where the clamp acts at every corner). The inputs must stay above 0.55 V from the return on and settle within 5 mV in 2 us, with the signal's periodic steady state removed. With the clamp the lowest input is 0.610 V (ss_hot, 15 uA); without XCH it falls to between 0.062 V and 0.170 V at 15 uA.
+     - XCH is a low-Vt device that holds the gate line at the copy's level at every corner. The bench wind_up holds push_ua in each input for 6 us with the 1 MHz signal running and returns to zero column current, at 10 uA (twice the range) and 15 uA (three times, where the clamp acts at every corner). The inputs must stay above 0.55 V from the return on and settle within 5 mV in 2 us, with the signal's periodic steady state removed. With the clamp the lowest input is 0.604 V (ss_hot, 15 uA); without XCH it falls to between 0.062 V and 0.156 V at 15 uA.
      - Rows column_cm_wind_up_headroom and column_cm_wind_up_settling at every corner and both overloads, and the planted fault wind_up_clamp_missing (XCH left out), caught by column_cm_wind_up_headroom at every corner at 15 uA.
    * - L20
      - The input common mode under mismatch had no row. Samples outside the project's seeds read −11.6 mV at tt with 10 uA out and +16.8 mV at ss_cold with 5 uA in.
      - moderate
-     - A row of our own, and the wider sense pairs halve their own share. The sense mirror XLX, XLG sets most of the spread, and a larger mirror would put the x node's pole near the loop's crossover.
+     - A row of our own, and the wider sense pairs halve their own share. The sense mirror XLX, XLG sets most of the spread. It now has twice its former area (W = 8 um), chosen for the loop's DC gain at ff, 85 C, 1.71 V, at a cost of 1.3 degrees of the input loop's margin; the worst of the row's 10 samples reads 13.4 mV with 10 uA out and 10.3 mV with 5 uA in.
      - Row input_common_mode_mismatch (10 samples at tt at 10 uA out and 5 uA in, at most 20 mV), and ``make offset-spread``.
    * - L21
      - column_cm_step_settling judged a 1 us average of the input common mode, which nulls 1, 2 and 3 MHz, while the input loop crosses over at 1.2 MHz to 3.1 MHz, so ringing near crossover was hidden.

@@ -41,7 +41,7 @@ The analog top (`cells/birch_column.spice`) takes `cal`, `equalize`, `strobe` an
 
 ## Results
 
-The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives these results with the Verilog-A model's figures beside them, the calibration, the PPF gain enhancement and the plots. Each cell here gives the schematic figure, then the figure with the extracted OTA core. The schematic figures come from `signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit model input_common_mode cm_step wind_up --schematic`, and the extracted ones from `signoff run signoff/birch_column.toml`, both on commit c7149d0 (the row output_common_mode_mismatch at ss_hot, ss_cold and ff_cold from `signoff sim signoff/birch_column.toml common_mode`, with and without `--schematic`, on the same circuit) with estimated wire loads between blocks, 1 pF on each output and the 2 pF column model. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, −40 C, res and cap high) and ff_cold (1.89 V, −40 C, res and cap low).
+The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives these results with the Verilog-A model's figures beside them, the calibration, the PPF gain enhancement and the plots. Each cell here gives the schematic figure, then the figure with the extracted OTA core. The schematic figures come from `signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit model input_common_mode cm_step wind_up --schematic`, and the extracted ones from `signoff run signoff/birch_column.toml`, both on commit 3414324 (the row output_common_mode_mismatch at ss_hot, ss_cold and ff_cold from `signoff sim signoff/birch_column.toml common_mode`, with and without `--schematic`, on the same circuit) with estimated wire loads between blocks, 1 pF on each output and the 2 pF column model. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, −40 C, res and cap high) and ff_cold (1.89 V, −40 C, res and cap low).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives these results wit
 
 The DAC unit, the logic levels, the logic bench and the logic's flow do not involve the OTA's layout, so each has one figure. The flow's hold slack comes from `signoff sim signoff/birch_column.toml sar_flow --corner tt`, run after comp took its minimum input delay from the comparator's measured delay. The model's THD and gm_eff rows come from `signoff sim signoff/birch_column.toml model` at the four corners, with and without `--schematic`. The flow's figures are the worse of its own slow and fast Liberty corners (`doc/design_notes.rst`, Logic flow). The mismatch samples draw differently on the schematic and on the extracted core, whose fingers are separate devices, so the sampled rows differ between the two columns by more than the others. Every row is held on the extracted core. The trim coverage row shows the difference most: over the row's 10 samples its σ is 124.2 nA on the schematic and 50.1 nA extracted, and over 100 samples at tt 135 nA on the schematic and 115 nA extracted (`make offset-spread`, and the same run with `--schematic`, commit c7149d0), 4.8 σ and 5.7 σ of the ±651 nA range.
 
-The drawn core has its own configuration, `signoff/ota.toml`, with zero DRC errors in Magic and KLayout, an LVS match, and the OTA's gain and start-up alone on the extracted netlist (`signoff run signoff/ota.toml`, schematic figures from `signoff sim signoff/ota.toml ota_gain ota_power_up --schematic`, both on commit c7149d0). The start-up row closes the OTA through Rf and Cf with no other path at its inputs, because in the column the input common-mode loop pulls the inputs up at power-up and starts the loop by itself:
+The drawn core has its own configuration, `signoff/ota.toml`, with zero DRC errors in Magic and KLayout, an LVS match, and the OTA's gain and start-up alone on the extracted netlist (`signoff run signoff/ota.toml`, schematic figures from `signoff sim signoff/ota.toml ota_gain ota_power_up --schematic`, both on commit 3414324). The start-up row closes the OTA through Rf and Cf with no other path at its inputs, because in the column the input common-mode loop pulls the inputs up at power-up and starts the loop by itself:
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -96,39 +96,39 @@ The Verilog-A model (`model/birch_column.va`) replaces the OTA and the trim DAC 
 
 Each bitline of a column carries one sign of current, so the column also delivers a common-mode current I_cm = (I(inp) + I(inn))/2. The input common-mode loop (`cells/icmfb.spice`) supplies it and holds the inputs at vcm from 10 uA drawn out of each input to 5 uA pushed into each. I_cm must have settled before cal_en rises, because calibration trims the offset at the I_cm of that moment. A later change of I_cm moves the offset only by the mismatch of the loop's two matched poly paths.
 
-The figures below are at the two ends of the range, each cell giving 10 uA out / 5 uA in, from `signoff run signoff/birch_column.toml` on commit c7149d0 with the extracted OTA core. The step rows start once from zero (a step to 10 uA out and back) and once from 5 uA in (to 5 uA out and back), with the 1 MHz signal running, and each cell gives the one from zero first. The return rows push 10 uA (twice the range) and 15 uA (three times) into each input and return to zero. At zero I_cm the figures are those of the table above.
+The figures below are at the two ends of the range, each cell giving 10 uA out / 5 uA in, from `signoff run signoff/birch_column.toml` on commit 3414324 with the extracted OTA core. The step rows start once from zero (a step to 10 uA out and back) and once from 5 uA in (to 5 uA out and back), with the 1 MHz signal running, and each cell gives the one from zero first. The return rows push 10 uA (twice the range) and 15 uA (three times) into each input and return to zero. At zero I_cm the figures are those of the table above.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| input common-mode error (mV) | ≤ 10 | 2.5 / 1.8 | 3.3 / 2.0 | 3.4 / 0.8 | 1.9 / 1.5 |
-| input common-mode error, 10 samples, worst (mV) | ≤ 20 at tt (own row) | 11.9 / 12.0 | | | |
-| output common-mode error (mV) | ≤ 10 | 2.9 / 1.7 | 2.1 / 0.6 | 0.9 / 0.0 | 3.5 / 2.4 |
+| input common-mode error (mV) | ≤ 10 | 4.2 / 0.4 | 5.3 / 0.4 | 5.1 / 0.3 | 3.3 / 0.5 |
+| input common-mode error, 10 samples, worst (mV) | ≤ 20 at tt (own row) | 13.4 / 10.3 |  |  |  |
+| output common-mode error (mV) | ≤ 10 | 3.5 / 2.1 | 2.7 / 1.1 | 1.3 / 0.2 | 3.9 / 2.8 |
 | THD, 1 MHz, 16 uA pp (dBc) | ≤ −60 | −79.3 / −79.1 | −73.2 / −73.0 | −82.6 / −82.3 | −85.3 / −85.1 |
 | bandwidth (MHz) | ≥ 5 | 8.62 / 8.62 | 6.39 / 6.39 | 6.73 / 6.73 | 12.02 / 12.02 |
-| phase margin, main loop (deg) | ≥ 55 | 66.1 / 66.1 | 68.3 / 68.3 | 68.4 / 68.3 | 63.2 / 63.2 |
-| phase margin, CMFB loop (deg) | ≥ 55 | 106.0 / 106.8 | 106.1 / 106.5 | 104.7 / 105.1 | 106.6 / 107.6 |
-| phase margin, input common-mode loop (deg) | ≥ 55 | 68.5 / 80.0 | 79.1 / 82.4 | 71.7 / 82.2 | 65.3 / 76.7 |
+| phase margin, main loop (deg) | ≥ 55 | 66.2 / 66.1 | 68.3 / 68.3 | 68.4 / 68.3 | 63.2 / 63.2 |
+| phase margin, CMFB loop (deg) | ≥ 55 | 105.8 / 106.7 | 105.9 / 106.4 | 104.6 / 105.2 | 106.3 / 107.5 |
+| phase margin, input common-mode loop (deg) | ≥ 55 | 67.0 / 79.0 | 77.4 / 81.5 | 70.7 / 81.6 | 64.0 / 75.8 |
 | noise at 10 uA out, 1 kHz to 5 MHz (nA rms) | ≤ 8 at tt and ss_hot | 3.98 | 4.18 |  |  |
-| I_cm step, lowest input (V) | ≥ 0.6 | 0.732 / 0.717 | 0.707 / 0.689 | 0.740 / 0.728 | 0.757 / 0.745 |
-| I_cm step, settling to 5 mV with the signal's periodic part removed (us) | ≤ 2 | 0.83 / 0.91 | 1.16 / 1.24 | 1.01 / 1.07 | 0.58 / 0.63 |
-| I_cm step, settled level from vcm (mV) | ≤ 10 | 2.5 / 1.8 | 3.3 / 2.0 | 3.4 / 2.2 | 1.9 / 1.5 |
-| offset after calibration at zero, read at the ends, worst of 10 samples (nA) | ≤ 40 at tt | 16.0 / 13.1 |  |  |  |
-| return from 10 uA / 15 uA pushed into each input, lowest input (V) | ≥ 0.55 (own row) | 0.649 / 0.644 | 0.616 / 0.610 | 0.664 / 0.637 | 0.696 / 0.680 |
-| return from 10 uA / 15 uA pushed into each input, settling to 5 mV (us) | ≤ 2 (own row) | 1.01 / 1.08 | 1.35 / 1.42 | 1.17 / 1.32 | 0.71 / 0.78 |
+| I_cm step, lowest input (V) | ≥ 0.6 | 0.727 / 0.712 | 0.702 / 0.683 | 0.736 / 0.725 | 0.753 / 0.742 |
+| I_cm step, settling to 5 mV with the signal's periodic part removed (us) | ≤ 2 | 0.83 / 0.91 | 1.16 / 1.24 | 1.00 / 1.06 | 0.58 / 0.63 |
+| I_cm step, settled level from vcm (mV) | ≤ 10 | 4.2 / 2.9 | 5.3 / 3.7 | 5.1 / 3.7 | 3.3 / 2.3 |
+| offset after calibration at zero, read at the ends, worst of 10 samples (nA) | ≤ 40 at tt | 16.0 / 12.9 |  |  |  |
+| return from 10 uA / 15 uA pushed into each input, lowest input (V) | ≥ 0.55 (own row) | 0.645 / 0.639 | 0.610 / 0.604 | 0.660 / 0.633 | 0.692 / 0.677 |
+| return from 10 uA / 15 uA pushed into each input, settling to 5 mV (us) | ≤ 2 (own row) | 1.00 / 1.08 | 1.35 / 1.42 | 1.17 / 1.31 | 0.71 / 0.78 |
 
 The settling rows remove the signal's periodic steady state, the 1 MHz tone and its harmonics to 3 MHz fitted over the last two periods before the next edge, and keep any ringing that decays (`meas/settling.py`).
 
 ## Loop gains and trim coverage
 
-The input common-mode loop holds both inputs through two 30 kΩ paths, so each output reaches a held node through Rf and 60 kΩ sits between the inputs. Rows of the project's own hold what that costs. Each loop's DC gain, read at 1 kHz by the stability bench, is the least over I_cm of 0, 10 uA out and 5 uA in, from `signoff run signoff/birch_column.toml` on commit c7149d0 with the extracted OTA core. Each limit comes from what the loop must hold (`doc/design_notes.rst`, Costs of the input loop).
+The input common-mode loop holds both inputs through two 30 kΩ paths, so each output reaches a held node through Rf and 60 kΩ sits between the inputs. Rows of the project's own hold what that costs. Each loop's DC gain, read at 1 kHz by the stability bench, is the least over I_cm of 0, 10 uA out and 5 uA in, from `signoff run signoff/birch_column.toml` on commit 3414324 with the extracted OTA core. Each limit comes from what the loop must hold (`doc/design_notes.rst`, Costs of the input loop).
 
 | loop | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| main, DC loop gain (dB) | ≥ 20: R_t stays above 38 kΩ | 25.97 | 25.96 | 27.41 | 26.18 |
-| output CMFB, DC loop gain (dB) | ≥ 4: 3 σ of the output common mode within 20 mV | 6.44 | 7.22 | 10.75 | 5.83 |
-| input common mode, DC loop gain (dB) | ≥ 37: 0.7 V of open-loop shift within 10 mV | 42.37 | 41.56 | 43.48 | 43.43 |
+| main, DC loop gain (dB) | ≥ 20: R_t stays above 38 kΩ | 25.97 | 25.96 | 27.41 | 26.17 |
+| output CMFB, DC loop gain (dB) | ≥ 4: 3 σ of the output common mode within 20 mV | 6.45 | 7.23 | 10.76 | 5.84 |
+| input common mode, DC loop gain (dB) | ≥ 37: 0.7 V of open-loop shift within 10 mV | 41.89 | 41.30 | 42.25 | 42.64 |
 
-The CMFB's gain fell from about 23 dB before the input loop, because each output now drives Rf/2 into a held node; the output common mode rests mostly on the replica's match, and its row under mismatch runs at every corner. At the crossings of `make crossings` two of these rows miss and stand in `signoff/pending`: the CMFB reads 3.23 dB at ff, 85 C, 1.71 V, and the input loop 34.70 dB with 5 uA pushed in at ff, 85 C, 1.71 V with res and cap high (commit c7149d0).
+The CMFB's gain fell from about 23 dB before the input loop, because each output now drives Rf/2 into a held node; the output common mode rests mostly on the replica's match, and its row under mismatch runs at every corner. At the crossings of `make crossings` one of these rows misses and stands in `signoff/pending`: the CMFB reads 3.25 dB at ff, 85 C, 1.71 V (commit 3414324). The input loop's gain missed there too, 34.70 dB with 5 uA pushed in, until its sense mirror was widened; it now reads at least 37.92 dB at every crossing.
 
 The offset of the OTA reaches the input through Rf and through the paths. The trim range is ±651 nA, and the row trim_coverage holds the σ of the offset before calibration over the 10 samples of the calibration bench at tt to 651/4.5 = 144 nA.
 
