@@ -98,8 +98,8 @@ Results
 
 Each cell gives the schematic figure, the figure with the extracted OTA core, and the model's figure where the model has one. The blocks other than the OTA core are simulated from their schematics with estimated wire loads in both columns.
 
-- Schematic: ``signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit model input_common_mode cm_step wind_up --schematic``, which runs each row's corners and samples, on commit c7149d0.
-- Extracted: ``signoff run signoff/birch_column.toml`` on commit c7149d0.
+- Schematic: ``signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit model input_common_mode cm_step wind_up --schematic``, which runs each row's corners and samples, on commit 3414324.
+- Extracted: ``signoff run signoff/birch_column.toml`` on commit 3414324.
 - Model: the Verilog-A model fitted at the corner on the extracted core. THD comes from the model bench of the signoff run, bandwidth and phase margin from ``make gm-window`` (the runs at the fitted gm_eff), the DC gain is gm_eff · r_out of the fit, and the transimpedance and INL at tt from ``make records-linearity`` (the bench's triangle), each on commit c7149d0.
 
 .. list-table::
@@ -133,7 +133,7 @@ Each cell gives the schematic figure, the figure with the extracted OTA core, an
      - ≤ −60 (stretch −66)
      - −79.4 / −79.2 / −78.8
      - −73.1 / −73.1 / −72.1
-     - −84.2 / −82.5 / −80.1
+     - −84.2 / −82.6 / −80.1
      - −85.5 / −85.2 / −85.0
    * - THD over 5 mismatch samples, worst (dBc)
      - ≤ −60
@@ -155,10 +155,10 @@ Each cell gives the schematic figure, the figure with the extracted OTA core, an
      - 67.4 / 63.2 / 62.7
    * - phase margin, CMFB loop (deg)
      - ≥ 55
-     - 106.5 / 106.3
-     - 106.3 / 106.0
+     - 106.3 / 106.2
+     - 106.1 / 105.9
      - 105.5 / 104.9
-     - 107.2 / 107.1
+     - 107.0 / 106.9
    * - noise, 1 kHz to 5 MHz (nA rms)
      - ≤ 8 (stretch 6)
      - 3.98 / 3.98
@@ -173,22 +173,22 @@ Each cell gives the schematic figure, the figure with the extracted OTA core, an
      - 184.7
    * - start-up, output error (mV)
      - ≤ 50
-     - 2.4 / 2.4
-     - 1.4 / 1.4
-     - 0.5 / 0.5
-     - 3.0 / 3.0
+     - 2.8 / 2.8
+     - 1.9 / 1.9
+     - 0.8 / 0.8
+     - 3.4 / 3.4
    * - output common-mode error (mV)
      - ≤ 10 (own row)
-     - 2.2 / 2.2
-     - 1.2 / 1.2
-     - 0.3 / 0.3
-     - 2.9 / 2.9
+     - 2.6 / 2.6
+     - 1.7 / 1.7
+     - 0.6 / 0.6
+     - 3.2 / 3.2
    * - output common-mode error over 10 mismatch samples, worst (mV)
      - ≤ 20 (own row)
-     - 9.2 / 7.4
-     - 9.6 / 6.4
-     - 9.5 / 5.1
-     - 9.8 / 8.2
+     - 9.6 / 7.8
+     - 9.1 / 6.8
+     - 9.2 / 4.9
+     - 10.1 / 8.5
    * - calibration time (us)
      - ≤ 5
      - 4.83 / 4.83
@@ -202,9 +202,9 @@ Each cell gives the schematic figure, the figure with the extracted OTA core, an
      - 10.25 / 10.25 / 10.25
      - 10.41 / 10.41 / 10.41
 
-The noise rows are held at tt and ss_hot and the supply row at tt, so the signoff run has no figure elsewhere. The noise at ss_cold and ff_cold comes from ``signoff sim signoff/birch_column.toml noise --corner ss_cold,ff_cold --schematic``, and the supply current at ss_hot, ss_cold and ff_cold from ``signoff sim signoff/birch_column.toml supply --corner ss_hot,ss_cold,ff_cold`` with the extracted core, both on commit c7149d0. The transimpedance away from tt is the transfer bench's slope, which only tt holds to a limit. The output common mode under mismatch at ss_hot, ss_cold and ff_cold comes from ``signoff sim signoff/birch_column.toml common_mode`` on the same commit, with and without ``--schematic``.
+The noise rows are held at tt and ss_hot and the supply row at tt, so the signoff run has no figure elsewhere. The noise at ss_cold and ff_cold comes from ``signoff sim signoff/birch_column.toml noise --corner ss_cold,ff_cold --schematic``, and the supply current at ss_hot, ss_cold and ff_cold from ``signoff sim signoff/birch_column.toml supply --corner ss_hot,ss_cold,ff_cold`` with the extracted core, both on commit c7149d0, before the input loop's sense mirror was widened. The transimpedance away from tt is the transfer bench's slope, which only tt holds to a limit. The model's THD, bandwidth and margin do not depend on the input loop's control, which the model's top leaves out.
 
-The model's THD agrees with the transistors' within 0.37 dB at tt, 1.04 dB at ss_hot, 2.41 dB at ss_cold and 0.17 dB at ff_cold on the extracted core (the rows model_thd_agreement at tt and model_thd_corners at every corner, at most 3 dB), and within 0.37 dB, 0.92 dB, 1.90 dB and 0.36 dB on the schematic OTA. The model gives the higher THD at every corner.
+The model's THD agrees with the transistors' within 0.37 dB at tt, 1.07 dB at ss_hot, 2.45 dB at ss_cold and 0.17 dB at ff_cold on the extracted core (the rows model_thd_agreement at tt and model_thd_corners at every corner, at most 3 dB), and within 0.38 dB, 0.95 dB, 1.95 dB and 0.36 dB on the schematic OTA. The model gives the higher THD at every corner.
 
 Column common-mode current
 --------------------------
@@ -392,7 +392,7 @@ After reset the trim code is 100000 and the calibration gates hold outp and outn
 
 The trials after the larger trim steps are longer, because a step into bit k's trial moves I_d by 2^k I_u and the inputs settle through Rf into the 2 pF column with a time constant of about 120 ns.
 
-A set bit sinks its units from inn and a cleared bit from inp, and a centring unit sinks from inp during calibration only. In normal operation the trim adds (2 · code − 63) · I_u to I_d. With I_u of 10.33 nA at tt a code step is 20.7 nA of I_d, and the range is ±651 nA, about ±26 mV at the outputs. The input common-mode loop's two 30 kΩ paths bring the OTA's offset voltage to the input through 60 kΩ as well as through Rf. With the input pair of eight units the σ of the offset before calibration is 115 nA over 100 samples at tt, so the range covers 5.7 σ, and at least 5.0 σ at every corner (130 nA at ff_cold; ``make offset-spread`` on commit c7149d0, extracted core). On the schematic the same 100 samples at tt read 135 nA, 4.8 σ. The row trim_coverage holds the σ of the 10 samples of the calibration bench at tt to 144 nA, the range over 4.5.
+A set bit sinks its units from inn and a cleared bit from inp, and a centring unit sinks from inp during calibration only. In normal operation the trim adds (2 · code − 63) · I_u to I_d. With I_u of 10.33 nA at tt a code step is 20.7 nA of I_d, and the range is ±651 nA, about ±26 mV at the outputs. The input common-mode loop's two 30 kΩ paths bring the OTA's offset voltage to the input through 60 kΩ as well as through Rf. With the input pair of eight units the σ of the offset before calibration is 115 nA over 100 samples at tt, so the range covers 5.7 σ, and at least 5.0 σ at every corner (130 nA at ff_cold; ``make offset-spread`` on commit 3414324, extracted core). On the schematic the same 100 samples at tt read 135 nA, 4.8 σ. The row trim_coverage holds the σ of the 10 samples of the calibration bench at tt to 144 nA, the range over 4.5.
 
 .. list-table::
    :header-rows: 1
@@ -402,7 +402,7 @@ A set bit sinks its units from inn and a cleared bit from inp, and a centring un
      - extracted
      - model
    * - offset before calibration over 10 samples at tt, worst (nA)
-     - 342.7
+     - 342.6
      - 93.0
      -
    * - σ of the offset before calibration over 10 samples at tt (nA), at most 144
@@ -415,7 +415,7 @@ A set bit sinks its units from inn and a cleared bit from inp, and a centring un
      -
    * - offset after calibration over 10 samples at tt, worst (nA)
      - 14.6
-     - 9.9
+     - 9.8
      -
    * - offset after calibration over 200 offsets of 130 nA sigma, worst / mean (nA)
      -
@@ -426,7 +426,7 @@ A set bit sinks its units from inn and a cleared bit from inp, and a centring un
      -
      - 0
 
-The samples come from the runs named under Results, the 100 samples from ``make offset-spread`` and the same run with ``--schematic``, the 200 offsets from ``make records-calibration OFFSET_SIGMA_NA=130`` (the largest 100-sample σ over the corners, seed 1), and the logic bench from the signoff run, all on commit c7149d0. In the model record every code is the ideal one, and none leaves more than 10.3 nA. ``make cal-directed`` on the transistors with the drawn core puts offsets beside the bit thresholds and at the major carry at tt, ss_hot and ff_cold, and every case ends at the code nearest its offset with at most 9.9 nA left (commit c7149d0, before the input loop's sense mirror was widened).
+The samples come from the runs named under Results, the 100 samples from ``make offset-spread`` and the same run with ``--schematic``, the 200 offsets from ``make records-calibration OFFSET_SIGMA_NA=130`` (the largest 100-sample σ over the corners, seed 1), and the logic bench from the signoff run on commit 3414324; the 100 samples gave the same σ on commits c7149d0 and 3414324, and the model record, whose top leaves out the input loop's control, ran on commit c7149d0. In the model record every code is the ideal one, and none leaves more than 10.3 nA. ``make cal-directed`` on the transistors with the drawn core puts offsets beside the bit thresholds and at the major carry at tt, ss_hot and ff_cold, and every case ends at the code nearest its offset with at most 9.9 nA left (commit c7149d0, before the input loop's sense mirror was widened).
 
 PPF gain enhancement
 --------------------
@@ -465,7 +465,7 @@ Model
 .. list-table::
    :header-rows: 1
 
-   * - fitted figure (extracted core, model bench of ``signoff run signoff/birch_column.toml``, commit c7149d0)
+   * - fitted figure (extracted core, model bench of ``signoff run signoff/birch_column.toml``, commit 3414324)
      - tt
      - ss_hot
      - ss_cold

@@ -41,28 +41,28 @@ The analog top (`cells/birch_column.spice`) takes `cal`, `equalize`, `strobe` an
 
 ## Results
 
-The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives these results with the Verilog-A model's figures beside them, the calibration, the PPF gain enhancement and the plots. Each cell here gives the schematic figure, then the figure with the extracted OTA core. The schematic figures come from `signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit model input_common_mode cm_step wind_up --schematic`, and the extracted ones from `signoff run signoff/birch_column.toml`, both on commit 3414324 (the row output_common_mode_mismatch at ss_hot, ss_cold and ff_cold from `signoff sim signoff/birch_column.toml common_mode`, with and without `--schematic`, on the same circuit) with estimated wire loads between blocks, 1 pF on each output and the 2 pF column model. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, −40 C, res and cap high) and ff_cold (1.89 V, −40 C, res and cap low).
+The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives these results with the Verilog-A model's figures beside them, the calibration, the PPF gain enhancement and the plots. Each cell here gives the schematic figure, then the figure with the extracted OTA core. The schematic figures come from `signoff sim signoff/birch_column.toml transfer thd bandwidth noise supply stability open_loop calibration power_up power_up_late logic_levels common_mode dac_unit model input_common_mode cm_step wind_up --schematic`, and the extracted ones from `signoff run signoff/birch_column.toml`, both on commit 3414324 with estimated wire loads between blocks, 1 pF on each output and the 2 pF column model. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, res and cap high), ss_cold (1.71 V, −40 C, res and cap high) and ff_cold (1.89 V, −40 C, res and cap low).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| transimpedance (kΩ) | 38 to 42 at tt | 40.04 / 40.04 | | | |
+| transimpedance (kΩ) | 38 to 42 at tt | 40.04 / 40.04 |  |  |  |
 | transfer linearity (% of 0.8 V) | ≤ 0.25 | 0.106 / 0.107 | 0.169 / 0.170 | 0.125 / 0.126 | 0.065 / 0.066 |
 | open-loop gain (dB) | ≥ 40 | 46.3 / 46.3 | 45.6 / 45.6 | 46.3 / 46.3 | 47.0 / 47.0 |
-| THD, 1 MHz, 16 uA pp (dBc) | ≤ −60 (stretch −66) | −79.4 / −79.2 | −73.1 / −73.1 | −84.2 / −82.5 | −85.5 / −85.2 |
-| THD over 5 mismatch samples (dBc) | ≤ −60 | | −71.9 / −72.9 (worst) | | |
+| THD, 1 MHz, 16 uA pp (dBc) | ≤ −60 (stretch −66) | −79.4 / −79.2 | −73.1 / −73.1 | −84.2 / −82.6 | −85.5 / −85.2 |
+| THD over 5 mismatch samples, worst (dBc) | ≤ −60 |  | −71.9 / −72.9 |  |  |
 | bandwidth (MHz) | ≥ 5 | 8.30 / 8.62 | 6.19 / 6.39 | 6.55 / 6.73 | 11.49 / 12.02 |
 | phase margin, main loop (deg) | ≥ 55 | 70.2 / 66.1 | 72.3 / 68.3 | 72.6 / 68.4 | 67.4 / 63.2 |
-| phase margin, CMFB loop (deg) | ≥ 55 | 106.5 / 106.3 | 106.3 / 106.0 | 105.5 / 104.9 | 107.2 / 107.1 |
-| offset after calibration, 10 samples (nA) | ≤ 40 at tt | 14.6 / 9.9 (worst) | | | |
-| offset before calibration, 10 samples (nA) | reported | 342.7 / 93.0 (worst) | | | |
+| phase margin, CMFB loop (deg) | ≥ 55 | 106.3 / 106.2 | 106.1 / 105.9 | 105.5 / 104.9 | 107.0 / 106.9 |
+| offset after calibration, 10 samples, worst (nA) | ≤ 40 at tt | 14.6 / 9.8 |  |  |  |
+| offset before calibration, 10 samples, worst (nA) | reported | 342.6 / 93.0 |  |  |  |
 | trim coverage: σ of the offset before calibration, 10 samples (nA) | ≤ 144 at tt (own row) | 124.2 / 50.1 | | | |
 | calibration time (us) | ≤ 5 | 4.83 / 4.83 | 4.83 / 4.83 | 4.83 / 4.83 | 4.83 / 4.83 |
-| noise, 1 kHz to 5 MHz (nA rms) | ≤ 8 (stretch 6) | 3.98 / 3.98 | 4.18 / 4.18 | | |
-| supply current (uA) | ≤ 300 at tt | 181.0 / 181.0 | | | |
-| start-up, output error (mV) | ≤ 50 | 2.4 / 2.4 | 1.4 / 1.4 | 0.5 / 0.5 | 3.0 / 3.0 |
-| start-up with the bias 20 us late (mV) | ≤ 50 (own row) | 2.4 / 2.4 | 1.4 / 1.4 | 0.5 / 0.5 | 3.0 / 3.0 |
-| output common-mode error (mV) | ≤ 10 (own row) | 2.2 / 2.2 | 1.2 / 1.2 | 0.3 / 0.3 | 2.9 / 2.9 |
-| output common-mode error, 10 samples, worst (mV) | ≤ 20 (own row) | 9.2 / 7.4 | 9.6 / 6.4 | 9.5 / 5.1 | 9.8 / 8.2 |
+| noise, 1 kHz to 5 MHz (nA rms) | ≤ 8 (stretch 6) | 3.98 / 3.98 | 4.18 / 4.18 |  |  |
+| supply current (uA) | ≤ 300 at tt | 181.0 / 181.0 |  |  |  |
+| start-up, output error (mV) | ≤ 50 | 2.8 / 2.8 | 1.9 / 1.9 | 0.8 / 0.8 | 3.4 / 3.4 |
+| start-up with the bias 20 us late (mV) | ≤ 50 (own row) | 2.8 / 2.8 | 1.9 / 1.9 | 0.8 / 0.8 | 3.4 / 3.4 |
+| output common-mode error (mV) | ≤ 10 (own row) | 2.6 / 2.6 | 1.7 / 1.7 | 0.6 / 0.6 | 3.2 / 3.2 |
+| output common-mode error, 10 samples, worst (mV) | ≤ 20 (own row) | 9.6 / 7.8 | 9.1 / 6.8 | 9.2 / 4.9 | 10.1 / 8.5 |
 | DAC unit current (nA) | 9.82 to 10.84 (own row) | 10.33 | 10.27 | 10.25 | 10.41 |
 | logic levels, error (mV) | ≤ 10 (own row) | 0.34 | 0.34 | 0.34 | 0.34 |
 | logic reset, unknown outputs | 0 | 0 | | | |
@@ -70,12 +70,12 @@ The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), gives these results wit
 | logic setup slack, worst of slow and fast (ns) | ≥ 0 | 76.38 | | | |
 | logic hold slack, worst of slow and fast (ns) | ≥ 0 | 0.167 | | | |
 | logic route violations | 0 | 0 | | | |
-| model THD against the transistors (dB) | ≤ 3 (own row at every corner) | 0.37 / 0.37 | 0.92 / 1.04 | 1.90 / 2.41 | 0.36 / 0.17 |
+| model THD against the transistors (dB) | ≤ 3 (own row at every corner) | 0.38 / 0.37 | 0.95 / 1.07 | 1.95 / 2.45 | 0.36 / 0.17 |
 | model fit: α = gm7/gm3 | 0.55 to 0.65 (own row) | 0.600 / 0.600 | 0.600 / 0.600 | 0.600 / 0.600 | 0.600 / 0.600 |
 | model fit: I_u (nA) | 9.82 to 10.84 (own row) | 10.33 | 10.27 | 10.25 | 10.41 |
 | model fit: gm_eff (uS) | 300 to 1790 (own row) | 844.3 / 844.3 | 737.0 / 737.0 | 961.1 / 961.1 | 1023.6 / 1023.6 |
 
-The DAC unit, the logic levels, the logic bench and the logic's flow do not involve the OTA's layout, so each has one figure. The flow's hold slack comes from `signoff sim signoff/birch_column.toml sar_flow --corner tt`, run after comp took its minimum input delay from the comparator's measured delay. The model's THD and gm_eff rows come from `signoff sim signoff/birch_column.toml model` at the four corners, with and without `--schematic`. The flow's figures are the worse of its own slow and fast Liberty corners (`doc/design_notes.rst`, Logic flow). The mismatch samples draw differently on the schematic and on the extracted core, whose fingers are separate devices, so the sampled rows differ between the two columns by more than the others. Every row is held on the extracted core. The trim coverage row shows the difference most: over the row's 10 samples its σ is 124.2 nA on the schematic and 50.1 nA extracted, and over 100 samples at tt 135 nA on the schematic and 115 nA extracted (`make offset-spread`, and the same run with `--schematic`, commit c7149d0), 4.8 σ and 5.7 σ of the ±651 nA range.
+The DAC unit, the logic levels, the logic bench and the logic's flow do not involve the OTA's layout, so each has one figure. The flow's hold slack comes from `signoff sim signoff/birch_column.toml sar_flow --corner tt`, run after comp took its minimum input delay from the comparator's measured delay. The model's THD and gm_eff rows come from `signoff sim signoff/birch_column.toml model` at the four corners, with and without `--schematic`. The flow's figures are the worse of its own slow and fast Liberty corners (`doc/design_notes.rst`, Logic flow). The mismatch samples draw differently on the schematic and on the extracted core, whose fingers are separate devices, so the sampled rows differ between the two columns by more than the others. Every row is held on the extracted core. The trim coverage row shows the difference most: over the row's 10 samples its σ is 124.2 nA on the schematic and 50.1 nA extracted, and over 100 samples at tt 135 nA on the schematic and 115 nA extracted (`make offset-spread`, and the same run with `--schematic`, commit 3414324), 4.8 σ and 5.7 σ of the ±651 nA range.
 
 The drawn core has its own configuration, `signoff/ota.toml`, with zero DRC errors in Magic and KLayout, an LVS match, and the OTA's gain and start-up alone on the extracted netlist (`signoff run signoff/ota.toml`, schematic figures from `signoff sim signoff/ota.toml ota_gain ota_power_up --schematic`, both on commit 3414324). The start-up row closes the OTA through Rf and Cf with no other path at its inputs, because in the column the input common-mode loop pulls the inputs up at power-up and starts the loop by itself:
 
@@ -134,8 +134,8 @@ The offset of the OTA reaches the input through Rf and through the paths. The tr
 
 | figure | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|
-| σ of the offset before calibration, 10 samples (nA) | 50.1 | | | | `signoff run signoff/birch_column.toml`, commit c7149d0 |
-| σ of the offset before calibration, 100 samples (nA) | 115 | 103 | 109 | 130 | `make offset-spread`, commit c7149d0 |
+| σ of the offset before calibration, 10 samples (nA) | 50.1 | | | | `signoff run signoff/birch_column.toml`, commit 3414324 |
+| σ of the offset before calibration, 100 samples (nA) | 115 | 103 | 109 | 130 | `make offset-spread`, commits c7149d0 and 3414324, the same figures |
 | trim coverage over the 100 samples (σ) | 5.7 | 6.3 | 6.0 | 5.0 | same run |
 
 Both are from the extracted OTA core. The input pair of eight units in place of four brought the σ down from 180.5 nA over the 10 samples; the other candidates measured are in the design notes.
