@@ -416,7 +416,7 @@ Recovery from overload
    The planted fault wind_up_clamp_missing leaves XCH out and fails column_cm_wind_up_headroom at every corner at 15 uA, by 394 mV or more.
 
 Crossings of the range
-   At the six crossings of benches/crossings.toml, with 0, 10 uA out and 5 uA in, the input common mode stays within 4.7 mV of vcm and the output common mode within 6.5 mV, and the margins are at least 66.9 degrees (main loop), 98.9 degrees (CMFB) and 71.0 degrees (input loop) (``signoff sim benches/crossings.toml stability input_common_mode --corner C --at icm_ua=0,10,-5 --samples 0`` for the six crossings, on the present circuit with the drawn core).
+   At the six crossings of benches/crossings.toml, with 0, 10 uA out and 5 uA in, the input common mode stays within 5.67 mV of vcm and the output common mode within 6.97 mV, and the margins are at least 62.2 degrees (main loop), 98.8 degrees (CMFB) and 66.0 degrees (input loop), with the drawn core (``make crossings`` and ``signoff sim benches/crossings.toml input_common_mode wind_up --corner C --samples 0`` for the six crossings, commit 3414324). The CMFB's DC gain misses its own row at ff_hot_lv (Runs outside CI, ``make crossings``).
 
 Choice of the current paths
    A change of I_cm after calibration turns the mismatch of the two paths into a differential current, I_cm · ΔI/I. The calibrated-offset row needs about 0.16 % between the paths. We measured both candidates at the block level with ``signoff sim benches/path_match.toml path_match --corner tt --samples 10`` (schematic, 10 samples).
@@ -1195,7 +1195,7 @@ Each run below names the circuit that it ran on. Runs on an earlier circuit are 
    The input-loop benches at the crossings come from ``signoff sim benches/crossings.toml input_common_mode wind_up --corner`` with the six crossings ``--samples 0 -j 2`` on the same commit. The input common mode stays within 5.67 mV of vcm and the output common mode within 6.97 mV at 0, 10 uA out and 5 uA in, and the wind-up rows read as in Recovery from overload.
 
 ``make cf-sweep``
-   Stability and bandwidth with the drawn core and Cf at −15.3 % (plate length 13.8 um) and +15.3 % (18.8 um) against the built 16.3 um, in copies of the tree. The figures are from ``make cf-sweep`` on commit c7149d0, the built circuit with the eight-unit input pair and Cf of 0.48 pF.
+   Stability and bandwidth with the drawn core and Cf at −15.3 % (plate length 13.8 um) and +15.3 % (18.8 um) against the built 16.3 um, in copies of the tree. The figures are from ``make cf-sweep JOBS=3`` on commit 3414324, the built circuit with the eight-unit input pair and Cf of 0.48 pF, each the least over I_cm of 0, 10 uA out and 5 uA in.
 
    .. list-table::
       :header-rows: 1
@@ -1204,13 +1204,13 @@ Each run below names the circuit that it ran on. Runs on an earlier circuit are 
         - PM main tt / ss_hot / ss_cold / ff_cold (deg)
         - bandwidth tt / ss_hot / ss_cold / ff_cold (MHz)
       * - −15 %
-        - 63.3 / 66.0 / 66.5 / 60.0
+        - 63.3 / 66.0 / 66.4 / 60.0
         - 10.31 / 7.74 / 8.23 / 14.04
       * - +15 %
         - 68.0 / 69.7 / 69.4 / 65.5
         - 7.28 / 5.39 / 5.66 / 10.23
 
-   Both limits hold at both ends. The margin at ff_cold with low Cf (60.0 degrees, 5.0 to spare) and the bandwidth at ss_hot with high Cf (5.39 MHz, 7.7 % to spare) are the thin ends. Before Cf was centred (plate length 17 um, four-unit pair) the high end read 4.89 MHz at ss_hot. The same runs print the other loops: the input loop keeps at least 65.3 degrees and the CMFB at least 104.4 degrees at both ends, over I_cm of 0, 10 uA out and 5 uA in.
+   Both limits hold at both ends. The margin at ff_cold with low Cf (60.0 degrees, 5.0 to spare) and the bandwidth at ss_hot with high Cf (5.39 MHz, 7.7 % to spare) are the thin ends. Before Cf was centred (plate length 17 um, four-unit pair) the high end read 4.89 MHz at ss_hot. The same runs print the other loops: the input loop keeps at least 64.0 degrees and the CMFB at least 104.3 degrees at both ends, over I_cm of 0, 10 uA out and 5 uA in.
 
 ``make alpha-samples``
    The PPF ratio of each half over 10 mismatch samples on the schematic stays inside 0.55 to 0.65 at every corner and crossing, from 0.5629 (alpha_p, ss_cold) to 0.6460 (alpha_n, ss_cold). Its sigma is 0.006 to 0.029, largest at ss_cold and ss_cold_rc_low for alpha_n. Three sigma at ss_cold would reach about 0.51 and 0.69, so the window holds over these samples but not over a 3-sigma bound. Larger load units would narrow it at a cost in phase margin. The figures are from ``make alpha-samples JOBS=2`` on commit c7149d0.
