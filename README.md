@@ -150,7 +150,7 @@ make test     # pytest, then the pending list and signoff run, whole, on every c
 make flow     # the logic's OpenROAD flow alone, into build/flow: prints setup and hold slack, the comp and register paths of each corner, and route violations
 ```
 
-`bash .ci/run` installs make, time and the Python packages and then runs `make test`. A whole CI run, from a clean clone of commit f769fe9 with an empty HOME, took 7 min 56 s of wall time on 8 cores, against a target of 30 minutes, and passed 252 tests with both configurations at SIGNOFF PASS. Most of it is the whole-circuit configuration, whose fault check runs every bench once more on a clean copy before it plants the faults.
+`bash .ci/run` installs make, time and the Python packages and then runs `make test`. A whole CI run, from a clean clone of commit dca112f with an empty HOME, took 15 min 58 s of wall time on 8 cores, against a target of 30 minutes, and passed 285 tests with both configurations at SIGNOFF PASS. Most of it is the whole-circuit configuration, whose fault check runs every bench once more on a clean copy before it plants the faults; the output common mode under mismatch at all four corners (40 samples) is its largest single addition.
 
 Runs outside CI, each recorded in `doc/design_notes.rst`:
 
