@@ -14,23 +14,13 @@ from meas.waveform import WaveformError, read_wrdata, resample
 POINTS_PER_PERIOD = 1000
 
 
-def periodic_fit(time, values, freq, harmonics):
-    """Level and the sine and cosine amplitudes of the tone and its harmonics up to the given order, by least squares."""
+def periodic_basis(time, freq, harmonics):
+    """Columns of the level and of the sine and cosine of the tone and its harmonics up to the given order."""
     columns = [np.ones_like(time)]
     for order in range(1, harmonics + 1):
         phase = 2 * np.pi * order * freq * time
         columns += [np.sin(phase), np.cos(phase)]
-    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
-    return coefficients[0], coefficients[1:]
-
-
-def periodic_part(time, coefficients, freq):
-    """The signal's periodic part with the fitted amplitudes, level excluded."""
-    part = np.zeros_like(time)
-    for index in range(len(coefficients) // 2):
-        phase = 2 * np.pi * (index + 1) * freq * time
-        part += coefficients[2 * index] * np.sin(phase) + coefficients[2 * index + 1] * np.cos(phase)
-    return part
+    return np.column_stack(columns)
 
 
 def edge_response(waveform, signal, name, edge, end, freq, band, periods, harmonics):
@@ -53,8 +43,10 @@ def edge_response(waveform, signal, name, edge, end, freq, band, periods, harmon
     # because the signal's share of the common mode moves with the operating point. A ringing that decays
     # after the edge is not periodic, so subtracting the fitted part leaves it in the judged waveform.
     window = slice(count - fitted, count)
-    level, coefficients = periodic_fit(time[window], values[window], freq, harmonics)
-    periodic = periodic_part(time, coefficients, freq)
+    basis = periodic_basis(time, freq, harmonics)
+    coefficients, *_ = np.linalg.lstsq(basis[window], values[window], rcond=None)
+    level = coefficients[0]
+    periodic = basis[:, 1:] @ coefficients[1:]
     distance = np.abs(values - periodic - level)
     ripple = np.max(distance[window])
     removed = np.max(np.abs(periodic[window]))
