@@ -1,7 +1,7 @@
 birch_column datasheet
 ======================
 
-birch_column is a fully differential transimpedance amplifier for SKY130 that reads one column of an analog in-memory-compute array. It turns a differential column current of up to ±10 uA into ±0.4 V around a common-mode reference, with a transimpedance of 40 kΩ and THD below −70 dBc at 1 MHz at the four corners (−64.7 dBc at the least favourable crossing of the supply, temperature and process ranges). The amplifier is a single-stage OTA whose gain comes from partial positive feedback (PPF) in cross-coupled PMOS loads. At power-up a successive-approximation search trims the offset through a 6-bit current DAC at the inputs, with the open-loop OTA as the preamplifier of a StrongARM comparator.
+birch_column is a fully differential transimpedance amplifier for SKY130 that reads one column of an analog in-memory-compute array. It turns a differential column current of up to ±10 uA into ±0.4 V around a common-mode reference, with a transimpedance of 40 kΩ and THD below −70 dBc at 1 MHz at the four corners (−64.7 dBc at the least favourable crossing of the supply and temperature ranges with slow and fast transistors; the skewed process corners were not run). The amplifier is a single-stage OTA whose gain comes from partial positive feedback (PPF) in cross-coupled PMOS loads. At power-up a successive-approximation search trims the offset through a 6-bit current DAC at the inputs, with the open-loop OTA as the preamplifier of a StrongARM comparator.
 
 Every analog block is a transistor-level SPICE subcircuit on the kit's devices. The OTA core with its CMFB sensors, replica and start-up guard is drawn by a klayout.db script, and every figure marked extracted below was simulated with that extracted core. The calibration logic is synthesisable SystemVerilog, run in ngspice through d_cosim and taken through the kit's OpenROAD flow. A Verilog-A model of the OTA and the trim DAC is fitted at each corner from block runs of the same netlist.
 
@@ -56,7 +56,7 @@ Ports
      - asynchronous reset, active low; the calibration gates are on while it is low
    * - cal_en
      - digital in
-     - a rising edge starts calibration, and cal_en already high when rst_n is released also starts it
+     - a rising edge starts calibration, and cal_en already high when rst_n is released also starts it, in either case at least 10 us after vdd, vcm and ibias have reached their levels
    * - cal_done
      - digital out
      - high once the trim code is final and the loop is closed again
@@ -90,6 +90,8 @@ Operating conditions
      - 10 uA
    * - clk
      - 10 MHz, 1 ns edges
+   * - start of calibration
+     - at least 10 us after vdd, vcm and ibias have reached their levels
 
 The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 85 C, resistors and capacitors high), ss_cold (ss, 1.71 V, −40 C, high) and ff_cold (ff, 1.89 V, −40 C, low).
 
@@ -371,6 +373,8 @@ Calibration
 -----------
 
 After reset the trim code is 100000 and the calibration gates hold outp and outn at vcm, so Rf returns the inputs to vcm. A rising edge of cal_en, synchronised in two flip-flops, starts the search. The outputs are opened from the feedback network, the OTA runs open loop into the comparator, and each bit is decided in two phases. While equalize is high the OTA outputs are shorted and the inputs settle to the trial code. Then the outputs integrate the residue for two cycles, the comparator is strobed in the second, and a decision with oa_p above oa_n clears the trial bit.
+
+A search started sooner after power-up fails, because the 1 uA reference is still charging the DAC's 12 pF gate line, so the lower bits are decided with too little unit current and the code is wrong.
 
 .. list-table::
    :header-rows: 1

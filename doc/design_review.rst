@@ -232,3 +232,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - moderate
      - The CMFB is not rebuilt. Its DC gain is a row with a limit from the output common mode it must hold under mismatch, and that row runs at every corner.
      - Rows loop_gain_cmfb and output_common_mode_mismatch at every corner.
+   * - D1
+     - Calibration soon after power-up ends on a wrong code; the THD claim included unrun skewed corners.
+     - moderate
+     - Documents require 10 us of settled supplies and bias before calibration, and narrow the THD claim.
+     - None (documents only).

@@ -33,7 +33,7 @@ The output pins sit on the resistor side of the run gates, so the gates are insi
 | ibias | analog in | 10 uA into the pin |
 | clk | digital in | 10 MHz |
 | rst_n | digital in | asynchronous reset, active low; the calibration gates are on while it is low |
-| cal_en | digital in | a rising edge starts calibration; cal_en already high when rst_n is released also starts it |
+| cal_en | digital in | a rising edge starts calibration, and cal_en already high when rst_n is released also starts it, in either case at least 10 us after vdd, vcm and ibias have reached their levels |
 | cal_done | digital out | high once the trim code is final and the loop is closed again |
 | trim[5:0] | digital out | trim code, 100000 after reset |
 
